@@ -1,0 +1,45 @@
+NutGbandAmp S-parameters from 1 to 300 GHz
+*-------------------------------------------------------------------------------
+* sparam.sp  two-port S-parameters, port 1 then port 2 driven
+*-------------------------------------------------------------------------------
+
+.include blocks/nutgbandamp.spice
+
+*-------------------------------------------------------------------------------
+* supplies and reference
+*-------------------------------------------------------------------------------
+VCC       vcc    0      {vdd}
+VDD       vdd    0      {vdd}
+IREF_SINK iref   0      DC 50u
+
+*-------------------------------------------------------------------------------
+* ports: 1 V EMF behind 50 ohm
+*-------------------------------------------------------------------------------
+VP1       port1  0      dc 0 ac 1
+RP1       port1  rfin   50
+VP2       port2  0      dc 0 ac 0
+RP2       port2  rfout  50
+
+*-------------------------------------------------------------------------------
+* macro in normal mode
+*-------------------------------------------------------------------------------
+XDUT rfin rfout det iref 0 vdd vdd vdd vdd vdd vdd vdd
++    0 0 0 0 0 0 0 0 inlo inhi vcc 0 nutgbandamp
+CDET      det    0      100f
+CINLO     inlo   0      5f
+CINHI     inhi   0      5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+ac lin 300 1e9 300e9
+wrdata sp1.dat v(rfin) v(rfout)
+
+alter vp1 acmag = 0
+alter vp2 acmag = 1
+ac lin 300 1e9 300e9
+wrdata sp2.dat v(rfin) v(rfout)
+.endc
+.end

@@ -1,0 +1,163 @@
+*-------------------------------------------------------------------------------
+* irefdist.spice  reference current distribution to the stage mirrors
+*-------------------------------------------------------------------------------
+.subckt irefdist IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
++ IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS
+
+*-------------------------------------------------------------------------------
+* Reference and gate bus
+*-------------------------------------------------------------------------------
+* Every PMOS of the mirror is the same 20u/1u unit at 2.5 uA, so each branch
+* ratio is a unit count. At 0.125 uA/um the units sit in weak inversion, which
+* keeps their saturation voltage near 100 mV at -20 C for the replica stack.
+XMR0   IREF  IREF  VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+
+* The branch gates add up to some 34000 um2, and IREF alone recharges them
+* too slowly after a branch is switched on. The bus is therefore driven by a
+* 160-unit diode at eight times IREF. Its ratio error is common to every branch
+* and to the ladder, so it cancels in the window.
+XPTR   gr    PD    IREF  VCC  sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XNTR   gr    pdb   IREF  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XPUR   gr    pdb   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMR1   drvc  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XMDC   drvc  drvc  drvg  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XMDD   drvg  drvg  VSS   VSS  sg13_lv_nmos w=20u   l=2u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
+XMDO   drvo  drvg  VSS   VSS  sg13_lv_nmos w=20u   l=2u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=8
+XMDK   bus   drvc  drvo  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u  m=8
+XNDR   drvc  PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMRB   bus   bus   VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
+
+* power-down inverter
+XPP    pdb   PD    VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNP    pdb   PD    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+
+*-------------------------------------------------------------------------------
+* Gated branches
+*-------------------------------------------------------------------------------
+* A branch is on when its enable is high and PD is low. Its gate then joins the
+* gate bus through a transmission gate; otherwise the gate is pulled to
+* VCC. No switch sits in series with a branch drain.
+
+* stage 1, 0.5 mA
+XPA1  off1  EN1   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB1  off1  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA1  off1  EN1   mid1  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB1  mid1  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI1  on1   off1  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI1  on1   off1  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT1  g1    off1  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT1  g1    on1   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU1  g1    on1   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+
+* stage 2, 0.5 mA
+XPA2  off2  EN2   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB2  off2  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA2  off2  EN2   mid2  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB2  mid2  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI2  on2   off2  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI2  on2   off2  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT2  g2    off2  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT2  g2    on2   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU2  g2    on2   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+
+* stage 3, 0.5 mA
+XPA3  off3  EN3   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB3  off3  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA3  off3  EN3   mid3  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB3  mid3  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI3  on3   off3  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI3  on3   off3  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT3  g3    off3  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT3  g3    on3   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU3  g3    on3   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+
+* stage 4, 0.75 mA
+XPA4  off4  EN4   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB4  off4  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA4  off4  EN4   mid4  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB4  mid4  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI4  on4   off4  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI4  on4   off4  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT4  g4    off4  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT4  g4    on4   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU4  g4    on4   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB4  IB4   g4    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
+
+* stage 5, 0.75 mA
+XPA5  off5  EN5   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB5  off5  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA5  off5  EN5   mid5  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB5  mid5  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI5  on5   off5  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI5  on5   off5  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT5  g5    off5  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT5  g5    on5   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU5  g5    on5   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB5  IB5   g5    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
+
+* stage 6, 0.75 mA
+XPA6  off6  EN6   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPB6  off6  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNA6  off6  EN6   mid6  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNB6  mid6  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPI6  on6   off6  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI6  on6   off6  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPT6  g6    off6  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNT6  g6    on6   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPU6  g6    on6   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB6  IB6   g6    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
+
+* detector replica, 0.4 mA
+XPAD  offD  DEN   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPBD  offD  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNAD  offD  DEN   midD  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNBD  midD  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPID  onD   offD  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNID  onD   offD  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPTD  gD    offD  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNTD  gD    onD   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPUD  gD    onD   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBD  IBD   gD    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
+
+* ladder, 0.1 mA
+XPAT  offT  CEN   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XPBT  offT  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNAT  offT  CEN   midT  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XNBT  midT  pdb   VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPIT  onT   offT  VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNIT  onT   offT  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XPTT  gT    offT  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNTT  gT    onT   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPUT  gT    onT   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+*-------------------------------------------------------------------------------
+* Ladder sink
+*-------------------------------------------------------------------------------
+* Cascoded 1:1 sink. The stacked input diodes give the bottom pair equal drain
+* voltages and leave the branch PMOS near the source-drain voltage of the stage
+* branches, because a plain mirror runs high on both counts.
+XMBT  sinkc gT    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=40
+XMNC   sinkc sinkc sinkg VSS  sg13_lv_nmos w=10u   l=0.5u  ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
+XMND   sinkg sinkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
+XMNO   sinko sinkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
+XMNK   IBT   sinkc sinko VSS  sg13_lv_nmos w=10u   l=0.5u  ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
+XNDT   sinkc offT  VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+*-------------------------------------------------------------------------------
+* Wire-load estimates
+*-------------------------------------------------------------------------------
+CWREF  IREF  VSS   40f
+CWBUS  bus   VSS   200f
+CWB1   IB1   VSS   40f
+CWB2   IB2   VSS   40f
+CWB3   IB3   VSS   40f
+CWB4   IB4   VSS   60f
+CWB5   IB5   VSS   60f
+CWB6   IB6   VSS   60f
+CWBD   IBD   VSS   60f
+CWBT   IBT   VSS   40f
+
+.ends irefdist

@@ -1,0 +1,168 @@
+*-------------------------------------------------------------------------------
+* ncore.spice  noise stages 1 to 3 with their mirrors
+*-------------------------------------------------------------------------------
+.subckt ncore B1 B2 B3 C1 C2 C3 E1 E2 E3 VCC1 VCC2 VCC3 IB1 IB2 IB3
++ EN1 EN2 EN3 VCC VSS
+
+*-------------------------------------------------------------------------------
+* stage 1
+*-------------------------------------------------------------------------------
+* coupling cap, 92 fF: Q-10 feed resistance 0.96 ohm
+XCc1     B1       base1    cap_cmim w=7.8u l=7.8u
+
+* amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
+XQ11     C1       base1    E1       VSS      npn13G2 Nx=2
+XQ12     C1       base1    E1       VSS      npn13G2 Nx=2
+XQ13     C1       base1    E1       VSS      npn13G2 Nx=2
+XQ14     C1       base1    E1       VSS      npn13G2 Nx=2
+
+* wire-load estimates, base and collector runs to four instances
+Cwb1     base1    VSS      3f
+Cwc1     C1       VSS      3f
+
+* base feed, one rppd unit (R_B)
+XRb1     base1    IB1      VSS      rppd w=0.5u l=2u b=0
+
+* replica, one Nx = 1 instance: 1/8 of the stage
+XQr1     IB1      rbase1   remit1   VSS      npn13G2 Nx=1
+
+* replica base feed, 8 R_B in series
+XRf11    IB1      rfeed11  VSS      rppd w=0.5u l=2u b=0
+XRf12    rfeed11  rfeed12  VSS      rppd w=0.5u l=2u b=0
+XRf13    rfeed12  rfeed13  VSS      rppd w=0.5u l=2u b=0
+XRf14    rfeed13  rfeed14  VSS      rppd w=0.5u l=2u b=0
+XRf15    rfeed14  rfeed15  VSS      rppd w=0.5u l=2u b=0
+XRf16    rfeed15  rfeed16  VSS      rppd w=0.5u l=2u b=0
+XRf17    rfeed16  rfeed17  VSS      rppd w=0.5u l=2u b=0
+XRf18    rfeed17  rbase1   VSS      rppd w=0.5u l=2u b=0
+
+* replica degeneration, 8 rsil units in parallel (4 ohm)
+XRe11    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe12    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe13    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe14    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe15    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe16    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe17    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRe18    remit1   VSS      VSS      rsil w=2u l=8u b=0
+
+* sense resistor, 2 rsil units at 2 mA each
+XRs11    VCC      VCC1     VSS      rsil w=2u l=8u b=0
+XRs12    VCC      VCC1     VSS      rsil w=2u l=8u b=0
+
+* rail decoupling, 1.36 pF
+XCd1     VCC1     VSS      cap_cmim w=30u l=30u
+
+* A disabled branch leaves the replica node floating, so this long PMOS
+* feeds it about 0.5 uA while EN is low. The stage then idles near 4 uA,
+* which keeps the npn13G2 self-heating network out of its zero-current stall.
+XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
++        ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+
+*-------------------------------------------------------------------------------
+* stage 2
+*-------------------------------------------------------------------------------
+* coupling cap, 373 fF: Q-10 feed resistance 0.24 ohm
+XCc2     B2       base2    cap_cmim w=15.7u l=15.7u
+
+* amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
+XQ21     C2       base2    E2       VSS      npn13G2 Nx=2
+XQ22     C2       base2    E2       VSS      npn13G2 Nx=2
+XQ23     C2       base2    E2       VSS      npn13G2 Nx=2
+XQ24     C2       base2    E2       VSS      npn13G2 Nx=2
+
+* wire-load estimates, base and collector runs to four instances
+Cwb2     base2    VSS      3f
+Cwc2     C2       VSS      3f
+
+* base feed, one rppd unit (R_B)
+XRb2     base2    IB2      VSS      rppd w=0.5u l=2u b=0
+
+* replica, one Nx = 1 instance: 1/8 of the stage
+XQr2     IB2      rbase2   remit2   VSS      npn13G2 Nx=1
+
+* replica base feed, 8 R_B in series
+XRf21    IB2      rfeed21  VSS      rppd w=0.5u l=2u b=0
+XRf22    rfeed21  rfeed22  VSS      rppd w=0.5u l=2u b=0
+XRf23    rfeed22  rfeed23  VSS      rppd w=0.5u l=2u b=0
+XRf24    rfeed23  rfeed24  VSS      rppd w=0.5u l=2u b=0
+XRf25    rfeed24  rfeed25  VSS      rppd w=0.5u l=2u b=0
+XRf26    rfeed25  rfeed26  VSS      rppd w=0.5u l=2u b=0
+XRf27    rfeed26  rfeed27  VSS      rppd w=0.5u l=2u b=0
+XRf28    rfeed27  rbase2   VSS      rppd w=0.5u l=2u b=0
+
+* replica degeneration, 8 rsil units in parallel (4 ohm)
+XRe21    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe22    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe23    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe24    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe25    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe26    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe27    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRe28    remit2   VSS      VSS      rsil w=2u l=8u b=0
+
+* sense resistor, 2 rsil units at 2 mA each
+XRs21    VCC      VCC2     VSS      rsil w=2u l=8u b=0
+XRs22    VCC      VCC2     VSS      rsil w=2u l=8u b=0
+
+* rail decoupling, 1.36 pF
+XCd2     VCC2     VSS      cap_cmim w=30u l=30u
+
+* keep-alive while disabled
+XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
++        ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+
+*-------------------------------------------------------------------------------
+* stage 3
+*-------------------------------------------------------------------------------
+* coupling cap, 328 fF: Q-10 feed resistance 0.27 ohm
+XCc3     B3       base3    cap_cmim w=14.7u l=14.7u
+
+* amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
+XQ31     C3       base3    E3       VSS      npn13G2 Nx=2
+XQ32     C3       base3    E3       VSS      npn13G2 Nx=2
+XQ33     C3       base3    E3       VSS      npn13G2 Nx=2
+XQ34     C3       base3    E3       VSS      npn13G2 Nx=2
+
+* wire-load estimates, base and collector runs to four instances
+Cwb3     base3    VSS      3f
+Cwc3     C3       VSS      3f
+
+* base feed, one rppd unit (R_B)
+XRb3     base3    IB3      VSS      rppd w=0.5u l=2u b=0
+
+* replica, one Nx = 1 instance: 1/8 of the stage
+XQr3     IB3      rbase3   remit3   VSS      npn13G2 Nx=1
+
+* replica base feed, 8 R_B in series
+XRf31    IB3      rfeed31  VSS      rppd w=0.5u l=2u b=0
+XRf32    rfeed31  rfeed32  VSS      rppd w=0.5u l=2u b=0
+XRf33    rfeed32  rfeed33  VSS      rppd w=0.5u l=2u b=0
+XRf34    rfeed33  rfeed34  VSS      rppd w=0.5u l=2u b=0
+XRf35    rfeed34  rfeed35  VSS      rppd w=0.5u l=2u b=0
+XRf36    rfeed35  rfeed36  VSS      rppd w=0.5u l=2u b=0
+XRf37    rfeed36  rfeed37  VSS      rppd w=0.5u l=2u b=0
+XRf38    rfeed37  rbase3   VSS      rppd w=0.5u l=2u b=0
+
+* replica degeneration, 8 rsil units in parallel (4 ohm)
+XRe31    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe32    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe33    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe34    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe35    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe36    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe37    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRe38    remit3   VSS      VSS      rsil w=2u l=8u b=0
+
+* sense resistor, 2 rsil units at 2 mA each
+XRs31    VCC      VCC3     VSS      rsil w=2u l=8u b=0
+XRs32    VCC      VCC3     VSS      rsil w=2u l=8u b=0
+
+* rail decoupling, 1.36 pF
+XCd3     VCC3     VSS      cap_cmim w=30u l=30u
+
+* keep-alive while disabled
+XMk3     IB3      EN3      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
++        ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+
+.ends ncore

@@ -1,0 +1,25 @@
+#-------------------------------------------------------------------------------
+# sweep.py  exact frequency points and bands of a sweep
+#-------------------------------------------------------------------------------
+import numpy as np
+
+from nutmeas import MeasurementError
+
+FREQUENCY_TOLERANCE = 1e-6
+
+
+def index_at(frequency, f):
+    """Index of exactly f in the sweep; a neighbouring point is never taken instead."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(abs(frequency - f)))
+    if abs(frequency[index] - f) > FREQUENCY_TOLERANCE * f:
+        raise MeasurementError(f"the sweep has no point at {f / 1e9:g} GHz")
+    return index
+
+
+def band(frequency, f_low, f_high):
+    """Mask of the sweep from f_low to f_high inclusive; both edges must be swept."""
+    frequency = np.asarray(frequency, dtype=float)
+    low = frequency[index_at(frequency, f_low)]
+    high = frequency[index_at(frequency, f_high)]
+    return (frequency >= low) & (frequency <= high)
