@@ -16,9 +16,11 @@ IREF_SINK  iref     0        DC 50u
 * Control pins
 *-------------------------------------------------------------------------------
 * Normal mode with the ladder and comparators also on (CEN high), so that the
-* thresholds exist. The enables rise 50 ns into the run, so the currents are
-* read after a real start-up and not from the operating point.
-VON        on_src   0        pwl(0 0 50n 0 50.2n {vdd})
+* thresholds exist. The enables are high from the start: with every branch
+* off, the operating point of some mismatch samples failed to converge.
+* The currents are still read late in a transient, never from the operating
+* point alone.
+VON        on_src   0        {vdd}
 VOFF       off_src  0        0
 RON        on_src   on_in    50
 ROFF       off_src  off_in   50

@@ -3,23 +3,22 @@
 *-------------------------------------------------------------------------------
 .subckt gstage B C E VCCL IB EN VCC VSS
 
-* coupling cap, 115 fF: Q-10 feed resistance 0.77 ohm
-XCc      B        base     cap_cmim w=8.7u l=8.7u
+* coupling cap, 201 fF: Q-10 feed resistance 0.44 ohm
+XCc      B        base     cap_cmim w=11.5u l=11.5u
 
-* amplifier, four Nx = 2 instances: 8 stripes, 0.75 mA/Nx at 6.0 mA
-XQ1      C        base     E        VSS      npn13G2 Nx=2
-XQ2      C        base     E        VSS      npn13G2 Nx=2
-XQ3      C        base     E        VSS      npn13G2 Nx=2
-XQ4      C        base     E        VSS      npn13G2 Nx=2
+* amplifier, three Nx = 1 instances: 2.0 mA/Nx at 6.0 mA, near peak Gmax
+XQ1      C        base     E        VSS      npn13G2 Nx=1
+XQ2      C        base     E        VSS      npn13G2 Nx=1
+XQ3      C        base     E        VSS      npn13G2 Nx=1
 
-* wire-load estimates, base and collector runs to four instances
+* wire-load estimates, base and collector runs to three instances
 Cwb      base     VSS      3f
 Cwc      C        VSS      3f
 
 * base feed, one rppd unit (R_B)
 XRb      base     IB       VSS      rppd w=0.5u l=2u b=0
 
-* replica, one Nx = 1 instance: 1/8 of the stage
+* replica, one Nx = 1 instance at 0.75 mA: 1/8 of the current, 3/8 of the density
 XQr      IB       rbase    remit    VSS      npn13G2 Nx=1
 
 * replica base feed, 8 R_B in series
@@ -32,15 +31,20 @@ XRf6     rfeed5   rfeed6   VSS      rppd w=0.5u l=2u b=0
 XRf7     rfeed6   rfeed7   VSS      rppd w=0.5u l=2u b=0
 XRf8     rfeed7   rbase    VSS      rppd w=0.5u l=2u b=0
 
-* replica degeneration, 8 rsil units in parallel (4 ohm)
-XRe1     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe2     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe3     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe4     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe5     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe6     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe7     remit    VSS      VSS      rsil w=2u l=8u b=0
-XRe8     remit    VSS      VSS      rsil w=2u l=8u b=0
+* The replica runs below the stage's density, so its emitter carries 2.875
+* rsil units (92.6 ohm, 68 mV) instead of 8 x 0.5 ohm. The drop covers
+* Vt ln(8/3), the stage's emitter return and the stage's larger internal
+* ohmic drops at 2 mA/Nx, and it was tuned for 6.0 mA at tt.
+XRe1     remit    rdeg1    VSS      rsil w=2u l=8u b=0
+XRe2     rdeg1    rdeg2    VSS      rsil w=2u l=8u b=0
+XRe3     rdeg2    VSS      VSS      rsil w=2u l=8u b=0
+XRe4     rdeg2    rdeg3    VSS      rsil w=2u l=8u b=0
+XRe5     rdeg3    rdeg4    VSS      rsil w=2u l=8u b=0
+XRe6     rdeg4    rdeg5    VSS      rsil w=2u l=8u b=0
+XRe7     rdeg5    rdeg6    VSS      rsil w=2u l=8u b=0
+XRe8     rdeg6    rdeg7    VSS      rsil w=2u l=8u b=0
+XRe9     rdeg7    rdeg8    VSS      rsil w=2u l=8u b=0
+XRe10    rdeg8    VSS      VSS      rsil w=2u l=8u b=0
 
 * sense resistor, 3 rsil units at 2 mA each
 XRs1     VCC      VCCL     VSS      rsil w=2u l=8u b=0
@@ -51,7 +55,7 @@ XRs3     VCC      VCCL     VSS      rsil w=2u l=8u b=0
 XCd      VCCL     VSS      cap_cmim w=30u l=30u
 
 * A disabled branch leaves the replica node floating, so this long PMOS
-* feeds it about 0.5 uA while EN is low. The stage then idles near 4 uA,
+* feeds it about 0.5 uA while EN is low. The stage then idles near 2 uA,
 * which keeps the npn13G2 self-heating network out of its zero-current stall.
 XMk      IB       EN       VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 +        ad=0.0435p as=0.0435p pd=0.88u ps=0.88u

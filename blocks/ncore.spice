@@ -7,8 +7,8 @@
 *-------------------------------------------------------------------------------
 * stage 1
 *-------------------------------------------------------------------------------
-* coupling cap, 92 fF: Q-10 feed resistance 0.96 ohm
-XCc1     B1       base1    cap_cmim w=7.8u l=7.8u
+* coupling cap, 101 fF: Q-10 feed resistance 0.88 ohm
+XCc1     B1       base1    cap_cmim w=8.1u l=8.1u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ11     C1       base1    E1       VSS      npn13G2 Nx=2
@@ -62,8 +62,8 @@ XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 2
 *-------------------------------------------------------------------------------
-* coupling cap, 373 fF: Q-10 feed resistance 0.24 ohm
-XCc2     B2       base2    cap_cmim w=15.7u l=15.7u
+* coupling cap, 400 fF: Q-10 feed resistance 0.22 ohm
+XCc2     B2       base2    cap_cmim w=16.2u l=16.2u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ21     C2       base2    E2       VSS      npn13G2 Nx=2
@@ -115,8 +115,8 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 3
 *-------------------------------------------------------------------------------
-* coupling cap, 328 fF: Q-10 feed resistance 0.27 ohm
-XCc3     B3       base3    cap_cmim w=14.7u l=14.7u
+* coupling cap, 398 fF: Q-10 feed resistance 0.22 ohm
+XCc3     B3       base3    cap_cmim w=16.2u l=16.2u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ31     C3       base3    E3       VSS      npn13G2 Nx=2

@@ -10,60 +10,60 @@
 * input network
 *-------------------------------------------------------------------------------
 * The shunt coil also gives RFIN its DC and low-frequency return.
-XLIN     RFIN    VSS     VSS      coil    l=396.0p
+XLIN     RFIN    VSS     VSS      coil    l=223.0p
 XTIN     RFIN    nb1     VSS      line    l=1.0p    c=0.1f
-XLB1     nb1     VSS     VSS      coil    l=23.2p
-XFB1     nb1     B1               capfeed c=92.2f
+XLB1     nb1     VSS     VSS      coil    l=24.0p
+XFB1     nb1     B1               capfeed c=100.6f
 
 *-------------------------------------------------------------------------------
 * interstage 1 to 2
 *-------------------------------------------------------------------------------
-XLC1     C1      VCC1    VSS      coil    l=279.6p
-XT1      C1      nb2     VSS      line    l=20.5p   c=2.5f
-XLB2     nb2     VCC1    VSS      coil    l=36.4p
-XFB2     nb2     B2               capfeed c=372.8f
+XLC1     C1      VCC1    VSS      coil    l=483.8p
+XT1      C1      nb2     VSS      line    l=17.7p   c=3.0f
+XLB2     nb2     VCC1    VSS      coil    l=33.8p
+XFB2     nb2     B2               capfeed c=400.0f
 
 *-------------------------------------------------------------------------------
 * interstage 2 to 3
 *-------------------------------------------------------------------------------
-XLC2     C2      VCC2    VSS      coil    l=389.6p
-XT2      C2      nb3     VSS      line    l=22.1p   c=2.7f
-XLB3     nb3     VCC2    VSS      coil    l=81.9p
-XFB3     nb3     B3               capfeed c=327.9f
+XLC2     C2      VCC2    VSS      coil    l=500.0p
+XT2      C2      nb3     VSS      line    l=20.7p   c=5.9f
+XLB3     nb3     VCC2    VSS      coil    l=88.9p
+XFB3     nb3     B3               capfeed c=397.7f
 
 *-------------------------------------------------------------------------------
 * interstage 3 to 4
 *-------------------------------------------------------------------------------
-XLC3     C3      VCC3    VSS      coil    l=80.1p
-XT3      C3      nb4     VSS      line    l=4.7p    c=0.9f
-XLB4     nb4     VCC3    VSS      coil    l=10.3p
-XFB4     nb4     B4               capfeed c=115.1f
+XLC3     C3      VCC3    VSS      coil    l=116.9p
+XT3      C3      nb4     VSS      line    l=28.4p   c=3.5f
+XLB4     nb4     VCC3    VSS      coil    l=299.0p
+XFB4     nb4     B4               capfeed c=201.5f
 
 *-------------------------------------------------------------------------------
 * interstage 4 to 5
 *-------------------------------------------------------------------------------
-XLC4     C4      VCC4    VSS      coil    l=500.0p
-XT4      C4      nb5     VSS      line    l=21.5p   c=10.5f
-XLB5     nb5     VCC4    VSS      coil    l=107.2p
-XFB5     nb5     B5               capfeed c=115.1f
+XLC4     C4      VCC4    VSS      coil    l=320.7p
+XT4      C4      nb5     VSS      line    l=13.0p   c=4.6f
+XLB5     nb5     VCC4    VSS      coil    l=12.3p
+XFB5     nb5     B5               capfeed c=201.5f
 
 *-------------------------------------------------------------------------------
 * interstage 5 to 6
 *-------------------------------------------------------------------------------
-XLC5     C5      VCC5    VSS      coil    l=323.0p
-XT5      C5      nb6     VSS      line    l=21.5p   c=17.5f
-XLB6     nb6     VCC5    VSS      coil    l=317.2p
-XFB6     nb6     B6               capfeed c=115.1f
+XLC5     C5      VCC5    VSS      coil    l=388.3p
+XT5      C5      nb6     VSS      line    l=33.9p   c=10.6f
+XLB6     nb6     VCC5    VSS      coil    l=263.7p
+XFB6     nb6     B6               capfeed c=201.5f
 
 *-------------------------------------------------------------------------------
 * output network
 *-------------------------------------------------------------------------------
-XLC6     C6      VCC6    VSS      coil    l=28.6p
-XT6      C6      nout    VSS      line    l=21.7p   c=3.2f
-XFOUT    nout    ncout            capfeed c=367.6f
-XCOUT    ncout   RFOUT   cap_cmim w=15.6u l=15.6u
+XLC6     C6      VCC6    VSS      coil    l=90.4p
+XT6      C6      nout    VSS      line    l=38.6p   c=6.9f
+XFOUT    nout    ncout            capfeed c=251.1f
+XCOUT    ncout   RFOUT   cap_cmim w=12.9u l=12.9u
 * The shunt coil keeps a resistive path at RFOUT below the band for stability.
-XLOUT    RFOUT   VSS     VSS      coil    l=400.0p
+XLOUT    RFOUT   VSS     VSS      coil    l=72.4p
 
 *-------------------------------------------------------------------------------
 * emitter returns

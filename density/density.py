@@ -35,14 +35,14 @@ CORNERS = {
 }
 
 # Stage geometry as (instances, Nx); every instance is a separate npn13G2.
-# Noise and gain stages share it, because the mirror ratio of 8 on an Nx = 1
-# replica fixes every stage at 8 stripes.
 GEOMETRIES = {
-    "stage": (4, 2),
+    "noise": (4, 2),
+    "gain":  (3, 1),
 }
 
-# Densities of the noise (4.0 mA) and gain (6.0 mA) stages on 8 stripes, mA/Nx
-CHOSEN = {"noise": 4.0 / 8, "gain": 6.0 / 8}
+# Densities of the noise (4.0 mA on 8 stripes) and gain (6.0 mA on 3 stripes)
+# stages, mA/Nx
+CHOSEN = {"noise": 4.0 / 8, "gain": 6.0 / 3}
 
 # NFmin is flat at low density, so the noise density is the highest one whose
 # NFmin stays within this margin of the minimum.
@@ -252,10 +252,10 @@ def main():
             for c in columns))
     (OUT / "density.csv").write_text("\n".join(lines) + "\n")
 
-    summary = ["| corner | J at least NFmin | least NFmin (dB) "
+    summary = ["| corner | geometry | J at least NFmin | least NFmin (dB) "
                "| highest J within 0.3 dB | J at peak Gmax | peak Gmax (dB) "
                "| MAG at peak (dB) |",
-               "|---|---|---|---|---|---|---|"]
+               "|---|---|---|---|---|---|---|---|"]
     chosen = ["| corner | stage | J (mA/Nx) | NFmin (dB) | Zopt (ohm) "
               "| Gmax (dB) | MAG or MSG (dB) |",
               "|---|---|---|---|---|---|---|"]
@@ -269,17 +269,17 @@ def main():
                        key=lambda r: r["density_ma_per_nx"])
             loud = best(rows, "gmax_db", max)
             summary.append(
-                f"| {corner} | {quiet['density_ma_per_nx']} "
+                f"| {corner} | {geometry} | {quiet['density_ma_per_nx']} "
                 f"| {quiet['nfmin_db']:.2f} | {flat['density_ma_per_nx']} "
                 f"| {loud['density_ma_per_nx']} | {loud['gmax_db']:.2f} "
                 f"| {loud['mag_db']:.2f} ({loud['mag_kind']}) |")
-            for stage, density in CHOSEN.items():
-                point = interpolate(rows, density)
-                chosen.append(
-                    f"| {corner} | {stage} | {density:.3g} "
-                    f"| {point['nfmin_db']:.2f} | {point['zopt_real']:.1f}"
-                    f"{point['zopt_imag']:+.1f}j | {point['gmax_db']:.2f} "
-                    f"| {point['mag_db']:.2f} ({point['mag_kind']}) |")
+            density = CHOSEN[geometry]
+            point = interpolate(rows, density)
+            chosen.append(
+                f"| {corner} | {geometry} | {density:.3g} "
+                f"| {point['nfmin_db']:.2f} | {point['zopt_real']:.1f}"
+                f"{point['zopt_imag']:+.1f}j | {point['gmax_db']:.2f} "
+                f"| {point['mag_db']:.2f} ({point['mag_kind']}) |")
     summary += [""] + chosen
     (OUT / "summary.md").write_text("\n".join(summary) + "\n")
     print("\n".join(summary))

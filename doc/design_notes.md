@@ -2,53 +2,70 @@
 
 The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm ports. Stages 1 to 3 (ncore) run at 4.0 mA and stages 4 to 6 (gstage, used three times) at 6.0 mA. Each stage is AC-coupled at its base through a cap_cmim, fed from its own replica mirror through one rppd unit, and draws its collector current through an rsil sense resistor into a decoupled local rail. Stagger-tuned lumped networks from blocks/passives.spice join the stages in the top level (blocks/nutgbandamp.spice). Every figure below comes from ngspice on the kit's models; none is from an extracted layout.
 
+
 ## 1. Current-density sweep
 
-The sweep biases one stage (four separate npn13G2 instances of Nx = 2, the stage as built) with its emitter return of 0.5 ohm and 0.7 pH, holds VCE at VDD - 70 mV, and sweeps the collector current from 0.04 to 3.5 mA per emitter stripe (Nx). At each point it takes the Y-parameters at 180 GHz from two AC runs and the noise factor from .noise runs at seven source impedances (resistance in series with an ideal L or C), which are fitted to F = Fmin + Rn/Gs |Ys - Yopt|^2. F is referred to 290 K with the source resistor at the run's temperature. Gmax is (2U - 1) + 2 sqrt(U(U - 1)) from Mason's U (Broadband Sub-THz Low Noise Amplifier Design in Silicon, Chapter 2, Section 2.3.5), and the maximum available gain is MAG where K > 1 and MSG otherwise. K stays between 1.27 and 2.49 over the whole sweep, so every gain below is MAG. The gains and the fit use nutmeas.twoport and nutmeas.noiseparams.
+The sweep biases one stage of each geometry, four separate npn13G2 instances of Nx = 2 (the noise stage) and three of Nx = 1 (the gain stage), with its emitter return of 0.5 ohm and 0.7 pH. It holds VCE at VDD - 70 mV and sweeps the collector current from 0.04 to 3.5 mA per emitter stripe (Nx). At each point it takes the Y-parameters at 180 GHz from two AC runs and the noise factor from .noise runs at seven source impedances (resistance in series with an ideal L or C), which are fitted to F = Fmin + Rn/Gs |Ys - Yopt|^2. F is referred to 290 K with the source resistor at the run's temperature. Gmax is (2U - 1) + 2 sqrt(U(U - 1)) from Mason's U (Broadband Sub-THz Low Noise Amplifier Design in Silicon, Chapter 2, Section 2.3.5), and the maximum available gain is MAG where K > 1 and MSG otherwise. K stays between 1.27 and 2.65 over the whole sweep, so every gain below is MAG. The gains and the fit use nutmeas.twoport and nutmeas.noiseparams.
 
 The sweep is run by `python3 density/density.py` from the project root, and it is meant as a make target outside CI. It writes build/density/density.csv and build/density/summary.md. The table gives its result on the schematic at the three corners, with J in mA per stripe (one stripe is 0.07 um by 0.9 um, so 1 mA/Nx is 15.9 mA/um2).
 
-| corner | J at least NFmin | least NFmin | highest J within 0.3 dB of it | J at peak Gmax | peak Gmax | MAG at that J |
-|---|---|---|---|---|---|---|
-| tt, 27 C | 0.2 | 3.70 dB | 0.55 | 2.6 | 12.67 dB | 5.70 dB |
-| tt, 85 C | 0.04 | 4.40 dB | 0.55 | 2.2 | 11.52 dB | 4.81 dB |
-| slow_hot | 0.2 | 5.13 dB | 0.55 | 1.9 | 8.30 dB | 2.65 dB |
+| corner | geometry | J at least NFmin | least NFmin | highest J within 0.3 dB of it | J at peak Gmax | peak Gmax | MAG at that J |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | noise, 4 x Nx = 2 | 0.2 | 3.70 dB | 0.55 | 2.6 | 12.67 dB | 5.70 dB |
+| tt, 27 C | gain, 3 x Nx = 1 | 0.2 | 3.73 dB | 0.65 | 2.6 | 12.68 dB | 5.93 dB |
+| tt, 85 C | noise, 4 x Nx = 2 | 0.04 | 4.40 dB | 0.55 | 2.2 | 11.52 dB | 4.81 dB |
+| tt, 85 C | gain, 3 x Nx = 1 | 0.2 | 4.45 dB | 0.55 | 2.2 | 11.50 dB | 4.97 dB |
+| slow_hot | noise, 4 x Nx = 2 | 0.2 | 5.13 dB | 0.55 | 1.9 | 8.30 dB | 2.65 dB |
+| slow_hot | gain, 3 x Nx = 1 | 0.25 | 5.21 dB | 0.55 | 1.9 | 8.16 dB | 2.65 dB |
 
-NFmin in this model is flat at low density and has no sharp minimum. It stays within 0.3 dB of its least value up to 0.55 mA/Nx at all three corners, while U falls below 1 at 0.1 mA/Nx and under at tt and at 0.25 mA/Nx and under at slow_hot. The noise density is therefore taken as the highest density on that flat floor, and the noise stages run at 0.5 mA/Nx. Gmax peaks between 1.9 and 2.6 mA/Nx.
+NFmin in this model is flat at low density and has no sharp minimum. It stays within 0.3 dB of its least value up to 0.55 mA/Nx at every corner and geometry (0.65 mA/Nx for the gain geometry at tt), while U falls below 1 at 0.1 mA/Nx and under at tt and at 0.25 mA/Nx and under at slow_hot. The noise density is therefore taken as the highest density on that flat floor, and the noise stages run at 0.5 mA/Nx. Gmax peaks between 1.9 and 2.6 mA/Nx in both geometries. The gain stages run at 2.0 mA/Nx (6.0 mA on three stripes), between the slow_hot and the tt peak.
 
-The gain stages cannot reach that peak. The mirror ratio of 8 with a replica of one Nx = 1 instance fixes every stage at 8 stripes, so 6.0 mA gives 0.75 mA/Nx. The table lists what the stages get at their own densities, interpolated from the same sweep.
+The table lists what each stage gets at its own density, interpolated from the same sweep.
 
 | corner | stage | J (mA/Nx) | NFmin | Zopt | Gmax | MAG |
 |---|---|---|---|---|---|---|
 | tt | noise | 0.5 | 3.90 dB | 21.1 + j20.3 ohm | 10.42 dB | 4.01 dB |
-| tt | gain | 0.75 | 4.13 dB | 21.3 + j18.4 ohm | 11.37 dB | 4.69 dB |
+| tt | gain | 2.0 | 5.12 dB | 50.3 + j32.5 ohm | 12.62 dB | 5.87 dB |
 | tt, 85 C | noise | 0.5 | 4.61 dB | 20.5 + j19.6 ohm | 9.04 dB | 3.07 dB |
-| tt, 85 C | gain | 0.75 | 4.86 dB | 20.7 + j17.7 ohm | 10.11 dB | 3.77 dB |
+| tt, 85 C | gain | 2.0 | 5.93 dB | 48.9 + j31.5 ohm | 11.46 dB | 4.93 dB |
 | slow_hot | noise | 0.5 | 5.36 dB | 20.7 + j18.2 ohm | 5.52 dB | 1.18 dB |
-| slow_hot | gain | 0.75 | 5.63 dB | 20.8 + j16.7 ohm | 6.92 dB | 1.83 dB |
+| slow_hot | gain | 2.0 | 6.85 dB | 50.1 + j30.8 ohm | 8.14 dB | 2.65 dB |
 
-At the Gmax peak a gain stage would have about 1.0 dB more MAG at tt and 0.8 dB more at slow_hot. The six stages hold 26.1 dB of MAG at tt and 9.0 dB at slow_hot before any network loss, so the specification's 10 dB at slow_hot cannot be met by this chain as sized. The scratch network search of section 3 was repeated with gain stages of three Nx = 1 instances at 2 mA/Nx, whose replica would need a ratio of 3 and 2 mA per branch (about 4.5 mW more at tt). It predicted 16.8 dB at 180 GHz at tt against 12.7 dB, and an NF of 8.6 dB against 8.9 dB.
+The first cut ran the gain stages on eight stripes at 0.75 mA/Nx. The same sweep gives the gain geometry 4.79 dB of MAG there at tt and 1.76 dB at slow_hot, so the move to 2.0 mA/Nx adds about 1.1 dB a stage at tt and 0.9 dB at slow_hot, at the cost of about 1 dB more NFmin. The six stages now hold 29.6 dB of MAG at tt and 11.5 dB at slow_hot before any network loss. Seven networks of about 1 dB each leave slow_hot short of the specification's 10 dB.
 
 ## 2. Stage sizing
 
-The table lists the parts of one stage. The noise and gain stages differ only in their current, their sense resistor and their coupling cap.
+The table lists the parts of one stage of each kind.
 
-| part | devices | value | reason |
+| part | noise stage (ncore) | gain stage (gstage) | reason |
 |---|---|---|---|
-| amplifier | 4 x npn13G2 Nx = 2 | 8 stripes | 8 times the replica's area, at 0.5 or 0.75 mA/Nx |
-| replica | 1 x npn13G2 Nx = 1 | 1/8 of the stage | separate instance, diode-connected through N R_B |
-| base feed R_B | 1 rppd, 0.5 um x 2 um | 1.16 kohm | D = I_C R_B / beta, 14 mV (noise) and 21 mV (gain) by hand at a beta of 330 |
-| replica feed N R_B | 8 rppd units in series | 9.25 kohm | same drop as the stage's base feed |
-| replica degeneration | 8 rsil units in parallel, 2 um x 8 um | 4.0 ohm | 8 times the 0.5 ohm emitter return |
-| sense resistor | 2 (noise) or 3 (gain) rsil units in parallel | 16.1 or 10.7 ohm | 2 mA per unit, V_N = 64.4 mV |
-| rail decoupling | cap_cmim, 30 um x 30 um | 1.36 pF | 0.65 ohm at 180 GHz, by hand |
-| coupling cap | cap_cmim, 7.8 to 15.7 um square | 92 to 373 fF | Q-10 feed resistance under 1 ohm |
-| keep-alive | sg13_lv_pmos, 0.15 um x 10 um, gate on EN | about 0.5 uA | see below |
-| wire loads | C on the base and collector nodes | 3 fF each | estimates until ncore is drawn |
+| amplifier | 4 x npn13G2 Nx = 2, 4.0 mA | 3 x npn13G2 Nx = 1, 6.0 mA | densities of section 1 |
+| replica | 1 x npn13G2 Nx = 1, 0.5 mA | 1 x npn13G2 Nx = 1, 0.75 mA | separate instance, current ratio N = 8 |
+| base feed R_B | 1 rppd, 0.5 um x 2 um, 1.16 kohm | the same | D = I_C R_B / beta, 14 mV (noise) and 21 mV (gain) by hand at a beta of 330 |
+| replica feed N R_B | 8 rppd units in series, 9.25 kohm | the same | same drop as the stage's base feed |
+| replica degeneration | 8 rsil units in parallel, 4.0 ohm | 2.875 rsil units, 92.6 ohm | 8 times the 0.5 ohm emitter return (noise), density offset (gain) |
+| sense resistor | 2 rsil units in parallel, 16.1 ohm | 3 rsil units in parallel, 10.7 ohm | 2 mA per unit, V_N = 64.4 mV |
+| rail decoupling | cap_cmim, 30 um x 30 um, 1.36 pF | the same | 0.65 ohm at 180 GHz, by hand |
+| coupling cap | cap_cmim, 101, 400 and 398 fF | cap_cmim, 201 fF | section 3 |
+| keep-alive | sg13_lv_pmos, 0.15 um x 10 um, gate on EN | the same | about 0.5 uA, see below |
+| wire loads | C of 3 fF on the base and collector nodes | the same | estimates until the block is drawn |
 
-The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of a disabled gstage alone (schematic, tt) gives 4.2 uA in the stage. No switch sits in the branch or in the signal path.
+The rsil unit is 2 um x 8 um (32.2 ohm at tt). The gain stage's degeneration is two units in series followed by one unit in parallel with seven in series.
 
-An operating point of the whole macro at tt (a scratch copy of the noise deck with `op`) gives 4.06 to 4.07 mA in the noise stages and 6.02 to 6.07 mA in the gain stages, read across the sense resistors, with every branch current supplied by irefdist. The collectors sit at 1.04 to 1.13 V, because the coil models keep their Q-12 series resistance at DC.
+The gain stage keeps the branch current of 0.75 mA and the ratio of 8, so its replica runs at 3/8 of the stage's density and must drop the difference of the two base-emitter voltages on its emitter. That difference is Vt ln(8/3) = 25 mV, plus the stage's 3 mV emitter return, plus the larger internal ohmic drops of a stripe at 2 mA, and the last term is the largest. An operating point of gstage alone fed from an ideal 0.75 mA branch (scratch deck, schematic, tt) needs about 90 ohm, or 66 mV, for 6.0 mA, and the unit count was then set on the bias bench. The rsil value rises nearly in proportion to absolute temperature, like Vt, but the ohmic part does not track it. The same scratch operating point gives 5.45 mA at slow_cold, 5.81 mA at slow_hot and 6.47 mA at fast_cold against 6.11 mA at tt, with the branch held at 0.75 mA. That is -11 % to +6 % of the tt current over those corners, against 8 % for every corner effect together in the window budget, and the bias bench has not yet been run at those corners.
+
+The degeneration also costs headroom. The replica node sits at 0.938 V at tt (bias bench) and at 0.989 V at slow_cold with VCC at 1.08 V (scratch operating point), which leaves 91 mV for the branch PMOS against the 100 mV that it needs to saturate at -20 C.
+
+The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of a disabled gstage alone (scratch deck, schematic, tt) gives 1.6 uA in the stage. No switch sits in the branch or in the signal path.
+
+The bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0`, schematic) reads each stage's current from its sense drop, with every branch current supplied by irefdist. The table lists its result.
+
+| stage | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| current over nominal | 1.015 | 1.014 | 1.017 | 0.993 | 0.989 | 0.998 |
+| replica node (V) | 0.852 | 0.852 | 0.852 | 0.938 | 0.938 | 0.938 |
+
+The same run gives a window margin of 33.5 %. With the 20 fixed-seed mismatch samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, schematic), the gain stages' current ratios spread from 0.87 to 1.30 and window_margin_pct was at least 5.5 % (sample 10, where stages 3 and 6 ran at 1.29 and 1.30 of nominal). A transient of the whole macro at tt (scratch copy of the power deck, schematic) puts the collectors at 1.10 to 1.12 V in the noise stages and at 1.04 to 1.12 V in the gain stages, against bases at 0.846 and 0.923 V. The coil models keep their Q-12 series resistance at DC, so most of a collector's current returns through its series line and the next stage's base-side coil. Stage 5's collector sits lowest, because the base-side coil after it is 264 pH.
 
 ## 3. Interstage networks
 
@@ -56,19 +73,21 @@ Every network is a shunt coil at the collector to that stage's local rail, a ser
 
 The models state their loss at 180 GHz. A line is a pi section (C/2, L, C/2) with series resistance for Q 15. A coil is an L with series resistance for Q 12 and 1 fF to VSS at each end. Each coupling cap is fed through a resistance that gives it Q 10, because the kit's cap_cmim holds only 55 milliohm. Note that the coil's shunt capacitance does not grow with L, which flatters the largest coils.
 
-The element values were found by a least-cost search in a scratch script, which is not kept in the project. It cascaded the two-port data of one stage of each kind (ngspice .ac at tt, schematic) with the same passive models, and cascaded noise from each stage's fitted noise parameters. The search maximised the least S21 from 150 to 205 GHz and penalised a droop over 2.2 dB below the peak of the whole 1 to 300 GHz sweep, S11 over -10 dB, S22 over -10 dB, mu under 1.1 and NF over 8 dB. The low-frequency gain of the stages is the main constraint, because each stage gives about 11 dB more S21 at 40 GHz than at 180 GHz. The small base-side coils of the input and of networks 1 to 2 and 3 to 4 (10 to 36 pH) remove it. The table lists the values in blocks/nutgbandamp.spice.
+The element values of the whole chain were found together by a least-cost search in a scratch script, which is not kept in the project. It cascaded the two-port data of one stage of each kind (ngspice .ac at tt, schematic, the gain stage fed from an ideal 0.75 mA branch) with the same passive models, and cascaded noise from each stage's noise parameters fitted to eight .noise runs. The search maximised the least S21 from 150 to 205 GHz. It penalised a droop over 2.2 dB below the peak of the whole 1 to 300 GHz sweep, S11 or S22 over -10 dB, mu under 1.17, NF at 180 GHz over 7 dB, any gain below 140 GHz within 0.5 dB of the in-band peak, and every interstage network that dissipates more than 0.45 dB at 180 GHz between its real terminations. The low-frequency gain of the stages is the main constraint, and small base-side coils remove it. The table lists the values in blocks/nutgbandamp.spice with each network's dissipation at 180 GHz from the same cascade.
 
-| network | collector or port coil (pH) | series line L (pH), Z0 (ohm) | base-side coil (pH) | coupling cap (fF) |
-|---|---|---|---|---|
-| input | 396 (RFIN to VSS) | 1.0, 90 | 23.2 (to VSS) | 92 |
-| 1 to 2 | 280 | 20.5, 90 | 36.4 | 373 |
-| 2 to 3 | 390 | 22.1, 90 | 81.9 | 328 |
-| 3 to 4 | 80.1 | 4.7, 72 | 10.3 | 115 |
-| 4 to 5 | 500 | 21.5, 45 | 107 | 115 |
-| 5 to 6 | 323 | 21.5, 35 | 317 | 115 |
-| output | 28.6 | 21.7, 82 | 400 (RFOUT to VSS) | 368 |
+| network | collector or port coil (pH) | series line L (pH), Z0 (ohm) | base-side coil (pH) | coupling cap (fF) | loss at 180 GHz |
+|---|---|---|---|---|---|
+| input | 223 (RFIN to VSS) | 1.0, 90 | 24.0 (to VSS) | 101 | 1.04 dB |
+| 1 to 2 | 484 | 17.7, 77 | 33.8 | 400 | 0.77 dB |
+| 2 to 3 | 500 | 20.7, 59 | 88.9 | 398 | 0.86 dB |
+| 3 to 4 | 117 | 28.4, 90 | 299 | 201 | 1.00 dB |
+| 4 to 5 | 321 | 13.0, 53 | 12.3 | 201 | 2.15 dB |
+| 5 to 6 | 388 | 33.9, 56 | 264 | 201 | 0.91 dB |
+| output | 90.4 | 38.6, 75 | 72.4 (RFOUT to VSS) | 251 | 1.17 dB |
 
-The cascade predicted 12.7 dB at 180 GHz and an NF of 8.90 dB, against 12.6 dB and 9.00 dB from ngspice on the whole macro.
+No interstage network reaches the 0.4 dB that the slow corner needs. A second search with four times the weight on network loss brought them to 0.71 to 1.53 dB, but it gave 0.8 dB less S21 and 0.3 dB more NF at tt. A third with every coupling cap at 160 fF or more gave 0.7 dB less S21 and 0.1 dB more NF. Neither was kept. The first cap's Q-10 feed resistance is 0.88 ohm and the others stay under 0.45 ohm.
+
+The cascade predicted 16.9 dB at 180 GHz and an NF of 8.92 dB, against 16.46 dB and 9.01 dB from ngspice on the whole macro. Two scratch re-extractions of the gain stage account for part of the gap. At the macro's 5.94 mA the cascade gives 16.8 dB, and with every gain stage's collector also lowered to stage 5's 1.04 V it gives 16.6 dB.
 
 ## 4. Results at tt
 
@@ -76,16 +95,29 @@ The table lists the figures of the whole macro on the schematic at tt (1.2 V, 27
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| S21 at 180 GHz | 12.61 dB | 10 dB min | sparam |
-| S21 droop, 150 to 205 GHz | 2.31 dB | 3 dB max | sparam |
-| S21 droop, 140 to 220 GHz | 5.63 dB | 3 dB max (stretch) | sparam |
-| S11, worst from 150 to 205 GHz | -9.74 dB | -7 dB max | sparam |
-| S22, worst from 150 to 205 GHz | -10.1 dB | none | sparam (from sp1.dat and sp2.dat) |
-| mu, least from 1 to 300 GHz | 1.27 | 1.05 min | sparam |
-| NF at 180 GHz | 9.00 dB | 8 dB max (stretch) | noise |
-| DC power | 42.4 mW | 50 mW max | power |
-| tone gain at 180 GHz | 12.55 dB | 10 dB min | tone |
-| detector rise at -35 dBm | 13.97 mV | 10 mV min | tone |
-| ring-down after a kick | -126 dB | -20 dB max | kick |
+| S21 at 180 GHz | 16.46 dB | 10 dB min | sparam |
+| S21 droop, 150 to 205 GHz | 2.23 dB | 3 dB max | sparam |
+| S21 droop, 140 to 220 GHz | 5.18 dB | 3 dB max (stretch) | sparam |
+| S11, worst from 150 to 205 GHz | -10.31 dB | -7 dB max | sparam |
+| S22, worst from 150 to 205 GHz | -9.80 dB | none | sparam (from sp1.dat and sp2.dat) |
+| mu, least from 1 to 300 GHz | 1.26 | 1.05 min | sparam |
+| NF at 180 GHz | 9.01 dB | 8 dB max (stretch) | noise |
+| DC power | 42.1 mW | 50 mW max | power |
+| tone gain at 180 GHz | 16.38 dB | 10 dB min | tone |
+| detector rise at -35 dBm | 33.30 mV | 10 mV min | tone |
+| ring-down after a kick | -148 dB | -20 dB max | kick |
 
-S21 peaks at 12.6 dB near 180 GHz and stays above 10.3 dB from 150 to 205 GHz. The stretch rows for NF and for the 140 to 220 GHz droop are not met. A breakdown of the same .noise run at 180 GHz puts 29 % of the output noise in stage 1, 48 % in stages 2 to 6 and 13 % in the source, because each stage gives only about 2 dB in band, so the later stages are not masked. Only tt was run. The slow_hot figures will fall short of the specification, since the stages' MAG alone adds up to 9.0 dB there (section 1).
+S21 peaks at 16.5 dB at 176 GHz and stays above 14.2 dB from 150 to 205 GHz. Below the band it stays under the in-band peak (15.6 dB at 120 GHz). The stretch rows for NF and for the 140 to 220 GHz droop are not met. The NF did not fall with the higher gain, because the gain stages' NFmin rose by about 1 dB at their new density and the input network alone dissipates 1.0 dB at 180 GHz.
+
+The sparam and noise benches were also run once at slow_hot for the record, with the same command and `--corner slow_hot`, and the networks were not tuned for it. The table lists the result on the schematic.
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| S21 at 180 GHz | 0.19 dB | 10 dB min | sparam |
+| S21 droop, 150 to 205 GHz | 4.27 dB | 3 dB max | sparam |
+| S21 droop, 140 to 220 GHz | 6.77 dB | 3 dB max (stretch) | sparam |
+| S11, worst from 150 to 205 GHz | -10.37 dB | -7 dB max | sparam |
+| mu, least from 1 to 300 GHz | 1.26 | 1.05 min | sparam |
+| NF at 180 GHz | 16.18 dB | 10 dB max | noise |
+
+At slow_hot S21 peaks at 1.95 dB near 101 GHz, below the band, so the stagger is not centred for that corner. A stage and its network give about 0 dB there on average, so the later stages' noise is not masked. The specification's gain, droop and noise rows are missed at slow_hot by a wide margin. Only tt and these two slow_hot runs were made.
