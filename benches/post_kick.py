@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from nutmeas import MeasurementError
+from nutmeas import run_post
 from nutmeas.kick import ring_db
 from nutmeas.tone import check_uniform
 from nutmeas.wrdata import need, read_table, run_file
@@ -30,7 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"post_kick: {error}")
+    run_post("post_kick", main)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, run_post
 from nutmeas.noiseparams import noise_factor_from_inoise
 from nutmeas.sweep import index_at
 from nutmeas.wrdata import environment_number, need, read_table, run_file
@@ -32,7 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"post_noise: {error}")
+    run_post("post_noise", main)

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from nutmeas import MeasurementError
+from nutmeas import run_post
 from nutmeas.sparam import figures, load_network
 from nutmeas.wrdata import run_file
 
@@ -18,7 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"post_sparam: {error}")
+    run_post("post_sparam", main)

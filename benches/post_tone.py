@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, run_post
 from nutmeas.tone import check_uniform, detector_rise, gain_db
 from nutmeas.wrdata import need, read_table, run_file
 
@@ -39,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"post_tone: {error}")
+    run_post("post_tone", main)

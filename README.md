@@ -32,7 +32,25 @@ The table lists the blocks and their files.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/nutgbandamp.toml` (the last step of `make test`) on the schematic of every block, with the lines and coils as lumped models. No block is drawn yet, so no figure is from an extracted layout, and no figure is from a model. The corners are tt (1.2 V, 27 C), slow_cold (ss, hbt wcs, 1.08 V, -20 C), slow_hot (ss, hbt wcs, 1.08 V, 85 C) and fast_cold (ff, hbt bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`.
+
+| figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| S21 at 180 GHz | at least 10 dB | 16.46 dB | 9.15 dB (unmet) | 0.19 dB (unmet) | 32.71 dB | sparam |
+| S21 droop below the peak, 150 to 205 GHz | at most 3 dB | 2.23 dB | 2.70 dB | 4.27 dB (unmet) | 2.45 dB | sparam |
+| S21 droop below the peak, 140 to 220 GHz (stretch) | at most 3 dB | 5.18 dB | 5.56 dB | 6.77 dB | 5.17 dB | sparam |
+| worst S11, 150 to 205 GHz | at most -7 dB | -10.31 dB | -9.93 dB | -10.37 dB | -9.55 dB | sparam |
+| least mu, 1 to 300 GHz | at least 1.05 | 1.262 | 1.255 | 1.258 | 1.270 | sparam |
+| noise figure at 180 GHz, a .noise estimate | at most 10 dB at slow_hot | 9.01 dB (stretch of 8 dB unmet) | | 16.18 dB (unmet) | | noise |
+| DC power | at most 50 mW at tt | 42.08 mW | | | | power |
+| tone gain at 180 GHz, -35 dBm from 50 ohm | at least 10 dB at tt | 16.38 dB | | | | tone |
+| detector rise at -35 dBm | at least 10 mV | 33.30 mV | 6.39 mV (unmet) | 0.65 mV (unmet) | 602.1 mV | tone |
+| self-test flags passing | all 7 | 7 | 7 | 7 | 7 | selftest |
+| least window margin, 20 mismatch samples | at least 0 % | 5.47 % (worst sample) | | | | bias |
+| least window margin, no mismatch | at least 0 % | 33.6 % | 21.3 % | 29.2 % | 29.2 % | bias |
+| ring-down after a 2 ps kick | at most -20 dB | -147.8 dB | -145.1 dB | -126.6 dB | -125.8 dB | kick |
+
+The chain falls short at the slow corners because the stages' maximum available gain at 180 GHz drops from 26 dB in all at tt to 11.5 dB at slow_hot (density sweep, doc/design_notes.md), before the networks lose 0.8 to 2.2 dB each. The model, the logic's Icarus bench, reset test and flow, the layout of the noise core and the planted faults are not built yet.
 
 ## 3. Use
 

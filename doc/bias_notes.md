@@ -67,7 +67,7 @@ The largest offset, three sigma of 1.3 mV, is 6 % of V_N, against the 5 % share 
 
 ## 5. Bias bench at tt
 
-The bias testbench holds the whole macro in normal mode with CEN also high. The enables rise through kit buffers 50 ns into a 1.5 us transient, and every figure is an average over its last 200 ns. A stage current is its sense drop divided by the resistance of a separate rsil unit that carries 2 mA in the bench, and the window margin is the least distance of any sense drop or the DTAP drop from either threshold, in percent of the ladder's own V_N. The table lists the figures from `signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0` on the schematic.
+The bias testbench holds the whole macro in normal mode with CEN also high. The enables are driven high through kit buffers from the start of a 1.5 us transient, and every figure is an average over its last 200 ns. A stage current is its sense drop divided by the resistance of a separate rsil unit that carries 2 mA in the bench, and the window margin is the least distance of any sense drop or the DTAP drop from either threshold, in percent of the ladder's own V_N. The table lists the figures from `signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0` on the schematic.
 
 | figure | value |
 |---|---|
@@ -90,7 +90,7 @@ Three further scratch copies of the bench (schematic, tt, outputs read at 1.15 u
 | detector alone enabled, SEL7 high | high | high |
 | no stage enabled, SEL1 high | low | high |
 
-With the 20 fixed-seed mismatch samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, schematic), window_margin_pct ranged from 5.5 % (sample 10, where stage 3 ran at 1.285 of nominal) to 26.9 %. Over those samples the stage current ratios spread from 0.79 to 1.29 and the DTAP drop from 56.6 to 77.5 mV. The stage spread is set by the HBT area mismatch of the stages and their replicas in ncore and gstage.
+With the 20 fixed-seed mismatch samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, schematic, with the gain stages at 2.0 mA/Nx and the enables high from the start), window_margin_pct ranged from 5.5 % (sample 10, where stage 3 ran at 1.29 and stage 6 at 1.30 of nominal) to 27.0 %. Over those samples the gain stages spread from 0.87 to 1.30 of nominal. The stage spread is set by the HBT area mismatch of the stages and of their single-instance replicas in ncore and gstage.
 
 ## 6. Open items
 

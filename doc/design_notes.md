@@ -52,7 +52,7 @@ The table lists the parts of one stage of each kind.
 
 The rsil unit is 2 um x 8 um (32.2 ohm at tt). The gain stage's degeneration is two units in series followed by one unit in parallel with seven in series.
 
-The gain stage keeps the branch current of 0.75 mA and the ratio of 8, so its replica runs at 3/8 of the stage's density and must drop the difference of the two base-emitter voltages on its emitter. That difference is Vt ln(8/3) = 25 mV, plus the stage's 3 mV emitter return, plus the larger internal ohmic drops of a stripe at 2 mA, and the last term is the largest. An operating point of gstage alone fed from an ideal 0.75 mA branch (scratch deck, schematic, tt) needs about 90 ohm, or 66 mV, for 6.0 mA, and the unit count was then set on the bias bench. The rsil value rises nearly in proportion to absolute temperature, like Vt, but the ohmic part does not track it. The same scratch operating point gives 5.45 mA at slow_cold, 5.81 mA at slow_hot and 6.47 mA at fast_cold against 6.11 mA at tt, with the branch held at 0.75 mA. That is -11 % to +6 % of the tt current over those corners, against 8 % for every corner effect together in the window budget, and the bias bench has not yet been run at those corners.
+The gain stage keeps the branch current of 0.75 mA and the ratio of 8, so its replica runs at 3/8 of the stage's density and must drop the difference of the two base-emitter voltages on its emitter. That difference is Vt ln(8/3) = 25 mV, plus the stage's 3 mV emitter return, plus the larger internal ohmic drops of a stripe at 2 mA, and the last term is the largest. An operating point of gstage alone fed from an ideal 0.75 mA branch (scratch deck, schematic, tt) needs about 90 ohm, or 66 mV, for 6.0 mA, and the unit count was then set on the bias bench. The rsil value rises nearly in proportion to absolute temperature, like Vt, but the ohmic part does not track it. The same scratch operating point gives 5.45 mA at slow_cold, 5.81 mA at slow_hot and 6.47 mA at fast_cold against 6.11 mA at tt, with the branch held at 0.75 mA. That is -11 % to +6 % of the tt current over those corners, against 8 % for every corner effect together in the window budget. In the whole macro, where irefdist also moves, the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic) gives the gain stages 0.77 of nominal at slow_cold, 0.90 at slow_hot and 1.09 to 1.11 at fast_cold, against 0.89 to 0.95 and 1.08 for the noise stages. The window moves with irefdist, so the least window margin there is still 21.3 % (slow_cold), but the low gain-stage current at slow_cold costs gain.
 
 The degeneration also costs headroom. The replica node sits at 0.938 V at tt (bias bench) and at 0.989 V at slow_cold with VCC at 1.08 V (scratch operating point), which leaves 91 mV for the branch PMOS against the 100 mV that it needs to saturate at -20 C.
 

@@ -23,3 +23,20 @@ Each entry names the failure as it was met, its cause and the fix. Figures are f
 |---|---|---|
 | The sequencer never left reset under d_cosim, and DONE read high throughout. | d_cosim lists a vector's most significant bit first, so the clock sat on INHI's bit. | The bench lists every vector from its top bit down. |
 | The self-test deck stopped with "ambiguous output redirect". | In a control block `>` redirects output and is no comparison. | The comparisons use `gt`. |
+
+## 3. RF chain
+
+| failure | cause | fix |
+|---|---|---|
+| Stage 1 drew 28 mA at a collector of 0.09 V and S21 read -8.3 dB. | The base-side interstage coil returned to VSS while the series line carried the previous collector's DC. | That coil returns to the previous stage's rail VCCk. |
+| passives.spice did not load. | `pi` is not defined in ngspice parameter expressions. | The file defines its own constant. |
+| The noise fit at the B1 port gave a negative Rn and F near 13 dB in the density sweep. | The coupling cap's outer plate floated at DC in the source-pull deck. | A DC choke at the port in the sweep deck. |
+| The density reader failed on its own output. | `wrdata` with `appendwrite` repeats the header line. | The reader keeps numeric lines only. |
+| Gmax came out as a complex number at low density. | U falls below 1 there. | Gmax is NaN where U < 1. |
+| A network search predicted an NF of 6.0 dB against 9.5 dB from .noise. | The search ignored the noise of the later stages, each of which gives only 2 to 3 dB in band. | Noise correlation matrices are cascaded through every stage and passive, now within 0.2 dB of .noise. |
+| A hand-tuned start gave 55 dB of S21 at 40 GHz. | Each stage has about 11 dB more gain at 40 GHz than at 180 GHz. | Small base-side coils, and the search costs droop against the peak of the whole 1 to 300 GHz sweep. |
+| A power measure outside the run printed 0 instead of failing, in a scratch deck. | ngspice keeps a failed measure's old value. | power.sp starts every measure from a sentinel and checks it. |
+| The gain stages could not sit at the density of peak Gmax in the first cut. | A mirror ratio of 8 with an Nx = 1 replica fixed every stage at 8 stripes, 0.75 mA/Nx at 6 mA. | Three Nx = 1 instances at 2.0 mA/Nx and a replica at 3/8 of that density, S21 at tt from 12.6 to 16.5 dB. |
+| The density-shifted replica with 38 ohm of degeneration set the gain stage at 3.9 mA. | The stage's internal ohmic drops at 2 mA/Nx were far larger than estimated. | 2.875 rsil units (92.6 ohm), tuned in the whole macro to 0.99 to 1.00 of nominal at tt. |
+| A replica tuned against an ideal 0.75 mA source set its stage 3 to 4 % low in the macro. | The branch current from irefdist differs from the ideal source by its drain-voltage error. | The degeneration was tuned in the whole macro. |
+| The slow_cold operating point of some benches converged only through ngspice's transient fallback, and one mismatch sample of the bias bench failed to converge with every branch off. | Zero-current npn13G2 instances and long rppd feed chains make the off-state operating point hard. | The bias bench holds the enables high from the start; the slow_cold notes stay open. |
