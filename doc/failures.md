@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`, as each row says. No figure here is from a model or an extracted layout.
+Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`. Not every row names which of the two; no figure here is from a model or an extracted layout.
 
 ## 1. Bias distribution and self-test path
 
