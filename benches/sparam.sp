@@ -15,6 +15,7 @@ IREF_SINK iref   0      DC 50u
 *-------------------------------------------------------------------------------
 * ports: 1 V EMF behind 50 ohm
 *-------------------------------------------------------------------------------
+* Each run also writes both EMFs, so that the loader can tell which port it drove.
 VP1       port1  0      dc 0 ac 1
 RP1       port1  rfin   50
 VP2       port2  0      dc 0 ac 0
@@ -35,11 +36,11 @@ set wr_singlescale
 set wr_vecnames
 
 ac lin 300 1e9 300e9
-wrdata sp1.dat v(rfin) v(rfout)
+wrdata sp1.dat v(rfin) v(rfout) v(port1) v(port2)
 
 alter vp1 acmag = 0
 alter vp2 acmag = 1
 ac lin 300 1e9 300e9
-wrdata sp2.dat v(rfin) v(rfout)
+wrdata sp2.dat v(rfin) v(rfout) v(port1) v(port2)
 .endc
 .end

@@ -1,10 +1,19 @@
 #-------------------------------------------------------------------------------
 # __init__.py  NutGbandAmp measurement package
 #-------------------------------------------------------------------------------
+import numpy as np
 
 
 class MeasurementError(ValueError):
     """An input that cannot give a figure: missing, garbled, truncated or out of range."""
+
+
+def require_finite(name, *values):
+    """Refuses NaN and infinity in any argument, so that no figure is made from them."""
+    for value in values:
+        array = np.asarray(value)
+        if array.dtype == object or not np.all(np.isfinite(array)):
+            raise MeasurementError(f"{name}: an input holds NaN or infinity")
 
 
 def run_post(name, main):

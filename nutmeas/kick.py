@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 import numpy as np
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, require_finite
 
 # least response just after the kick that counts as one
 MIN_RESPONSE = 1e-6
@@ -15,6 +15,7 @@ def detrended_rms(time, values, t_start, t_stop):
     The fit removes the slow bias drift that the kick leaves through the
     coupling caps, so only ringing counts.
     """
+    require_finite("detrended_rms", time, values, t_start, t_stop)
     inside = (time >= t_start) & (time <= t_stop)
     if np.count_nonzero(inside) < 8:
         raise MeasurementError(
@@ -32,6 +33,7 @@ def ring_db(time, output, t_kick, window):
     A stable chain rings down, giving a large negative figure; an oscillation
     that the kick starts or keeps gives 0 dB or more.
     """
+    require_finite("ring_db", time, output, t_kick, window)
     t_end = time[-1]
     if not (time[0] <= t_kick and window > 0):
         raise MeasurementError("kick time or window is not usable")

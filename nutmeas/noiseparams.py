@@ -3,9 +3,12 @@
 #-------------------------------------------------------------------------------
 import numpy as np
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, require_finite
 
-BOLTZMANN = 1.380649e-23
+# ngspice 45 computes thermal noise with this value, not the exact 1.380649e-23.
+# Taking the source's 4kTR out with another value leaves F just under 1 for a
+# lossless network away from 290 K.
+BOLTZMANN = 1.38064852e-23
 T0 = 290.0
 KELVIN = 273.15
 
@@ -17,19 +20,24 @@ def noise_factor_from_inoise(inoise, temp_c, r_source=50.0):
     which is taken out before the rest is referred to T0. For a complex source
     impedance, r_source is its real part.
     """
+    require_finite("noise_factor_from_inoise", inoise, temp_c, r_source)
     t = temp_c + KELVIN
+    if t <= 0 or r_source <= 0:
+        raise MeasurementError(f"temperature {temp_c:g} C or source {r_source:g} ohm is not usable")
     inoise = np.asarray(inoise, dtype=float)
     return 1 + (inoise ** 2 - 4 * BOLTZMANN * t * r_source) / (4 * BOLTZMANN * T0 * r_source)
 
 
 def admittance_from_gamma(gamma, z0=50.0):
     gamma = np.asarray(gamma, dtype=complex)
+    require_finite("admittance_from_gamma", gamma, z0)
     return (1 - gamma) / (1 + gamma) / z0
 
 
 def noise_factor(fmin, rn, yopt, ys):
     """F = Fmin + (Rn / Gs) |Ys - Yopt|^2."""
     ys = np.asarray(ys, dtype=complex)
+    require_finite("noise_factor", fmin, rn, yopt, ys)
     return fmin + rn / ys.real * abs(ys - yopt) ** 2
 
 

@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 import numpy as np
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, require_finite
 
 FREQUENCY_TOLERANCE = 1e-6
 
@@ -11,6 +11,7 @@ FREQUENCY_TOLERANCE = 1e-6
 def index_at(frequency, f):
     """Index of exactly f in the sweep; a neighbouring point is never taken instead."""
     frequency = np.asarray(frequency, dtype=float)
+    require_finite("frequency", frequency, f)
     index = int(np.argmin(abs(frequency - f)))
     if abs(frequency[index] - f) > FREQUENCY_TOLERANCE * f:
         raise MeasurementError(f"the sweep has no point at {f / 1e9:g} GHz")

@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 import numpy as np
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, require_finite
 
 GAIN_CYCLES = 20
 SLICE_FRACTION = 0.15
@@ -14,6 +14,7 @@ PURE_TONE = 0.99
 
 
 def check_uniform(time):
+    require_finite("time", time)
     step = np.diff(time)
     if step.size < 2 or np.any(step <= 0):
         raise MeasurementError("time does not rise")
@@ -32,6 +33,7 @@ def integral(time, values, t_start, t_stop):
     The ends fall between samples whenever a cycle is not a whole number of
     steps, so they are interpolated rather than rounded to the nearest sample.
     """
+    require_finite("integral", time, values, t_start, t_stop)
     if t_start < time[0] or t_stop > time[-1] or t_stop <= t_start:
         raise MeasurementError(
             f"window {t_start:.4g} to {t_stop:.4g} s lies outside the run "
@@ -64,6 +66,7 @@ def whole_cycles(duration, f0):
 
 def gain_db(time, source, output, f0, t_on, cycles=GAIN_CYCLES):
     """20 log10 (2 |Vout| / |Vsrc|) over the last whole cycles of the tone."""
+    require_finite("gain_db", time, source, output, f0, t_on)
     t_stop = time[-1]
     t_start = t_stop - cycles / f0
     if t_start < t_on:
@@ -86,6 +89,7 @@ def detector_rise(time, detector, f0, t_on):
     The two must agree within AGREEMENT of the rise, else the detector has not
     settled and no figure is given.
     """
+    require_finite("detector_rise", time, detector, f0, t_on)
     width = whole_cycles(SLICE_FRACTION * (time[-1] - t_on), f0)
     if width * f0 < MIN_CYCLES:
         raise MeasurementError(f"the tone window holds fewer than {MIN_CYCLES} cycles")

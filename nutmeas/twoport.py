@@ -4,14 +4,21 @@
 import numpy as np
 import skrf
 
+from nutmeas import MeasurementError, require_finite
+
 Z0 = 50.0
 
 
 def s_matrix(network_or_s):
     """S as an array of shape (..., 2, 2), from a Network or an array."""
     if isinstance(network_or_s, skrf.Network):
-        return network_or_s.s
-    return np.asarray(network_or_s, dtype=complex)
+        s = network_or_s.s
+    else:
+        s = np.asarray(network_or_s, dtype=complex)
+    if s.shape[-2:] != (2, 2):
+        raise MeasurementError(f"S has shape {s.shape}, not that of a two-port")
+    require_finite("S-parameters", s)
+    return s
 
 
 def _terms(network_or_s):
@@ -31,6 +38,7 @@ def s_from_port_voltages(v1_drive1, v2_drive1, v1_drive2, v2_drive2):
     """
     v1_drive1, v2_drive1, v1_drive2, v2_drive2 = (
         np.asarray(v, dtype=complex) for v in (v1_drive1, v2_drive1, v1_drive2, v2_drive2))
+    require_finite("port voltages", v1_drive1, v2_drive1, v1_drive2, v2_drive2)
     s = np.empty(v1_drive1.shape + (2, 2), dtype=complex)
     s[..., 0, 0] = 2 * v1_drive1 - 1
     s[..., 1, 0] = 2 * v2_drive1
@@ -91,6 +99,7 @@ def gmax_from_u(u):
     Broadband Sub-THz Low Noise Amplifier Design in Silicon, Section 2.3.5.
     """
     u = np.asarray(u, dtype=float)
+    require_finite("Mason's U", u)
     root = np.sqrt(np.where(u >= 1, u * (u - 1), np.nan))
     return (2 * u - 1) + 2 * root
 
@@ -100,17 +109,25 @@ def gmax(network_or_s, z0=Z0):
 
 
 def mag_msg(network_or_s):
-    """MAG = |S21/S12| (K - sqrt(K^2 - 1)) where K > 1, else MSG = |S21/S12|."""
+    """MAG = |S21/S12| / (K + sqrt(K^2 - 1)) where K > 1, else MSG = |S21/S12|.
+
+    The form K - sqrt(K^2 - 1) is the same value but cancels away its digits
+    at large K, the nearly unilateral two-ports of a density sweep.
+    """
     s11, s12, s21, s22 = _terms(network_or_s)
+    if np.any(s12 == 0):
+        raise MeasurementError("S12 is zero, so MAG and MSG are unbounded")
     k = rollet_k(network_or_s)
     ratio = abs(s21 / s12)
     root = np.sqrt(np.where(k > 1, k ** 2 - 1, 0.0))
-    return np.where(k > 1, ratio * (k - root), ratio)
+    return np.where(k > 1, ratio / (k + root), ratio)
 
 
 def db10(power_ratio):
+    require_finite("power ratio", power_ratio)
     return 10 * np.log10(power_ratio)
 
 
 def db20(amplitude):
+    require_finite("amplitude", amplitude)
     return 20 * np.log10(np.abs(amplitude))

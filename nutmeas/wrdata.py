@@ -2,10 +2,15 @@
 # wrdata.py  reader for ngspice wrdata tables
 #-------------------------------------------------------------------------------
 import os
+import re
 
 import numpy as np
 
 from nutmeas import MeasurementError
+
+# wrdata writes every number in full exponent form (1.0000000000e+09), so a
+# number in any shorter form was cut short.
+FULL_NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d{2,3}")
 
 
 def read_table(path, min_rows=1):
@@ -17,9 +22,12 @@ def read_table(path, min_rows=1):
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: missing")
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        text = handle.read()
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasurementError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: the last line is cut short (no line end)")
 
     header = [name.lower() for name in lines[0]]
     rows = lines[1:]
@@ -35,6 +43,10 @@ def read_table(path, min_rows=1):
         raise MeasurementError(f"{path}: not a number ({error})") from None
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds NaN or infinity")
+    for number, row in enumerate(rows, start=2):
+        for field in row:
+            if not FULL_NUMBER.fullmatch(field):
+                raise MeasurementError(f"{path}: line {number} holds {field!r}, a number cut short")
 
     return _columns(path, header, data)
 

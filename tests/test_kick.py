@@ -87,7 +87,7 @@ def write_kick(folder, time, output):
     with open(os.path.join(folder, "kick.dat"), "w") as handle:
         handle.write(" time v(src) v(rfout)\n")
         for t, v in zip(time, output):
-            handle.write(f" {t:.8e} 0.0 {v:.8e}\n")
+            handle.write(f" {t:.8e} {0:.8e} {v:.8e}\n")
 
 
 def run_post(folder, *arguments):
@@ -123,6 +123,14 @@ def test_post_without_output_vector_fails(tmp_path):
     with open(tmp_path / "kick.dat", "w") as handle:
         handle.write(" time v(src)\n")
         for t in time:
-            handle.write(f" {t:.8e} 0.0\n")
+            handle.write(f" {t:.8e} {0:.8e}\n")
     result = run_post(tmp_path, "--t-kick", str(T_KICK), "--window", str(WINDOW))
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_nan_output_fails():
+    time, output = ringing(tau=50e-12)
+    output = output.copy()
+    output[len(output) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        ring_db(time, output, T_KICK, WINDOW)

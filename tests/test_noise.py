@@ -89,6 +89,66 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
     assert nf_printed(run_post(tmp_path, 85)) == pytest.approx(NF_85C_DB, abs=1e-4)
 
 
+LOSSLESS_DECK = """lossless network noise
+.options temp={temp}
+V1 src 0 dc 0 ac 1
+RS src rfin 50
+L1 rfin mid 40p
+C1 mid 0 15f
+L2 mid rfout 25p
+RL rfout 0 50 noisy=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) V1 lin 3 179e9 181e9
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, text):
+    deck = folder / "noise.sp"
+    deck.write_text(text)
+    simulation = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=60)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+
+@pytest.mark.parametrize("temp_c", [-20, 27, 85])
+def test_ngspice_lossless_network_gives_unity(tmp_path, temp_c):
+    """Only the source makes noise, so F = 1 exactly at every temperature."""
+    run_ngspice(tmp_path, LOSSLESS_DECK.format(temp=temp_c))
+    assert nf_printed(run_post(tmp_path, temp_c)) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ngspice_cold_attenuator(tmp_path):
+    """A 6 dB pad at -20 C adds (L - 1) 253.15 / 290 to F."""
+    deck = LOSSLESS_DECK.format(temp=-20).replace(
+        "L1 rfin mid 40p\nC1 mid 0 15f\nL2 mid rfout 25p",
+        "R1 rfin 0 150\nR2 rfin rfout 37.5\nR3 rfout 0 150")
+    run_ngspice(tmp_path, deck)
+    expected = 10 * np.log10(1 + 3 * 253.15 / 290)
+    assert nf_printed(run_post(tmp_path, -20)) == pytest.approx(expected, abs=1e-4)
+
+
+def test_source_at_another_temperature_fails(tmp_path):
+    """A lossless network run at -20 C and read as if at 85 C gives F below 1, which is refused."""
+    run_ngspice(tmp_path, LOSSLESS_DECK.format(temp=-20))
+    result = run_post(tmp_path, 85)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "below 1 at 85 C" in result.stderr
+
+
+def test_nan_noise_fails():
+    with pytest.raises(MeasurementError, match="NaN"):
+        noise_factor_from_inoise(np.nan, 27.0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        noise_factor(FMIN, RN, YOPT, np.array([0.02 + 0.01j, np.nan]))
+
+
 #-------------------------------------------------------------------------------
 # Noise-parameter fit
 #-------------------------------------------------------------------------------
@@ -129,7 +189,7 @@ def test_fit_refuses_singular_points():
 
 @pytest.mark.parametrize("damage, reason", [
     ("missing", "missing"), ("no_180", "no point at 180 GHz"), ("garbled", "not a number"),
-    ("truncated", "fields"), ("no_temperature", "SIGNOFF_TEMP"), ("nan", "NaN")])
+    ("truncated", "cut short"), ("no_temperature", "SIGNOFF_TEMP"), ("nan", "NaN")])
 def test_post_fails_on_bad_input(tmp_path, damage, reason):
     path = tmp_path / "noise.dat"
     shutil.copy(os.path.join(CASES, "noise_attenuator_85c.dat"), path)

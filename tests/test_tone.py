@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from nutmeas import MeasurementError
-from nutmeas.tone import detector_rise, phasor
+from nutmeas.tone import detector_rise, gain_db, phasor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -121,7 +121,7 @@ def test_short_quiet_window_fails():
 #-------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("damage, reason", [
-    ("missing", "missing"), ("garbled", "not a number"), ("truncated", "fields"),
+    ("missing", "missing"), ("garbled", "not a number"), ("truncated", "cut short"),
     ("uneven_steps", "not uniform"), ("no_detector", "no vector v(det)"),
     ("no_arguments", "--f0"), ("tone_after_run", "outside the run"),
     ("short_quiet", "before the tone"), ("nan", "NaN"), ("wrong_frequency", "no clean tone"),
@@ -160,3 +160,22 @@ def test_post_fails_on_bad_input(tmp_path, damage, reason):
     assert result.returncode != 0
     assert result.stdout == ""
     assert reason in result.stderr
+
+
+@pytest.mark.parametrize("vector", ["time", "source", "output"])
+def test_nan_in_gain_inputs_fails(vector):
+    time = np.arange(0, 2e-9, 1 / (F0 * 40))
+    inputs = {"time": time, "source": np.sin(2 * np.pi * F0 * time),
+              "output": 3 * np.sin(2 * np.pi * F0 * time)}
+    inputs[vector] = inputs[vector].copy()
+    inputs[vector][-5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        gain_db(inputs["time"], inputs["source"], inputs["output"], F0, 0.0)
+
+
+def test_nan_in_detector_fails():
+    time = np.arange(0, 2e-9, 1 / (F0 * 40))
+    detector = np.where(time > T_ON, 0.41, 0.4)
+    detector[-3] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        detector_rise(time, detector, F0, T_ON)

@@ -106,13 +106,16 @@ def write_table(path, names, columns):
 
 
 def write_sparam(folder, stem, s):
-    """Port voltages of both runs: a 1 V EMF behind 50 ohm on one port, 50 ohm on the other."""
-    runs = {"sp1": ((1 + s[:, 0, 0]) / 2, s[:, 1, 0] / 2),
-            "sp2": (s[:, 0, 1] / 2, (1 + s[:, 1, 1]) / 2)}
-    names = ["frequency", "v(rfin)", "v(rfin)", "v(rfout)", "v(rfout)"]
-    for run, (v1, v2) in runs.items():
+    """Port voltages and EMFs of both runs: 1 V behind 50 ohm on one port, 50 ohm on the other."""
+    one, zero = np.ones(FREQUENCY.size), np.zeros(FREQUENCY.size)
+    runs = {"sp1": ((1 + s[:, 0, 0]) / 2, s[:, 1, 0] / 2, one, zero),
+            "sp2": (s[:, 0, 1] / 2, (1 + s[:, 1, 1]) / 2, zero, one)}
+    names = ["frequency", "v(rfin)", "v(rfin)", "v(rfout)", "v(rfout)",
+             "v(port1)", "v(port1)", "v(port2)", "v(port2)"]
+    for run, (v1, v2, emf1, emf2) in runs.items():
         write_table(os.path.join(folder, f"{stem}_{run}.dat"), names,
-                    [FREQUENCY, v1.real, v1.imag, v2.real, v2.imag])
+                    [FREQUENCY, v1.real, v1.imag, v2.real, v2.imag,
+                     emf1, zero, emf2, zero])
 
 
 def write_attenuator_noise(folder, stem, temp_c, loss=4.0, r_source=50.0):
