@@ -8,7 +8,7 @@ CONFIG  := signoff/nutgbandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all build tone test pytest signoff density clean
+.PHONY: all build tone test pytest signoff density crossed clean
 
 #-------------------------------------------------------------------------------
 # main job at tt
@@ -50,6 +50,25 @@ signoff: build
 
 density:
 	$(PYTHON) density/density.py
+
+# crossed corners, one run of each bench at each
+CROSSED_CORNERS := slow_cold_high fast_hot_low hbt_slow_res_fast hbt_fast_res_slow \
+                   hbt_slow_res_slow_cap_fast mos_sf_cold mos_fs_hot
+CROSSED_BENCHES := sparam noise bias power kick selftest tone
+CROSSED_RUNS    := $(foreach corner,$(CROSSED_CORNERS),\
+                     $(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench).$(corner).log))
+
+crossed: $(CROSSED_RUNS)
+	@grep -h -E "^(row|[a-z]+ [a-z_]+:)" $(CROSSED_RUNS) > build/crossed/summary.txt || true
+	@grep -c "missed\|not measured" build/crossed/summary.txt || true
+	@echo "crossed corners: build/crossed/summary.txt"
+
+# A bench that fails at a crossed corner is recorded, not fatal: the log holds
+# why. Run without -j, because runs of one bench share their signoff folder.
+build/crossed/%.log: build/rtl/seq_cosim.vvp crossed/crossed.toml
+	@mkdir -p build/crossed
+	-$(SIGNOFF) sim crossed/crossed.toml $(word 1,$(subst ., ,$*)) \
+	  --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
 
 clean:
 	rm -rf build
