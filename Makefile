@@ -8,7 +8,7 @@ CONFIG  := signoff/nutgbandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all build tone test pytest signoff density clean
+.PHONY: all build layout tone test pytest signoff density clean
 
 #-------------------------------------------------------------------------------
 # main job at tt
@@ -30,15 +30,33 @@ build/rtl/seq_cosim.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 #-------------------------------------------------------------------------------
+# layout of the noise core
+#-------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ncore.gds
+
+build/layout/ncore.gds: layout/ncore.tcl layout/pcell.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncore.tcl > build/layout.log 2>&1 || \
+	  { tail -20 build/layout.log; exit 1; }
+	test -s $@
+
+doc/ncore_layout.png: build/layout/ncore.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
+#-------------------------------------------------------------------------------
 # tests and sign-off
 #-------------------------------------------------------------------------------
 
-test: build pytest signoff
+test: build layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

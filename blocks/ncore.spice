@@ -16,10 +16,6 @@ XQ12     C1       base1    E1       VSS      npn13G2 Nx=2
 XQ13     C1       base1    E1       VSS      npn13G2 Nx=2
 XQ14     C1       base1    E1       VSS      npn13G2 Nx=2
 
-* wire-load estimates, base and collector runs to four instances
-Cwb1     base1    VSS      3f
-Cwc1     C1       VSS      3f
-
 * base feed, one rppd unit (R_B)
 XRb1     base1    IB1      VSS      rppd w=0.5u l=2u b=0
 
@@ -71,10 +67,6 @@ XQ22     C2       base2    E2       VSS      npn13G2 Nx=2
 XQ23     C2       base2    E2       VSS      npn13G2 Nx=2
 XQ24     C2       base2    E2       VSS      npn13G2 Nx=2
 
-* wire-load estimates, base and collector runs to four instances
-Cwb2     base2    VSS      3f
-Cwc2     C2       VSS      3f
-
 * base feed, one rppd unit (R_B)
 XRb2     base2    IB2      VSS      rppd w=0.5u l=2u b=0
 
@@ -123,10 +115,6 @@ XQ31     C3       base3    E3       VSS      npn13G2 Nx=2
 XQ32     C3       base3    E3       VSS      npn13G2 Nx=2
 XQ33     C3       base3    E3       VSS      npn13G2 Nx=2
 XQ34     C3       base3    E3       VSS      npn13G2 Nx=2
-
-* wire-load estimates, base and collector runs to four instances
-Cwb3     base3    VSS      3f
-Cwc3     C3       VSS      3f
 
 * base feed, one rppd unit (R_B)
 XRb3     base3    IB3      VSS      rppd w=0.5u l=2u b=0
