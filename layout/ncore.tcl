@@ -8,21 +8,32 @@ set kit     $env(PDK_ROOT)/ihp-sg13g2
 file mkdir $build/cells
 
 #-------------------------------------------------------------------------------
-# sizes
+# devices of one stage
 #-------------------------------------------------------------------------------
 
 # coupling caps of stages 1 to 3 (um, square) and the rail decoupling
 set coupling   {8.1 16.2 16.2}
 set decoupling 30
 
-# one string per stage: A amplifier (npn13G2 Nx = 2), R replica (Nx = 1)
-set pattern    {{A A R A A} {A A R A A} {A A R A A}}
+# npn row of each stage, west to east: A amplifier (npn13G2 Nx = 2),
+# R replica (Nx = 1), mirrored about the slice centre
+set pattern    {{A R A R R A R A} {A R A R R A R A} {A R A R R A R A}}
+
+# cell, PCell and parameters of each device kind
+set kinds {
+    amplifier   npn13G2_nx2  npn13G2  Nx=2
+    feed        rppd_unit    rppd     w=0.5u,l=2u,b=0
+    emitter     rhigh_unit   rhigh    w=16u,l=0.9u,b=0
+    degenerate  rsil_long    rsil     w=0.5u,l=21.9u,b=0
+    sense       rsil_unit    rsil     w=2u,l=8u,b=0
+    keepalive   keep_pmos    pmos     w=0.15u,l=10u,ng=1
+    tie         ptap_unit    ptap1    w=0.78u,l=0.78u
+}
 
 set feeds      8
-set emitters   8
 set senses     2
 
-set slice      46.0
+set slice      63.0
 set gap        0.4
 
 #-------------------------------------------------------------------------------
@@ -30,26 +41,26 @@ set gap        0.4
 #-------------------------------------------------------------------------------
 
 # IHP's PCells are generated one process at a time, because they share
-# preprocessed module files.
+# preprocessed module files. A cell already in the folder is reused, and
+# make starts from an empty one.
 proc pcell {name device params} {
     global build env
     set out $build/cells/$name.gds
     if {![file exists $out]} {
-    exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -rd device=$device -rd params=$params -rd name=$name \
-        -rd out=$out -r layout/pcell.py >@ stdout 2>@ stderr
+        exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+            klayout -zz -rd device=$device -rd params=$params -rd name=$name \
+            -rd out=$out -r layout/pcell.py >@ stdout 2>@ stderr
     }
     gds read $out
 }
 
+# the replica npn13G2 is the kit's own cell
 gds readonly true
 gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-pcell npn13G2_nx2 npn13G2 Nx=2
-pcell rppd_unit   rppd    w=0.5u,l=2u,b=0
-pcell rsil_unit   rsil    w=2u,l=8u,b=0
-pcell keep_pmos   pmos    w=0.15u,l=10u,ng=1
-pcell ptap_unit   ptap1   w=0.78u,l=0.78u
+foreach {kind cell device params} $kinds {
+    pcell $cell $device $params
+}
 foreach size [lsort -unique [concat $coupling $decoupling]] {
     pcell cmim_[string map {. p} $size] cmim w=${size}u,l=${size}u
 }
@@ -124,27 +135,27 @@ proc draw_tracks {} {
     }
 }
 
+
 #-------------------------------------------------------------------------------
 # floorplan, y of each row and channel
 #-------------------------------------------------------------------------------
 
 # npn row origin at y = 0, RF ports on the north edge
-set y_c       {4.3 5.8}
-set y_e       {6.6 8.1}
-set y_base    {-5.5 -4.3}
-set y_rbase   {-7.1 -6.3}
-set y_remit   {-8.9 -7.9}
-set y_ib      {-10.5 -9.7}
-set y_rppd    -13.9
-set y_rsil    -19.8
-set y_pmos    -16.0
-set y_vss     {-22.6 -21.0}
-set y_vcc     {-25.0 -23.4}
-set y_en      {-26.6 -25.8}
-set y_sense   -39.0
-set y_decap   -60.0
-set y_south   -61.5
-set y_cap     9.6
+set y_c       {4.3 5.5}
+set y_e       {6.3 7.8}
+set y_base    {-4.9 -4.3}
+set y_rbase   {-6.1 -5.5}
+set y_ib      {-7.7 -6.9}
+set y_bias    -8.7
+set y_rppd    -11.3
+set y_pmos    -13.5
+set y_vss     {-33.4 -31.8}
+set y_vcc     {-35.8 -34.2}
+set y_en      {-37.4 -36.6}
+set y_sense   -46.8
+set y_decap   -68.8
+set y_south   -70.3
+set y_cap     9.3
 
 set y_north 0
 foreach size $coupling {
@@ -163,68 +174,110 @@ track VCC $y_vcc
 # one stage slice
 #-------------------------------------------------------------------------------
 
+proc row_width {row} {
+    global footprint gap
+    set total [expr {-$gap}]
+    foreach kind $row {
+        lassign $footprint($kind) left right
+        set total [expr {$total + $right - $left + $gap}]
+    }
+    return $total
+}
+
+# amplifier instance: collector up to C, emitter up to E, base down to base
+proc amplifier {k x} {
+    place npn13G2_nx2 $x 0
+    set e [expr {$x + 0.925}]
+    stub1 C$k [expr {$e - 0.6}] [expr {$e + 0.6}] 1.02
+    paint_box via2 [expr {$e - 0.4}] -0.4 [expr {$e + 0.4}] 0.4
+    stub3 E$k [expr {$e - 0.4}] [expr {$e + 0.4}] -0.4
+    stub1 base$k [expr {$e - 0.6}] [expr {$e + 0.6}] -1.02
+}
+
+# replica instance: collector jogs west in its ring and drops to IB, base
+# down to rbase, emitter down to its own rhigh and rsil column at x_column
+proc replica {k x x_column} {
+    global y_bias
+    place npn13G2 $x 0
+    paint_box metal1 [expr {$x - 0.6}] 1.01 [expr {$x + 0.6}] 2.4
+    paint_box metal1 [expr {$x - 2.8}] 1.6 [expr {$x + 0.6}] 2.4
+    paint_box {via1 via2} [expr {$x - 2.8}] 1.6 [expr {$x - 1.8}] 2.4
+    stub3 IB$k [expr {$x - 2.8}] [expr {$x - 1.8}] 2.4
+    stub1 rbase$k [expr {$x - 0.6}] [expr {$x + 0.6}] -1.02
+    paint_box via2 [expr {$x - 0.4}] -0.4 [expr {$x + 0.4}] 0.4
+
+    set land [expr {$x_column - 0.8}]
+    set y_jog [expr {$y_bias + 0.6}]
+    paint_box metal3 [expr {$x - 0.4}] -0.4 [expr {$x + 0.4}] $y_jog
+    paint_box metal3 [expr {min($x, $land) - 0.4}] [expr {$y_jog - 0.8}] [expr {max($x, $land) + 0.4}] $y_jog
+    paint_box metal3 [expr {$land - 0.4}] [expr {$y_bias - 2.2}] [expr {$land + 0.4}] $y_jog
+    column $x_column
+}
+
+# emitter resistors of one replica: rhigh turned upright, then the long rsil
+proc column {x} {
+    global y_bias
+    set top [expr {$y_bias - 1.0}]
+    getcell rhigh_unit 90 child 0 0 parent [grid $x] [grid [expr {$top - 0.2}]]
+    paint_box metal1 [expr {$x - 1.2}] [expr {$y_bias - 2.2}] [expr {$x - 0.15}] [expr {$y_bias - 1.3}]
+    paint_box {via1 via2} [expr {$x - 1.2}] [expr {$y_bias - 2.2}] [expr {$x - 0.4}] [expr {$y_bias - 1.4}]
+
+    set xr [expr {$x + 2.2}]
+    set yr [expr {$y_bias - 22.43}]
+    place rsil_long $xr $yr
+    paint_box metal1 [expr {$x + 1.05}] [expr {$yr + 21.97}] [expr {$xr + 0.48}] [expr {$yr + 22.23}]
+    paint_box metal1 [expr {$x + 1.05}] [expr {$top - 1.6}] [expr {$x + 1.45}] [expr {$yr + 22.23}]
+    stub1 VSS [expr {$xr + 0.02}] [expr {$xr + 0.48}] [expr {$yr - 0.33}]
+}
+
 proc stage {k x0} {
-    global coupling decoupling pattern feeds emitters senses gap footprint centre
-    global y_c y_e y_base y_rbase y_remit y_ib y_rppd y_rsil y_pmos y_vss y_vcc y_en
-    global y_sense y_decap y_south y_cap y_north
+    global coupling decoupling pattern feeds senses gap footprint centre
+    global y_c y_e y_base y_rbase y_ib y_bias y_rppd y_pmos y_vss y_vcc y_en
+    global y_sense y_decap y_south y_cap y_north slice
     set s [expr {$k - 1}]
     set row [lindex $pattern $s]
 
-    foreach net {C E base rbase remit IB EN} band [list $y_c $y_e $y_base $y_rbase $y_remit $y_ib $y_en] {
+    foreach net {C E base rbase IB EN} band [list $y_c $y_e $y_base $y_rbase $y_ib $y_en] {
         track $net$k $band
     }
 
-    # npn row, centred in the slice
-    set width [expr {[gap_total $row]}]
-    set x [expr {$x0 + (46.0 - $width) / 2}]
-    set index 0
+    # npn row, centred in the slice; the first replica's column is pushed
+    # east of the feed chain
+    set x [expr {$x0 + ($slice - [row_width $row]) / 2}]
+    set amplifiers {}
+    set replicas {}
+    set west_column [expr {$x0 + 15.0}]
     foreach kind $row {
         lassign $footprint($kind) left right
         set origin [expr {$x - $left}]
-        set ecx [expr {$origin + $centre($kind)}]
         if {$kind eq "A"} {
-            place npn13G2_nx2 $origin 0
+            amplifier $k $origin
             lappend amplifiers $origin
-            stub1 C$k [expr {$ecx - 0.6}] [expr {$ecx + 0.6}] 1.02
-            paint_box via2 [expr {$ecx - 0.4}] -0.4 [expr {$ecx + 0.4}] 0.4
-            stub3 E$k [expr {$ecx - 0.4}] [expr {$ecx + 0.4}] -0.4
-            stub1 base$k [expr {$ecx - 0.6}] [expr {$ecx + 0.6}] -1.02
         } else {
-            place npn13G2 $origin 0
-            set replica $origin
-            stub1 rbase$k [expr {$ecx - 0.6}] [expr {$ecx + 0.6}] -1.02
-            paint_box via2 [expr {$ecx - 0.4}] -0.4 [expr {$ecx + 0.4}] 0.4
-            stub3 remit$k [expr {$ecx - 0.4}] [expr {$ecx + 0.4}] -0.4
-
-            # collector jogs east inside the ring, then drops to IB on Metal3
-            paint_box metal1 [expr {$ecx - 0.6}] 1.01 [expr {$ecx + 0.6}] 2.4
-            paint_box metal1 [expr {$ecx - 0.6}] 1.6 [expr {$ecx + 2.8}] 2.4
-            paint_box {via1 via2} [expr {$ecx + 1.8}] 1.6 [expr {$ecx + 2.8}] 2.4
-            stub3 IB$k [expr {$ecx + 1.8}] [expr {$ecx + 2.8}] 2.4
+            replica $k $origin [expr {max($origin + 0.8, $west_column)}]
+            lappend replicas $origin
         }
         set x [expr {$x + $right - $left + $gap}]
-        incr index
     }
 
-    # coupling cap over the replica, base riser west of it
+    # coupling cap over the row centre, base riser east of the second replica
     set size [lindex $coupling $s]
     set cell cmim_[string map {. p} $size]
-    set rx $replica
-    place $cell [expr {$rx - $size / 2}] $y_cap
-    set riser [list [expr {$rx - 2.6}] [expr {$rx - 1.6}]]
-    stub3 base$k {*}$riser [expr {$y_cap - 1.2}]
-    paint_box {via3 via4} {*}[lindex $riser 0] [expr {$y_cap - 1.2}] [lindex $riser 1] [expr {$y_cap - 0.2}]
-    paint_box metal5 {*}[lindex $riser 0] [expr {$y_cap - 1.2}] [lindex $riser 1] [expr {$y_cap - 0.3}]
-    paint_box metal5 [lindex $riser 0] [expr {$y_cap - 0.6}] [lindex $riser 1] [expr {$y_cap - 0.3}]
+    set middle [expr {$x0 + $slice / 2}]
+    place $cell [expr {$middle - $size / 2}] $y_cap
+    set rx [expr {[lindex $replicas 1] + 1.8}]
+    stub3 base$k $rx [expr {$rx + 1.0}] [expr {$y_cap - 1.2}]
+    paint_box {via3 via4} $rx [expr {$y_cap - 1.2}] [expr {$rx + 1.0}] [expr {$y_cap - 0.2}]
+    paint_box metal5 $rx [expr {$y_cap - 1.2}] [expr {$rx + 1.0}] [expr {$y_cap - 0.3}]
 
     # RF ports
-    pin B$k metal6 [expr {$rx - 1.0}] [expr {$y_cap + $size - 2.0}] [expr {$rx + 1.0}] $y_north
-    set west [expr {[lindex $amplifiers 0] + 4.2}]
-    stub3 C$k $west [expr {$west + 2.0}] $y_north
-    pin C$k metal3 $west [expr {$y_north - 1.0}] [expr {$west + 2.0}] $y_north
-    set east [expr {[lindex $amplifiers 2] + 4.2}]
-    stub3 E$k $east [expr {$east + 2.0}] $y_north
-    pin E$k metal3 $east [expr {$y_north - 1.0}] [expr {$east + 2.0}] $y_north
+    pin B$k metal6 [expr {$middle - 1.0}] [expr {$y_cap + $size - 2.0}] [expr {$middle + 1.0}] $y_north
+    set west [expr {[lindex $amplifiers 0] + 2.0}]
+    stub3 C$k $west [expr {$west + 1.0}] $y_north
+    pin C$k metal3 $west [expr {$y_north - 1.0}] [expr {$west + 1.0}] $y_north
+    set east [expr {[lindex $amplifiers 2] + 2.0}]
+    stub3 E$k $east [expr {$east + 1.0}] $y_north
+    pin E$k metal3 $east [expr {$y_north - 1.0}] [expr {$east + 1.0}] $y_north
 
     # base feed, its IB end detours west and up
     set xb [expr {$x0 + 1.0}]
@@ -248,18 +301,6 @@ proc stage {k x0} {
     set xf [expr {$x0 + 2.4 + 1.4 * ($feeds - 1)}]
     stub1 rbase$k [expr {$xf + 0.02}] [expr {$xf + 0.48}] [expr {$y_rppd + 2.13}]
 
-    # replica degeneration, units in parallel
-    set xe [expr {$x0 + 15.0}]
-    for {set n 0} {$n < $emitters} {incr n} {
-        place rsil_unit [expr {$xe + 2.8 * $n}] $y_rsil
-    }
-    set xl [expr {$xe + 2.8 * ($emitters - 1) + 1.98}]
-    paint_box metal1 [expr {$xe + 0.02}] [expr {$y_rsil + 8.07}] $xl [expr {$y_rsil + 8.33}]
-    paint_box metal1 [expr {$xe + 0.02}] [expr {$y_rsil - 0.33}] $xl [expr {$y_rsil - 0.07}]
-    set xm [expr {$xe + 1.0}]
-    stub1 remit$k [expr {$xm - 0.5}] [expr {$xm + 0.5}] [expr {$y_rsil + 8.07}]
-    stub1 VSS [expr {$xm - 0.5}] [expr {$xm + 0.5}] [expr {$y_rsil - 0.33}]
-
     # keep-alive PMOS, its well tap and gate contact
     set xp [expr {$x0 + 2.5}]
     place keep_pmos $xp $y_pmos
@@ -275,7 +316,7 @@ proc stage {k x0} {
     stub1 IB$k [expr {$xp + 10.45}] [expr {$xp + 10.85}] [expr {$y_pmos + 0.02}]
 
     # substrate ties under VSS
-    foreach xt [list [expr {$x0 + 10.5}] [expr {$x0 + 30.0}]] {
+    foreach xt [list [expr {$x0 + 10.5}] [expr {$x0 + 44.0}]] {
         place ptap_unit $xt [expr {[lindex $y_vss 0] + 0.4}]
         paint_box via1 [expr {$xt + 0.14}] [expr {[lindex $y_vss 0] + 0.54}] [expr {$xt + 0.64}] [expr {[lindex $y_vss 0] + 1.04}]
         touch VSS $xt [expr {$xt + 0.78}]
@@ -314,16 +355,6 @@ proc stage {k x0} {
     set xn [expr {$x0 + 3.4}]
     stub3 EN$k $xn [expr {$xn + 0.8}] $y_south
     pin EN$k metal3 $xn $y_south [expr {$xn + 0.8}] [expr {$y_south + 1.0}]
-}
-
-proc gap_total {row} {
-    global footprint gap
-    set total [expr {-$gap}]
-    foreach kind $row {
-        lassign $footprint($kind) left right
-        set total [expr {$total + $right - $left + $gap}]
-    }
-    return $total
 }
 
 #-------------------------------------------------------------------------------
