@@ -16,7 +16,7 @@ set coupling   {8.1 16.2 16.2}
 set decoupling 30
 
 # npn row of each stage, west to east: A amplifier (npn13G2 Nx = 2),
-# R replica (Nx = 1), mirrored about the slice centre
+# R replica (Nx = 1), mirrored about its centre
 set pattern    {{A R A R R A R A} {A R A R R A R A} {A R A R R A R A}}
 
 # cell, PCell and parameters of each device kind
@@ -33,7 +33,7 @@ set kinds {
 set feeds      8
 set senses     2
 
-set slice      63.0
+set slice      80.0
 set gap        0.4
 
 #-------------------------------------------------------------------------------
@@ -89,59 +89,52 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Tracks are horizontal Metal2 runs in a routing channel, one per net and
-# channel. Stubs and straps widen a track's extent as they land on it.
+# Tracks are horizontal runs in a routing channel, one per net and channel,
+# on Metal2 unless named. Stubs and straps widen a track as they land on it.
 set tracks [dict create]
+set stack(metal2,1) via1
+set stack(metal4,1) {via1 via2 via3}
+set stack(metal2,3) via2
+set stack(metal4,3) via3
 
-proc track {key band} {
+proc track {key band {layer metal2}} {
     global tracks
-    dict set tracks $key [list {*}$band 1e9 -1e9]
+    dict set tracks $key [list {*}$band 1e9 -1e9 $layer]
 }
 
 proc touch {key x1 x2} {
     global tracks
-    lassign [dict get $tracks $key] y1 y2 low high
-    dict set tracks $key [list $y1 $y2 [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+    lassign [dict get $tracks $key] y1 y2 low high layer
+    dict set tracks $key [list $y1 $y2 [expr {min($low, $x1)}] [expr {max($high, $x2)}] $layer]
 }
 
-proc band {key} {
-    global tracks
-    return [lrange [dict get $tracks $key] 0 1]
-}
-
-# Metal1 from a pin to a track, via1 on the track
-proc stub1 {key x1 x2 y} {
-    lassign [band $key] t1 t2
+# Metal1 (from 1) or Metal3 (from 3) between a pin and a track, vias on the track
+proc stub {from key x1 x2 y} {
+    global tracks stack
+    lassign [dict get $tracks $key] t1 t2 low high layer
     set far [expr {abs($t1 - $y) > abs($t2 - $y) ? $t1 : $t2}]
-    paint_box metal1 $x1 $y $x2 $far
-    paint_box via1 $x1 $t1 $x2 $t2
+    paint_box metal$from $x1 $y $x2 $far
+    paint_box $stack($layer,$from) $x1 $t1 $x2 $t2
     touch $key $x1 $x2
 }
 
-# Metal3 from a point to a track, via2 on the track
-proc stub3 {key x1 x2 y} {
-    lassign [band $key] t1 t2
-    set far [expr {abs($t1 - $y) > abs($t2 - $y) ? $t1 : $t2}]
-    paint_box metal3 $x1 $y $x2 $far
-    paint_box via2 $x1 $t1 $x2 $t2
-    touch $key $x1 $x2
-}
+proc stub1 {key x1 x2 y} { stub 1 $key $x1 $x2 $y }
+proc stub3 {key x1 x2 y} { stub 3 $key $x1 $x2 $y }
 
 proc draw_tracks {} {
     global tracks
     dict for {key value} $tracks {
-        lassign $value y1 y2 low high
-        if {$high > $low} { paint_box metal2 $low $y1 $high $y2 }
+        lassign $value y1 y2 low high layer
+        if {$high > $low} { paint_box $layer $low $y1 $high $y2 }
     }
 }
-
 
 #-------------------------------------------------------------------------------
 # floorplan, y of each row and channel
 #-------------------------------------------------------------------------------
 
 # npn row origin at y = 0, RF ports on the north edge
-set y_c       {4.3 5.5}
+set y_c       {4.3 5.3}
 set y_e       {6.3 7.8}
 set y_base    {-4.9 -4.3}
 set y_rbase   {-6.1 -5.5}
@@ -155,12 +148,7 @@ set y_en      {-37.4 -36.6}
 set y_sense   -46.8
 set y_decap   -68.8
 set y_south   -70.3
-set y_cap     9.3
-
-set y_north 0
-foreach size $coupling {
-    set y_north [expr {max($y_north, $y_cap + $size + 1.2)}]
-}
+set y_north   9.3
 
 set footprint(A) {-3.15 5.0}
 set footprint(R) {-3.15 3.15}
@@ -188,7 +176,7 @@ proc row_width {row} {
 proc amplifier {k x} {
     place npn13G2_nx2 $x 0
     set e [expr {$x + 0.925}]
-    stub1 C$k [expr {$e - 0.6}] [expr {$e + 0.6}] 1.02
+    stub1 C$k [expr {$x + 1.9}] [expr {$x + 2.7}] 1.02
     paint_box via2 [expr {$e - 0.4}] -0.4 [expr {$e + 0.4}] 0.4
     stub3 E$k [expr {$e - 0.4}] [expr {$e + 0.4}] -0.4
     stub1 base$k [expr {$e - 0.6}] [expr {$e + 0.6}] -1.02
@@ -233,20 +221,24 @@ proc column {x} {
 proc stage {k x0} {
     global coupling decoupling pattern feeds senses gap footprint centre
     global y_c y_e y_base y_rbase y_ib y_bias y_rppd y_pmos y_vss y_vcc y_en
-    global y_sense y_decap y_south y_cap y_north slice
+    global y_sense y_decap y_south y_north slice
     set s [expr {$k - 1}]
     set row [lindex $pattern $s]
 
-    foreach net {C E base rbase IB EN} band [list $y_c $y_e $y_base $y_rbase $y_ib $y_en] {
-        track $net$k $band
+    # The RF base and collector runs go on Metal4, away from the substrate.
+    foreach net {C E base rbase IB EN} band [list $y_c $y_e $y_base $y_rbase $y_ib $y_en] \
+            layer {metal4 metal2 metal4 metal2 metal2 metal2} {
+        track $net$k $band $layer
     }
 
-    # npn row, centred in the slice; the first replica's column is pushed
-    # east of the feed chain
-    set x [expr {$x0 + ($slice - [row_width $row]) / 2}]
+    # npn row at the east end of the slice, the coupling cap west of it;
+    # a replica column is kept east of the feed chain
+    set x [expr {$x0 + $slice - [row_width $row] - 1.2}]
+    set row_start $x
     set amplifiers {}
     set replicas {}
-    set west_column [expr {$x0 + 15.0}]
+    set bias [expr {$x0 + 14.0}]
+    set west_column [expr {$bias + 15.0}]
     foreach kind $row {
         lassign $footprint($kind) left right
         set origin [expr {$x - $left}]
@@ -260,27 +252,30 @@ proc stage {k x0} {
         set x [expr {$x + $right - $left + $gap}]
     }
 
-    # coupling cap over the row centre, base riser east of the second replica
+    # coupling cap beside the row, its top plate on the north edge and its
+    # bottom plate tabbed east onto the base run
     set size [lindex $coupling $s]
-    set cell cmim_[string map {. p} $size]
-    set middle [expr {$x0 + $slice / 2}]
-    place $cell [expr {$middle - $size / 2}] $y_cap
-    set rx [expr {[lindex $replicas 1] + 1.8}]
-    stub3 base$k $rx [expr {$rx + 1.0}] [expr {$y_cap - 1.2}]
-    paint_box {via3 via4} $rx [expr {$y_cap - 1.2}] [expr {$rx + 1.0}] [expr {$y_cap - 0.2}]
-    paint_box metal5 $rx [expr {$y_cap - 1.2}] [expr {$rx + 1.0}] [expr {$y_cap - 0.3}]
+    set xc [expr {$row_start - 1.2 - $size}]
+    set yc [expr {$y_north - 0.8 - $size}]
+    place cmim_[string map {. p} $size] $xc $yc
+    set east_plate [expr {$xc + $size}]
+    paint_box metal5 [expr {$east_plate - 1.0}] [expr {min([lindex $y_base 0], $yc - 0.6)}] \
+        [expr {$east_plate + 1.6}] [expr {max([lindex $y_base 1], $yc + 0.5)}]
+    paint_box via4 [expr {$east_plate + 0.7}] {*}[lindex $y_base 0] [expr {$east_plate + 1.6}] [lindex $y_base 1]
+    touch base$k [expr {$east_plate + 0.7}] [expr {$east_plate + 1.6}]
 
-    # RF ports
-    pin B$k metal6 [expr {$middle - 1.0}] [expr {$y_cap + $size - 2.0}] [expr {$middle + 1.0}] $y_north
-    set west [expr {[lindex $amplifiers 0] + 2.0}]
-    stub3 C$k $west [expr {$west + 1.0}] $y_north
-    pin C$k metal3 $west [expr {$y_north - 1.0}] [expr {$west + 1.0}] $y_north
-    set east [expr {[lindex $amplifiers 2] + 2.0}]
-    stub3 E$k $east [expr {$east + 1.0}] $y_north
-    pin E$k metal3 $east [expr {$y_north - 1.0}] [expr {$east + 1.0}] $y_north
+    # RF ports, the collector at the east end next to the following stage
+    set middle [expr {$xc + $size / 2}]
+    pin B$k metal6 [expr {$middle - 1.0}] [expr {$yc + $size - 2.0}] [expr {$middle + 1.0}] $y_north
+    set north_c [expr {[lindex $amplifiers 3] + 1.6}]
+    stub3 C$k $north_c [expr {$north_c + 1.6}] $y_north
+    pin C$k metal3 $north_c [expr {$y_north - 1.0}] [expr {$north_c + 1.6}] $y_north
+    set north_e [expr {[lindex $amplifiers 1] + 3.4}]
+    stub3 E$k $north_e [expr {$north_e + 1.6}] $y_north
+    pin E$k metal3 $north_e [expr {$y_north - 1.0}] [expr {$north_e + 1.6}] $y_north
 
     # base feed, its IB end detours west and up
-    set xb [expr {$x0 + 1.0}]
+    set xb [expr {$bias + 1.0}]
     place rppd_unit $xb $y_rppd
     stub1 base$k [expr {$xb + 0.02}] [expr {$xb + 0.48}] [expr {$y_rppd + 2.13}]
     paint_box metal1 [expr {$xb + 0.02}] [expr {$y_rppd - 1.0}] [expr {$xb + 0.48}] [expr {$y_rppd - 0.13}]
@@ -289,20 +284,20 @@ proc stage {k x0} {
 
     # replica feed, a serpentine from IB to rbase
     for {set n 0} {$n < $feeds} {incr n} {
-        set xf [expr {$x0 + 2.4 + 1.4 * $n}]
+        set xf [expr {$bias + 2.4 + 1.4 * $n}]
         place rppd_unit $xf $y_rppd
         if {$n < $feeds - 1} {
             set y [expr {$n % 2 == 0 ? $y_rppd - 0.43 : $y_rppd + 2.13}]
             paint_box metal1 [expr {$xf + 0.02}] $y [expr {$xf + 1.88}] [expr {$y + 0.3}]
         }
     }
-    set xf [expr {$x0 + 2.4}]
+    set xf [expr {$bias + 2.4}]
     stub1 IB$k [expr {$xf + 0.02}] [expr {$xf + 0.48}] [expr {$y_rppd + 2.13}]
-    set xf [expr {$x0 + 2.4 + 1.4 * ($feeds - 1)}]
+    set xf [expr {$bias + 2.4 + 1.4 * ($feeds - 1)}]
     stub1 rbase$k [expr {$xf + 0.02}] [expr {$xf + 0.48}] [expr {$y_rppd + 2.13}]
 
     # keep-alive PMOS, its well tap and gate contact
-    set xp [expr {$x0 + 2.5}]
+    set xp [expr {$bias + 2.5}]
     place keep_pmos $xp $y_pmos
     # Magic grows nBuLay under a tapped well, and an island narrower than
     # 2.28 um with pdiff in it reads back as a pnpMPA, so the well is wide.
@@ -316,14 +311,14 @@ proc stage {k x0} {
     stub1 IB$k [expr {$xp + 10.45}] [expr {$xp + 10.85}] [expr {$y_pmos + 0.02}]
 
     # substrate ties under VSS
-    foreach xt [list [expr {$x0 + 10.5}] [expr {$x0 + 44.0}]] {
+    foreach xt [list [expr {$x0 + 10.5}] [expr {$x0 + 40.0}]] {
         place ptap_unit $xt [expr {[lindex $y_vss 0] + 0.4}]
         paint_box via1 [expr {$xt + 0.14}] [expr {[lindex $y_vss 0] + 0.54}] [expr {$xt + 0.64}] [expr {[lindex $y_vss 0] + 1.04}]
         touch VSS $xt [expr {$xt + 0.78}]
     }
 
     # rail decoupling, its top plate is the VCCk port
-    set xd [expr {$x0 + 7.0}]
+    set xd [expr {$x0 + 22.0}]
     set dcell cmim_[string map {. p} $decoupling]
     place $dcell $xd $y_decap
     set xc [expr {$xd + $decoupling / 2.0}]
@@ -334,7 +329,7 @@ proc stage {k x0} {
     pin VCC$k metal6 [expr {$xc - 1.0}] $y_south [expr {$xc + 1.0}] [expr {$y_decap + 10.0}]
 
     # sense resistors from VCC to the local rail
-    set xs [expr {$x0 + 38.6}]
+    set xs [expr {$x0 + 53.6}]
     for {set n 0} {$n < $senses} {incr n} {
         place rsil_unit [expr {$xs + 2.8 * $n}] $y_sense
     }
@@ -349,10 +344,10 @@ proc stage {k x0} {
         [expr {[lindex $stack 2] + 0.5}] [expr {[lindex $stack 3] + 0.5}]
 
     # bias ports on the south edge
-    set xi [expr {$x0 + 4.7}]
+    set xi [expr {$bias + 4.7}]
     stub3 IB$k $xi [expr {$xi + 0.8}] $y_south
     pin IB$k metal3 $xi $y_south [expr {$xi + 0.8}] [expr {$y_south + 1.0}]
-    set xn [expr {$x0 + 3.4}]
+    set xn [expr {$bias + 3.4}]
     stub3 EN$k $xn [expr {$xn + 0.8}] $y_south
     pin EN$k metal3 $xn $y_south [expr {$xn + 0.8}] [expr {$y_south + 1.0}]
 }
