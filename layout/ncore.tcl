@@ -152,8 +152,6 @@ set y_north   9.3
 
 set footprint(A) {-3.15 5.0}
 set footprint(R) {-3.15 3.15}
-set centre(A)    0.925
-set centre(R)    0.0
 
 track VSS $y_vss
 track VCC $y_vcc
@@ -219,7 +217,7 @@ proc column {x} {
 }
 
 proc stage {k x0} {
-    global coupling decoupling pattern feeds senses gap footprint centre
+    global coupling decoupling pattern feeds senses gap footprint
     global y_c y_e y_base y_rbase y_ib y_bias y_rppd y_pmos y_vss y_vcc y_en
     global y_sense y_decap y_south y_north slice
     set s [expr {$k - 1}]
@@ -236,7 +234,6 @@ proc stage {k x0} {
     set x [expr {$x0 + $slice - [row_width $row] - 1.2}]
     set row_start $x
     set amplifiers {}
-    set replicas {}
     set bias [expr {$x0 + 14.0}]
     set west_column [expr {$bias + 15.0}]
     foreach kind $row {
@@ -247,7 +244,6 @@ proc stage {k x0} {
             lappend amplifiers $origin
         } else {
             replica $k $origin [expr {max($origin + 0.8, $west_column)}]
-            lappend replicas $origin
         }
         set x [expr {$x + $right - $left + $gap}]
     }
@@ -255,18 +251,18 @@ proc stage {k x0} {
     # coupling cap beside the row, its top plate on the north edge and its
     # bottom plate tabbed east onto the base run
     set size [lindex $coupling $s]
-    set xc [expr {$row_start - 1.2 - $size}]
-    set yc [expr {$y_north - 0.8 - $size}]
-    place cmim_[string map {. p} $size] $xc $yc
-    set east_plate [expr {$xc + $size}]
-    paint_box metal5 [expr {$east_plate - 1.0}] [expr {min([lindex $y_base 0], $yc - 0.6)}] \
-        [expr {$east_plate + 1.6}] [expr {max([lindex $y_base 1], $yc + 0.5)}]
+    set x_cap [expr {$row_start - 1.2 - $size}]
+    set y_cap [expr {$y_north - 0.8 - $size}]
+    place cmim_[string map {. p} $size] $x_cap $y_cap
+    set east_plate [expr {$x_cap + $size}]
+    paint_box metal5 [expr {$east_plate - 1.0}] [expr {min([lindex $y_base 0], $y_cap - 0.6)}] \
+        [expr {$east_plate + 1.6}] [expr {max([lindex $y_base 1], $y_cap + 0.5)}]
     paint_box via4 [expr {$east_plate + 0.7}] {*}[lindex $y_base 0] [expr {$east_plate + 1.6}] [lindex $y_base 1]
     touch base$k [expr {$east_plate + 0.7}] [expr {$east_plate + 1.6}]
 
     # RF ports, the collector at the east end next to the following stage
-    set middle [expr {$xc + $size / 2}]
-    pin B$k metal6 [expr {$middle - 1.0}] [expr {$yc + $size - 2.0}] [expr {$middle + 1.0}] $y_north
+    set middle [expr {$x_cap + $size / 2}]
+    pin B$k metal6 [expr {$middle - 1.0}] [expr {$y_cap + $size - 2.0}] [expr {$middle + 1.0}] $y_north
     set north_c [expr {[lindex $amplifiers 3] + 1.6}]
     stub3 C$k $north_c [expr {$north_c + 1.6}] $y_north
     pin C$k metal3 $north_c [expr {$y_north - 1.0}] [expr {$north_c + 1.6}] $y_north
@@ -337,11 +333,11 @@ proc stage {k x0} {
     paint_box metal1 [expr {$xs + 0.02}] [expr {$y_sense + 8.07}] $xl [expr {$y_sense + 8.33}]
     paint_box metal1 [expr {$xs + 0.02}] [expr {$y_sense - 0.33}] $xl [expr {$y_sense - 0.07}]
     stub1 VCC [expr {$xs + 0.4}] [expr {$xs + 1.2}] [expr {$y_sense + 8.07}]
-    set stack [list [expr {$xs + 0.9}] [expr {$y_sense - 3.5}] [expr {$xs + 3.9}] [expr {$y_sense - 1.0}]]
+    set tower [list [expr {$xs + 0.9}] [expr {$y_sense - 3.5}] [expr {$xs + 3.9}] [expr {$y_sense - 1.0}]]
     paint_box metal1 [expr {$xs + 0.9}] [expr {$y_sense - 1.0}] [expr {$xs + 3.9}] [expr {$y_sense - 0.07}]
-    paint_box {via1 via2 via3 via4 via5} {*}$stack
-    paint_box metal6 [expr {$xd + $decoupling - 5.0}] [expr {[lindex $stack 1] - 0.5}] \
-        [expr {[lindex $stack 2] + 0.5}] [expr {[lindex $stack 3] + 0.5}]
+    paint_box {via1 via2 via3 via4 via5} {*}$tower
+    paint_box metal6 [expr {$xd + $decoupling - 5.0}] [expr {[lindex $tower 1] - 0.5}] \
+        [expr {[lindex $tower 2] + 0.5}] [expr {[lindex $tower 3] + 0.5}]
 
     # bias ports on the south edge
     set xi [expr {$bias + 4.7}]

@@ -40,3 +40,17 @@ Each entry names the failure as it was met, its cause and the fix. Every figure 
 | The density-shifted replica with 38 ohm of degeneration set the gain stage at 3.9 mA. | The stage's internal ohmic drops at 2 mA/Nx were far larger than estimated. | 2.875 rsil units (92.6 ohm), tuned in the whole macro to 0.99 to 1.00 of nominal at tt. |
 | A replica tuned against an ideal 0.75 mA source set its stage 3 to 4 % low in the macro. | The branch current from irefdist differs from the ideal source by its drain-voltage error. | The degeneration was tuned in the whole macro. |
 | The slow_cold operating point of some benches converged only through ngspice's transient fallback, and one mismatch sample of the bias bench failed to converge with every branch off. | Zero-current npn13G2 instances and long rppd feed chains make the off-state operating point hard. | The bias bench holds the enables high from the start; the slow_cold notes stay open. |
+
+## 4. Layout of the noise core
+
+Every figure in this section is from `signoff extract signoff/ncore.toml ncore` or `signoff run signoff/ncore.toml` on the drawn core, or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt` with the extracted core in the macro, unless stated.
+
+| failure | cause | fix |
+|---|---|---|
+| LVS found a pnpMPA in place of each keep-alive PMOS. | Magic grows nBuLay under a well that holds a tap, and its GDS reader takes a tapped well narrower than 2.28 um with pdiff in it for a pnpMPA. | The PMOS well is drawn 2.4 um tall, with the tap inside it. |
+| DRC failed Cnt.d at the PMOS gate contact and TV1.d at the sense-resistor stack. | Magic's contact output left 0.05 um of GatPoly around the contact and too little TopMetal1 around TopVia1. | Poly 0.1 um wider than the contact, and TopMetal1 0.5 um past the via area. |
+| LVS refused the schematic. | The estimated wire loads (Cw) are ideal elements. | They were removed together with the layout key in the macro's configuration. |
+| LVS found C and E of every stage shorted after the base and collector runs moved to Metal4. | The collector's via stack up to Metal4 sat under the emitter's Metal3 stub. | The collector stub was moved to the east end of the instance's collector strip. |
+| With the coupling caps over the npn rows and every run on Metal2, the extracted core gave S11 of -7.74 dB (schematic -10.31 dB) and an NF of 10.15 dB (schematic 9.01 dB) at tt. | The drawn core put 16.6 to 19.5 fF on the bases and 14.0 fF on the collectors against the 3 fF estimates. Schematic runs at tt with 12 fF added on base1 alone gave S11 of -8.83 dB, and with 15 fF and 9 fF added on the bases and collectors of stages 2 and 3 an NF of 9.48 dB. | Base and collector runs on Metal4 (S11 -7.86 dB, NF 10.02 dB), then the coupling caps beside the npn rows with short port straps (13.7 fF on base1, 11.0 fF on C1, S11 -8.23 dB, NF 9.88 dB). The networks are not yet retuned to the extraction. |
+| fault_layout passed unnoticed after the npn row moved east. | The planted slip cut a Metal3 jog that the new floorplan no longer draws. | A new slip that lands the replica bases on the amplifier base run, caught by LVS. |
+| The ncore_bias deck stopped with "no such variable". | ngspice's echo does not take an indexed vector element. | Scalars per stage. |

@@ -1,0 +1,102 @@
+# Noise core: layout notes
+
+The noise core ncore is the drawn part of the macro. It holds stages 1 to 3, each with four npn13G2 amplifier instances of Nx = 2, four separate replica instances of Nx = 1 with an rhigh and an rsil resistor in each replica emitter, the rppd base feed and replica feed chain, the rsil sense resistors, the cap_cmim coupling and decoupling caps and the keep-alive PMOS. The layout matches the ncore subcircuit with those multi-instance replicas, and its estimated wire loads are gone. Every bench of the macro simulates the extracted netlist (capacitance only), while the lines, coils and emitter returns stay lumped models.
+
+## 1. Build
+
+One Magic Tcl script, layout/ncore.tcl, draws the core, and `make layout` runs it into build/layout/ncore.gds in about 40 s. `make test` builds the layout before any sign-off run. The script generates each PCell variant in its own KLayout process, then reads the generated cells and the kit's sg13g2_pr.gds after `gds readonly true`, so that Magic writes their layers back unchanged. The picture doc/ncore_layout.png is made by `make doc/ncore_layout.png` and shows the conductors only.
+
+The table lists where each device comes from.
+
+| device | cell | source |
+|---|---|---|
+| amplifier, npn13G2 Nx = 2 | npn13G2_nx2 | KLayout PCell npn13G2, whose Nx = 1 variant draws the same layers as the kit cell |
+| replica, npn13G2 Nx = 1 | npn13G2 | the kit's sg13g2_pr.gds |
+| base feed and replica feed, rppd 0.5 um x 2 um | rppd_unit | KLayout PCell |
+| replica emitter, rhigh 16 um x 0.9 um | rhigh_unit | KLayout PCell, turned upright |
+| replica emitter, rsil 0.5 um x 21.9 um | rsil_long | KLayout PCell |
+| sense resistor, rsil 2 um x 8 um | rsil_unit | KLayout PCell |
+| coupling and decoupling caps, cap_cmim | cmim_8p1, cmim_16p2, cmim_30 | KLayout PCell cmim |
+| keep-alive, sg13_lv_pmos 0.15 um x 10 um | keep_pmos | KLayout PCell, with a well tap and gate contact drawn by the script |
+| substrate tie | ptap_unit | KLayout PCell ptap1 |
+
+The device list of a stage sits in one table at the top of the script (the `kinds` list, the `pattern` strings, the feed and sense counts and the cap sizes), and each device kind has its own procedure. The coupling-cap sizes are the `coupling` list, so a new value from the network tuning changes only that list.
+
+## 2. Floorplan
+
+The cell is 238.6 um wide and 79.6 um tall (18,993 um2, the figure ncore.area_um2 of `signoff run signoff/ncore.toml`). Three slices of 80 um sit side by side, stage 1 to the west. In each slice the npn row runs along the north edge at the east end, with the coupling cap to its west, so the RF ports of every stage lie on the north edge, which faces the lines. The collector port sits at the east end of its slice, next to the following stage's base port.
+
+The table lists the rows of one slice from north to south.
+
+| row | content |
+|---|---|
+| north edge | ports B (TopMetal1 from the coupling cap's top plate), C and E (Metal3) |
+| channel C | emitter run (Metal2) and collector run (Metal4) |
+| npn row | coupling cap, then the eight npn13G2 instances of the stage |
+| channel B | base run (Metal4), replica base and IB runs (Metal2) |
+| bias row | base feed, replica feed serpentine and keep-alive PMOS to the west, one rhigh and rsil column under each replica |
+| channel A | VSS and VCC runs across the core, EN run of the stage, substrate ties |
+| rail row | decoupling cap (its top plate is the VCCk port) and the two sense resistors |
+| south edge | ports VCCk (TopMetal1), IB and EN (Metal3), VCC and VSS (Metal3, in slice 1 only) |
+
+Devices connect to the runs by short vertical stubs, Metal1 from a device contact and Metal3 from an emitter, with vias only on their own run. Every port is labelled on its metal in the top cell.
+
+## 3. Common-centroid rows
+
+Each stage's row reads A R A R R A R A from west to east, where A is an amplifier instance and R a replica instance. The pattern is its own mirror image, so the centroids of the four amplifier instances and of the four replica instances both fall on the row centre, and each replica has an amplifier on at least one side. Every replica emitter drops on Metal3 to its own column of one rhigh and one rsil resistor directly below it, so no two replica emitters share a wire.
+
+## 4. Sign-off
+
+The table lists the result of `signoff run signoff/ncore.toml` on the drawn core, with the bench run at each corner on the extracted netlist.
+
+| check | result |
+|---|---|
+| DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
+| LVS | match |
+| wiring capacitance | 434 fF in total (ncore.wiring_fF) |
+| stage_current, tt | 1.004 |
+| stage_current, slow_cold | 1.082 |
+| stage_current, slow_hot | 0.993 |
+| stage_current, fast_cold | 0.987 |
+| fault_layout | caught by LVS |
+
+The stage_current row takes each stage's collector current with 0.5 mA fed into its IB pin from an ideal source and reports the stage furthest from 4.0 mA over 4.0 mA, with bounds of 0.9 and 1.1. The three stages read the same value at every corner. The bench is DC, so the schematic (`signoff sim signoff/ncore.toml ncore_bias --corner CORNER --schematic`) gives the same figures.
+
+The planted fault fault_layout lands the replica bases on the amplifier base run in place of the replica base run. `signoff run signoff/ncore.toml --only faults` reports it caught by LVS, which finds 6 npn13G2 devices in the layout against 15 in the schematic, counting parallel ones as one.
+
+## 5. Extracted capacitance
+
+The table lists the capacitance on the RF nets, the sum of every extracted capacitor on the net in build/extracted/ncore.spice from `signoff extract signoff/ncore.toml ncore`. The schematic carried 3 fF on each base and collector node before the layout existed.
+
+| net | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|
+| B (outer plate) | 1.8 fF | 3.3 fF | 3.3 fF |
+| base | 13.7 fF | 16.4 fF | 16.4 fF |
+| C | 11.0 fF | 11.0 fF | 10.9 fF |
+| E | 14.2 fF | 14.2 fF | 14.2 fF |
+
+Of the 13.7 fF on base1, 8.4 fF goes to VSS, 1.6 fF to E1 and 1.4 fF to IB1. Of the 11.0 fF on C1, 6.7 fF goes to VSS and 3.8 fF to E1. The base run must reach four amplifier instances spread over 51 um of interleaved row, and that run and the instances' own base strips hold most of it. The 2.7 fF more on the bases of stages 2 and 3 matches the larger Metal5 bottom plate of their 400 fF coupling caps.
+
+## 6. Macro on the extracted core
+
+The table compares the macro's figures with ncore extracted and with ncore as a schematic. Each run is `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER`, with `--schematic` for the schematic column. All other blocks are schematics in both columns.
+
+| figure | corner | schematic | extracted | limit |
+|---|---|---|---|---|
+| S21 at 180 GHz | tt | 16.46 dB | 15.33 dB | at least 10 dB |
+| S21 at 180 GHz | slow_cold | 9.49 dB | 8.27 dB | at least 10 dB |
+| S21 at 180 GHz | slow_hot | 0.30 dB | -1.10 dB | at least 10 dB |
+| S21 at 180 GHz | fast_cold | 32.66 dB | 31.61 dB | at least 10 dB |
+| S21 droop, 150 to 205 GHz | tt | 2.23 dB | 2.13 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_cold | 3.18 dB | 2.47 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_hot | 4.68 dB | 3.18 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | fast_cold | 1.71 dB | 4.68 dB | at most 3 dB |
+| worst S11, 150 to 205 GHz | tt | -10.31 dB | -8.23 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_cold | -9.96 dB | -8.66 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_hot | -10.14 dB | -9.91 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | fast_cold | -11.12 dB | -6.40 dB | at most -7 dB |
+| least mu, 1 to 300 GHz | tt | 1.262 | 1.262 | at least 1.05 |
+| NF at 180 GHz, a .noise estimate | tt | 9.01 dB | 9.88 dB | at most 8 dB (stretch) |
+| NF at 180 GHz, a .noise estimate | slow_hot | 15.99 dB | 17.52 dB | at most 10 dB |
+
+The extracted core costs 1.0 to 1.4 dB of S21 at 180 GHz and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
