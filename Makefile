@@ -40,9 +40,8 @@ layout: build/layout/ncore.gds
 build/layout/ncore.gds: layout/ncore.tcl layout/pcell.py
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncore.tcl > build/layout.log 2>&1 || \
-	  { tail -20 build/layout.log; exit 1; }
-	test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncore.tcl > build/layout.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout.log; exit 1; }
 
 doc/ncore_layout.png: build/layout/ncore.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py

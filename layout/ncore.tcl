@@ -253,6 +253,9 @@ proc stage {k x0} {
     set size [lindex $coupling $s]
     set x_cap [expr {$row_start - 1.2 - $size}]
     set y_cap [expr {$y_north - 0.8 - $size}]
+    if {$y_cap - 0.6 < $y_bias} {
+        error "ncore.tcl: a $size um coupling cap is taller than the room beside the npn row"
+    }
     place cmim_[string map {. p} $size] $x_cap $y_cap
     set east_plate [expr {$x_cap + $size}]
     paint_box metal5 [expr {$east_plate - 1.0}] [expr {min([lindex $y_base 0], $y_cap - 0.6)}] \
@@ -351,6 +354,13 @@ proc stage {k x0} {
 #-------------------------------------------------------------------------------
 # three slices side by side
 #-------------------------------------------------------------------------------
+
+# A slice widens when a row or a coupling cap grows.
+set widest 0
+foreach row $pattern {
+    set widest [expr {max($widest, [row_width $row])}]
+}
+set slice [expr {max($slice, $widest + [tcl::mathfunc::max {*}$coupling] + 3.2)}]
 
 for {set k 1} {$k <= 3} {incr k} {
     stage $k [expr {($k - 1) * $slice}]
