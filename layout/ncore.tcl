@@ -133,10 +133,11 @@ proc draw_tracks {} {
 # floorplan, y of each row and channel
 #-------------------------------------------------------------------------------
 
-# npn row origin at y = 0, RF ports on the north edge
-set y_c       {4.3 5.3}
-set y_e       {6.3 7.8}
-set y_base    {-4.9 -4.3}
+# npn row origin at y = 0, RF ports on the north edge; the base and
+# collector runs lie over the row itself, on Metal4
+set y_c       {2.2 2.8}
+set y_base    {-1.9 -1.3}
+set y_e       {4.3 5.8}
 set y_rbase   {-6.1 -5.5}
 set y_ib      {-7.7 -6.9}
 set y_bias    -8.7
@@ -170,7 +171,8 @@ proc row_width {row} {
     return $total
 }
 
-# amplifier instance: collector up to C, emitter up to E, base down to base
+# amplifier instance: collector and base stacked straight up to their runs,
+# emitter up to E
 proc amplifier {k x} {
     place npn13G2_nx2 $x 0
     set e [expr {$x + 0.925}]

@@ -36,4 +36,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(png, 1000, 700, 0, 0, 0, pya.DBox(), False)
+box = view.active_cellview().cell.dbbox()
+width = 1200
+height = int(width * box.height() / box.width()) + 40
+view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)

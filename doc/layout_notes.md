@@ -31,15 +31,15 @@ The table lists the rows of one slice from north to south.
 | row | content |
 |---|---|
 | north edge | ports B (TopMetal1 from the coupling cap's top plate), C and E (Metal3) |
-| channel C | emitter run (Metal2) and collector run (Metal4) |
-| npn row | coupling cap, then the eight npn13G2 instances of the stage |
-| channel B | base run (Metal4), replica base and IB runs (Metal2) |
+| channel C | emitter run (Metal2) |
+| npn row | coupling cap, then the eight npn13G2 instances of the stage, with the collector and base runs (Metal4) over them |
+| channel B | replica base and IB runs (Metal2) |
 | bias row | base feed, replica feed serpentine and keep-alive PMOS to the west, one rhigh and rsil column under each replica |
 | channel A | VSS and VCC runs across the core, EN run of the stage, substrate ties |
 | rail row | decoupling cap (its top plate is the VCCk port) and the two sense resistors |
 | south edge | ports VCCk (TopMetal1), IB and EN (Metal3), VCC and VSS (Metal3, in slice 1 only) |
 
-Devices connect to the runs by short vertical stubs, Metal1 from a device contact and Metal3 from an emitter, with vias only on their own run. Every port is labelled on its metal in the top cell.
+Devices connect to the runs by short vertical stubs, Metal1 from a device contact and Metal3 from an emitter, with vias only on their own run. The amplifier collectors and bases stack straight up to their Metal4 runs over the row, which keeps those runs short and off the substrate. Every port is labelled on its metal in the top cell.
 
 ## 3. Common-centroid rows
 
@@ -53,7 +53,7 @@ The table lists the result of `signoff run signoff/ncore.toml` on the drawn core
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS | match |
-| wiring capacitance | 434 fF in total (ncore.wiring_fF) |
+| wiring capacitance | 422 fF in total (ncore.wiring_fF) |
 | stage_current, tt | 1.004 |
 | stage_current, slow_cold | 1.082 |
 | stage_current, slow_hot | 0.993 |
@@ -71,11 +71,11 @@ The table lists the capacitance on the RF nets, the sum of every extracted capac
 | net | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|
 | B (outer plate) | 1.8 fF | 3.3 fF | 3.3 fF |
-| base | 13.7 fF | 16.4 fF | 16.4 fF |
-| C | 11.0 fF | 11.0 fF | 10.9 fF |
-| E | 14.2 fF | 14.2 fF | 14.2 fF |
+| base | 12.1 fF | 15.1 fF | 15.0 fF |
+| C | 9.5 fF | 9.5 fF | 9.4 fF |
+| E | 13.9 fF | 13.9 fF | 13.9 fF |
 
-Of the 13.7 fF on base1, 8.4 fF goes to VSS, 1.6 fF to E1 and 1.4 fF to IB1. Of the 11.0 fF on C1, 6.7 fF goes to VSS and 3.8 fF to E1. The base run must reach four amplifier instances spread over 51 um of interleaved row, and that run and the instances' own base strips hold most of it. The 2.7 fF more on the bases of stages 2 and 3 matches the larger Metal5 bottom plate of their 400 fF coupling caps.
+Of the 12.1 fF on base1, 6.3 fF goes to VSS, 2.1 fF to E1, 1.2 fF to IB1 and 0.9 fF to C1. Of the 9.5 fF on C1, 4.4 fF goes to VSS and 3.4 fF to E1. The base and collector runs must reach four amplifier instances spread over 51 um of interleaved row, and their fringe capacitance is the largest single part. The 3.0 fF more on the bases of stages 2 and 3 matches the larger Metal5 bottom plate of their 400 fF coupling caps.
 
 ## 6. Macro on the extracted core
 
@@ -83,20 +83,20 @@ The table compares the macro's figures with ncore extracted and with ncore as a 
 
 | figure | corner | schematic | extracted | limit |
 |---|---|---|---|---|
-| S21 at 180 GHz | tt | 16.46 dB | 15.33 dB | at least 10 dB |
-| S21 at 180 GHz | slow_cold | 9.49 dB | 8.27 dB | at least 10 dB |
-| S21 at 180 GHz | slow_hot | 0.30 dB | -1.10 dB | at least 10 dB |
-| S21 at 180 GHz | fast_cold | 32.66 dB | 31.61 dB | at least 10 dB |
-| S21 droop, 150 to 205 GHz | tt | 2.23 dB | 2.13 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | slow_cold | 3.18 dB | 2.47 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | slow_hot | 4.68 dB | 3.18 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | fast_cold | 1.71 dB | 4.68 dB | at most 3 dB |
-| worst S11, 150 to 205 GHz | tt | -10.31 dB | -8.23 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | slow_cold | -9.96 dB | -8.66 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | slow_hot | -10.14 dB | -9.91 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | fast_cold | -11.12 dB | -6.40 dB | at most -7 dB |
+| S21 at 180 GHz | tt | 16.46 dB | 15.41 dB | at least 10 dB |
+| S21 at 180 GHz | slow_cold | 9.49 dB | 8.40 dB | at least 10 dB |
+| S21 at 180 GHz | slow_hot | 0.30 dB | -0.83 dB | at least 10 dB |
+| S21 at 180 GHz | fast_cold | 32.66 dB | 31.57 dB | at least 10 dB |
+| S21 droop, 150 to 205 GHz | tt | 2.23 dB | 2.20 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_cold | 3.18 dB | 2.55 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_hot | 4.68 dB | 3.12 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | fast_cold | 1.71 dB | 4.23 dB | at most 3 dB |
+| worst S11, 150 to 205 GHz | tt | -10.31 dB | -8.06 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_cold | -9.96 dB | -8.44 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_hot | -10.14 dB | -9.71 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | fast_cold | -11.12 dB | -6.21 dB | at most -7 dB |
 | least mu, 1 to 300 GHz | tt | 1.262 | 1.262 | at least 1.05 |
-| NF at 180 GHz, a .noise estimate | tt | 9.01 dB | 9.88 dB | at most 8 dB (stretch) |
-| NF at 180 GHz, a .noise estimate | slow_hot | 15.99 dB | 17.52 dB | at most 10 dB |
+| NF at 180 GHz, a .noise estimate | tt | 9.01 dB | 9.69 dB | at most 8 dB (stretch) |
+| NF at 180 GHz, a .noise estimate | slow_hot | 15.99 dB | 17.20 dB | at most 10 dB |
 
-The extracted core costs 1.0 to 1.4 dB of S21 at 180 GHz and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
+The extracted core costs 1.0 to 1.2 dB of S21 at 180 GHz and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
