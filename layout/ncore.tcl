@@ -19,16 +19,19 @@ set decoupling 30
 # R replica (Nx = 1), mirrored about its centre
 set pattern    {{A R A R R A R A} {A R A R R A R A} {A R A R R A R A}}
 
+# length of the rsil in each replica emitter (um)
+set degenerate_length 21.3
+
 # cell, PCell and parameters of each device kind
-set kinds {
+set kinds [subst {
     amplifier   npn13G2_nx2  npn13G2  Nx=2
     feed        rppd_unit    rppd     w=0.5u,l=2u,b=0
     emitter     rhigh_unit   rhigh    w=16u,l=0.9u,b=0
-    degenerate  rsil_long    rsil     w=0.5u,l=21.9u,b=0
+    degenerate  rsil_long    rsil     w=0.5u,l=${degenerate_length}u,b=0
     sense       rsil_unit    rsil     w=2u,l=8u,b=0
     keepalive   keep_pmos    pmos     w=0.15u,l=10u,ng=1
     tie         ptap_unit    ptap1    w=0.78u,l=0.78u
-}
+}]
 
 set feeds      8
 set senses     2
@@ -204,17 +207,18 @@ proc replica {k x x_column} {
 
 # emitter resistors of one replica: rhigh turned upright, then the long rsil
 proc column {x} {
-    global y_bias
+    global y_bias degenerate_length
     set top [expr {$y_bias - 1.0}]
     getcell rhigh_unit 90 child 0 0 parent [grid $x] [grid [expr {$top - 0.2}]]
     paint_box metal1 [expr {$x - 1.2}] [expr {$y_bias - 2.2}] [expr {$x - 0.15}] [expr {$y_bias - 1.3}]
     paint_box {via1 via2} [expr {$x - 1.2}] [expr {$y_bias - 2.2}] [expr {$x - 0.4}] [expr {$y_bias - 1.4}]
 
     set xr [expr {$x + 2.2}]
-    set yr [expr {$y_bias - 22.43}]
+    set yr [expr {$y_bias - $degenerate_length - 0.53}]
+    set pin [expr {$yr + $degenerate_length + 0.07}]
     place rsil_long $xr $yr
-    paint_box metal1 [expr {$x + 1.05}] [expr {$yr + 21.97}] [expr {$xr + 0.48}] [expr {$yr + 22.23}]
-    paint_box metal1 [expr {$x + 1.05}] [expr {$top - 1.6}] [expr {$x + 1.45}] [expr {$yr + 22.23}]
+    paint_box metal1 [expr {$x + 1.05}] $pin [expr {$xr + 0.48}] [expr {$pin + 0.26}]
+    paint_box metal1 [expr {$x + 1.05}] [expr {$top - 1.6}] [expr {$x + 1.45}] [expr {$pin + 0.26}]
     stub1 VSS [expr {$xr + 0.02}] [expr {$xr + 0.48}] [expr {$yr - 0.33}]
 }
 
