@@ -51,6 +51,7 @@ Every figure in this section is from `signoff extract signoff/ncore.toml ncore` 
 | DRC failed Cnt.d at the PMOS gate contact and TV1.d at the sense-resistor stack. | Magic's contact output left 0.05 um of GatPoly around the contact and too little TopMetal1 around TopVia1. | Poly 0.1 um wider than the contact, and TopMetal1 0.5 um past the via area. |
 | LVS refused the schematic. | The estimated wire loads (Cw) are ideal elements. | They were removed together with the layout key in the macro's configuration. |
 | LVS found C and E of every stage shorted after the base and collector runs moved to Metal4. | The collector's via stack up to Metal4 sat under the emitter's Metal3 stub. | The collector stub was moved to the east end of the instance's collector strip. |
-| With the coupling caps over the npn rows and every run on Metal2, the extracted core gave S11 of -7.74 dB (schematic -10.31 dB) and an NF of 10.15 dB (schematic 9.01 dB) at tt. | The drawn core put 16.6 to 19.5 fF on the bases and 14.0 fF on the collectors against the 3 fF estimates. Schematic runs at tt with 12 fF added on base1 alone gave S11 of -8.83 dB, and with 15 fF and 9 fF added on the bases and collectors of stages 2 and 3 an NF of 9.48 dB. | Base and collector runs on Metal4 (S11 -7.86 dB, NF 10.02 dB), then the coupling caps beside the npn rows with short port straps (S11 -8.23 dB, NF 9.88 dB), then the Metal4 runs over the npn rows with the stubs stacked straight up (12.1 fF on base1, 9.5 fF on C1, S11 -8.06 dB, NF 9.69 dB). The networks are not yet retuned to the extraction. |
+| With the coupling caps over the npn rows and the Metal4 base and collector runs in the routing channels, the extracted core gave S11 of -7.86 dB and an NF of 10.02 dB at tt. | The drawn core put 14.7 to 17.6 fF on the bases and 12.8 fF on the collectors against the 3 fF estimates. Schematic runs at tt with 12 fF added on base1 alone gave S11 of -8.83 dB, and with 15 fF and 9 fF added on the bases and collectors of stages 2 and 3 an NF of 9.48 dB. | The coupling caps beside the npn rows with short port straps (S11 -8.23 dB, NF 9.88 dB), then the runs over the npn rows with the stubs stacked straight up (12.1 fF on base1, 9.5 fF on C1, S11 -8.06 dB, NF 9.69 dB). The networks are not yet retuned to the extraction. |
+| Schematic runs of the macro, made while extracted runs of the same benches were going, gave exactly the figures of the earlier ncore with its wire loads. | Both kinds of run write the same run folder, so one can read the other's files. | Every figure in the layout notes was taken again with one run at a time, which gave different figures. |
 | fault_layout passed unnoticed after the npn row moved east. | The planted slip cut a Metal3 jog that the new floorplan no longer draws. | A new slip that lands the replica bases on the amplifier base run, caught by LVS. |
 | The ncore_bias deck stopped with "no such variable". | ngspice's echo does not take an indexed vector element. | Scalars per stage. |

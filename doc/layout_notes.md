@@ -53,11 +53,11 @@ The table lists the result of `signoff run signoff/ncore.toml` on the drawn core
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS | match |
-| wiring capacitance | 422 fF in total (ncore.wiring_fF) |
-| stage_current, tt | 1.004 |
-| stage_current, slow_cold | 1.082 |
-| stage_current, slow_hot | 0.993 |
-| stage_current, fast_cold | 0.987 |
+| wiring capacitance | 421 fF in total (ncore.wiring_fF) |
+| stage_current, tt | 0.985 |
+| stage_current, slow_cold | 1.064 |
+| stage_current, slow_hot | 0.976 |
+| stage_current, fast_cold | 0.967 |
 | fault_layout | caught by LVS |
 
 The stage_current row takes each stage's collector current with 0.5 mA fed into its IB pin from an ideal source and reports the stage furthest from 4.0 mA over 4.0 mA, with bounds of 0.9 and 1.1. The three stages read the same value at every corner. The bench is DC, so the schematic (`signoff sim signoff/ncore.toml ncore_bias --corner CORNER --schematic`) gives the same figures.
@@ -79,24 +79,24 @@ Of the 12.1 fF on base1, 6.3 fF goes to VSS, 2.1 fF to E1, 1.2 fF to IB1 and 0.9
 
 ## 6. Macro on the extracted core
 
-The table compares the macro's figures with ncore extracted and with ncore as a schematic. Each run is `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER`, with `--schematic` for the schematic column. All other blocks are schematics in both columns.
+The table compares the macro's figures with ncore extracted and with ncore as a schematic. Each run is `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER`, with `--schematic` for the schematic column, one run at a time because both write the same run folder. All other blocks are schematics in both columns.
 
 | figure | corner | schematic | extracted | limit |
 |---|---|---|---|---|
-| S21 at 180 GHz | tt | 16.46 dB | 15.41 dB | at least 10 dB |
-| S21 at 180 GHz | slow_cold | 9.49 dB | 8.40 dB | at least 10 dB |
-| S21 at 180 GHz | slow_hot | 0.30 dB | -0.83 dB | at least 10 dB |
-| S21 at 180 GHz | fast_cold | 32.66 dB | 31.57 dB | at least 10 dB |
-| S21 droop, 150 to 205 GHz | tt | 2.23 dB | 2.20 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | slow_cold | 3.18 dB | 2.55 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | slow_hot | 4.68 dB | 3.12 dB | at most 3 dB |
-| S21 droop, 150 to 205 GHz | fast_cold | 1.71 dB | 4.23 dB | at most 3 dB |
-| worst S11, 150 to 205 GHz | tt | -10.31 dB | -8.06 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | slow_cold | -9.96 dB | -8.44 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | slow_hot | -10.14 dB | -9.71 dB | at most -7 dB |
-| worst S11, 150 to 205 GHz | fast_cold | -11.12 dB | -6.21 dB | at most -7 dB |
+| S21 at 180 GHz | tt | 16.41 dB | 15.26 dB | at least 10 dB |
+| S21 at 180 GHz | slow_cold | 9.39 dB | 8.29 dB | at least 10 dB |
+| S21 at 180 GHz | slow_hot | 0.19 dB | -0.95 dB | at least 10 dB |
+| S21 at 180 GHz | fast_cold | 32.50 dB | 31.39 dB | at least 10 dB |
+| S21 droop, 150 to 205 GHz | tt | 2.45 dB | 2.16 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_cold | 3.14 dB | 2.52 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | slow_hot | 4.64 dB | 3.06 dB | at most 3 dB |
+| S21 droop, 150 to 205 GHz | fast_cold | 1.72 dB | 4.27 dB | at most 3 dB |
+| worst S11, 150 to 205 GHz | tt | -10.97 dB | -8.11 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_cold | -10.02 dB | -8.48 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | slow_hot | -10.10 dB | -9.76 dB | at most -7 dB |
+| worst S11, 150 to 205 GHz | fast_cold | -11.25 dB | -6.26 dB | at most -7 dB |
 | least mu, 1 to 300 GHz | tt | 1.262 | 1.262 | at least 1.05 |
-| NF at 180 GHz, a .noise estimate | tt | 9.01 dB | 9.69 dB | at most 8 dB (stretch) |
-| NF at 180 GHz, a .noise estimate | slow_hot | 15.99 dB | 17.20 dB | at most 10 dB |
+| NF at 180 GHz, a .noise estimate | tt | 8.89 dB | 9.76 dB | at most 8 dB (stretch) |
+| NF at 180 GHz, a .noise estimate | slow_hot | 16.07 dB | 17.30 dB | at most 10 dB |
 
-The extracted core costs 1.0 to 1.2 dB of S21 at 180 GHz and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
+The extracted core costs 1.1 to 1.2 dB of S21 at 180 GHz and 0.9 to 1.2 dB of NF and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
