@@ -14,13 +14,13 @@ The table lists where each device comes from.
 | replica, npn13G2 Nx = 1 | npn13G2 | the kit's sg13g2_pr.gds |
 | base feed and replica feed, rppd 0.5 um x 2 um | rppd_unit | KLayout PCell |
 | replica emitter, rhigh 16 um x 0.9 um | rhigh_unit | KLayout PCell, turned upright |
-| replica emitter, rsil 0.5 um x 21.9 um | rsil_long | KLayout PCell |
+| replica emitter, rsil 0.5 um x 21.3 um | rsil_long | KLayout PCell |
 | sense resistor, rsil 2 um x 8 um | rsil_unit | KLayout PCell |
 | coupling and decoupling caps, cap_cmim | cmim_8p1, cmim_16p2, cmim_30 | KLayout PCell cmim |
 | keep-alive, sg13_lv_pmos 0.15 um x 10 um | keep_pmos | KLayout PCell, with a well tap and gate contact drawn by the script |
 | substrate tie | ptap_unit | KLayout PCell ptap1 |
 
-The device list of a stage sits in one table at the top of the script (the `kinds` list, the `pattern` strings, the feed and sense counts and the cap sizes), and each device kind has its own procedure. The coupling-cap sizes are the `coupling` list, so a new value from the network tuning changes only that list.
+The device list of a stage sits in one table at the top of the script (the `kinds` list, the `pattern` strings, the feed and sense counts, the length of the replica emitter rsil and the cap sizes), and each device kind has its own procedure. The coupling-cap sizes are the `coupling` list, so a new value from the network tuning changes only that list.
 
 ## 2. Floorplan
 
