@@ -37,7 +37,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/ncore.gds
 
-build/layout/ncore.gds: layout/ncore.tcl layout/pcell.py
+build/layout/ncore.gds: layout/ncore.tcl layout/pcell.py blocks/ncore.spice
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncore.tcl > build/layout.log 2>&1; \

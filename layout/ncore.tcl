@@ -11,16 +11,26 @@ file mkdir $build/cells
 # devices of one stage
 #-------------------------------------------------------------------------------
 
-# coupling caps of stages 1 to 3 (um, square) and the rail decoupling
-set coupling   {8.1 16.2 16.2}
-set decoupling 30
+# The coupling caps (um, square) and the replica emitter rsil length are read
+# from the schematic, so that a retuned value there redraws the layout.
+set schematic [read [open blocks/ncore.spice]]
+
+proc size_of {device key} {
+    global schematic
+    if {![regexp -line "^$device\\s.*\\s$key=(\[0-9.\]+)u" $schematic -> value]} {
+        error "ncore.tcl: no $key of $device in blocks/ncore.spice"
+    }
+    return $value
+}
+
+set coupling   [list [size_of XCc1 w] [size_of XCc2 w] [size_of XCc3 w]]
+set decoupling [size_of XCd1 w]
 
 # npn row of each stage, west to east: A amplifier (npn13G2 Nx = 2),
 # R replica (Nx = 1), mirrored about its centre
 set pattern    {{A R A R R A R A} {A R A R R A R A} {A R A R R A R A}}
 
-# length of the rsil in each replica emitter (um)
-set degenerate_length 21.3
+set degenerate_length [size_of XRd11 l]
 
 # cell, PCell and parameters of each device kind
 set kinds [subst {
