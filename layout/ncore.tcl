@@ -162,7 +162,9 @@ set y_en      {-37.4 -36.6}
 set y_sense   -46.8
 set y_decap   -68.8
 set y_south   -70.3
-set y_north   9.3
+
+# the north edge rises when the largest coupling cap outgrows the row
+set y_north   [expr {max(9.3, $y_bias + 1.4 + [tcl::mathfunc::max {*}$coupling])}]
 
 set footprint(A) {-3.15 5.0}
 set footprint(R) {-3.15 3.15}
@@ -269,9 +271,6 @@ proc stage {k x0} {
     set size [lindex $coupling $s]
     set x_cap [expr {$row_start - 1.2 - $size}]
     set y_cap [expr {$y_north - 0.8 - $size}]
-    if {$y_cap - 0.6 < $y_bias} {
-        error "ncore.tcl: a $size um coupling cap is taller than the room beside the npn row"
-    }
     place cmim_[string map {. p} $size] $x_cap $y_cap
     set east_plate [expr {$x_cap + $size}]
     paint_box metal5 [expr {$east_plate - 1.0}] [expr {min([lindex $y_base 0], $y_cap - 0.6)}] \

@@ -20,7 +20,7 @@ The table lists where each device comes from.
 | keep-alive, sg13_lv_pmos 0.15 um x 10 um | keep_pmos | KLayout PCell, with a well tap and gate contact drawn by the script |
 | substrate tie | ptap_unit | KLayout PCell ptap1 |
 
-The device list of a stage sits at the top of the script (the `kinds` table, the `pattern` strings and the feed and sense counts), and each device kind has its own procedure. The coupling and decoupling cap sizes and the length of the replica emitter rsil are read from the ncore subcircuit, so a value retuned there is drawn at the next `make layout`. A coupling cap over 16.6 um on a side does not fit beside the npn row and stops the build with a message.
+The device list of a stage sits at the top of the script (the `kinds` table, the `pattern` strings and the feed and sense counts), and each device kind has its own procedure. The coupling and decoupling cap sizes and the length of the replica emitter rsil are read from the ncore subcircuit, so a value retuned there is drawn at the next `make layout`. A coupling cap over 16.6 um on a side raises the north edge, so that it still fits beside the npn row.
 
 ## 2. Floorplan
 
