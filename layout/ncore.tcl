@@ -53,14 +53,16 @@ set gap        0.4
 # device cells
 #-------------------------------------------------------------------------------
 
-# IHP's PCells are generated one process at a time, because they share
-# preprocessed module files. A cell already in the folder is reused, and
-# make starts from an empty one.
+# Every KLayout start writes IHP's preprocessed PCell modules into the
+# temporary folder, so the PCells run one at a time with a folder of their
+# own. A cell already built is reused, and make starts from an empty folder.
+file mkdir $build/tmp
 proc pcell {name device params} {
     global build env
     set out $build/cells/$name.gds
     if {![file exists $out]} {
         exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+            TMPDIR=[file normalize $build/tmp] \
             klayout -zz -rd device=$device -rd params=$params -rd name=$name \
             -rd out=$out -r layout/pcell.py >@ stdout 2>@ stderr
     }
