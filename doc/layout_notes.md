@@ -98,5 +98,7 @@ The table compares the macro's figures with ncore extracted and with ncore as a 
 | least mu, 1 to 300 GHz | tt | 1.262 | 1.262 | at least 1.05 |
 | NF at 180 GHz, a .noise estimate | tt | 8.89 dB | 9.76 dB | at most 8 dB (stretch) |
 | NF at 180 GHz, a .noise estimate | slow_hot | 16.07 dB | 17.30 dB | at most 10 dB |
+| tone gain at 180 GHz, -35 dBm | tt | 16.32 dB | 15.19 dB | at least 10 dB |
+| detector rise at -35 dBm | tt | 32.83 mV | 25.49 mV | at least 10 mV |
 
-The extracted core costs 1.1 to 1.2 dB of S21 at 180 GHz and 0.9 to 1.2 dB of NF and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for.
+The extracted core costs 1.1 to 1.2 dB of S21 at 180 GHz and 0.9 to 1.2 dB of NF and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for. The tone run at tt took 10.1 min on the extracted core against 7.2 min on the schematic.
