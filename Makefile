@@ -82,7 +82,7 @@ crossed: $(CROSSED_RUNS)
 
 # A bench that fails at a crossed corner is recorded, not fatal: the log holds
 # why. Run without -j, because runs of one bench share their signoff folder.
-build/crossed/%.log: build/rtl/seq_cosim.vvp crossed/crossed.toml
+build/crossed/%.log: build/rtl/seq_cosim.vvp build/layout/ncore.gds crossed/crossed.toml
 	@mkdir -p build/crossed
 	-$(SIGNOFF) sim crossed/crossed.toml $(word 1,$(subst ., ,$*)) \
 	  --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
