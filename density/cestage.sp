@@ -4,6 +4,7 @@ density sweep of one common-emitter stage
 *-------------------------------------------------------------------------------
 @LIBS@
 .temp @TEMP@
+.option reltol=1e-4 method=gear
 
 *-------------------------------------------------------------------------------
 * device and emitter return
@@ -19,51 +20,22 @@ Ibias    x     neg    1m
 Vneg     neg   0      -3
 
 *-------------------------------------------------------------------------------
-* source impedance and base choke
+* ports, DC blocks and chokes
 *-------------------------------------------------------------------------------
-Vsrc     src   0      dc 0 ac 0
-Rs       src   s1     50
-Ls       s1    s2     1e-18
-Cs       s2    s3     1
-Lchoke   s3    0      1
-Vbase    s3    b      0
+Vport1   p1    0      dc 0 ac 1 portnum 1 z0 50
+Cblock1  p1    b      1
+Lchoke1  b     0      1
 
-*-------------------------------------------------------------------------------
-* collector held at VCE, output current sensed noiselessly
-*-------------------------------------------------------------------------------
 Ecol     cn    0      x 0 1
-Vcol     c     cn     dc @VCE@ ac 0
-Hout     out   0      Vcol 1
+Vcol     cbias cn     dc @VCE@
+Lchoke2  cbias c      1
+Cblock2  p2    c      1
+Vport2   p2    0      dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set appendwrite
-foreach current @CURRENTS@
-  alter ibias dc = $current
-
-  alter rs = 50
-  alter ls = 1e-18
-  alter cs = 1
-  alter vsrc acmag = 1
-  alter vcol acmag = 0
-  ac lin 1 180e9 180e9
-  let ibase = i(vbase)
-  let icol = -i(vcol)
-  wrdata ydrive1.dat v(b) ibase v(c) icol
-  destroy all
-
-  alter vsrc acmag = 0
-  alter vcol acmag = 1
-  ac lin 1 180e9 180e9
-  let ibase = i(vbase)
-  let icol = -i(vcol)
-  wrdata ydrive2.dat v(b) ibase v(c) icol
-  destroy all
-
-  alter vcol acmag = 0
-@NOISERUNS@
-end
+@RUNS@
 .endc
 .end
