@@ -8,7 +8,7 @@ CONFIG  := signoff/nutgbandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all build tone test pytest signoff density clean
+.PHONY: all build tone test pytest signoff density networks clean
 
 #-------------------------------------------------------------------------------
 # main job at tt
@@ -49,7 +49,11 @@ signoff: build
 #-------------------------------------------------------------------------------
 
 density:
+	$(PYTHON) density/chain.py
 	$(PYTHON) density/density.py
+
+networks:
+	$(PYTHON) density/chain.py --search
 
 clean:
 	rm -rf build

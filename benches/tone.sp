@@ -15,10 +15,10 @@ IREF_SINK iref   0      DC 50u
 *-------------------------------------------------------------------------------
 * tone source and load
 *-------------------------------------------------------------------------------
-* 11.25 mV EMF behind 50 ohm is -35 dBm available. The tone starts at 2.5 ns,
-* five times the detector's slowest time constant (about 0.5 ns, from a run of
-* the detector alone), and runs as long again.
-VSRC      src    0      dc 0 sin(0 11.25m 180e9 2.5n)
+* 11.25 mV EMF behind 50 ohm is -35 dBm available. The detector's slowest time
+* constant is at most 0.47 ns (slow_hot), so the tone runs 2.6 ns, over five of
+* them, after a 1 ns quiet start.
+VSRC      src    0      dc 0 sin(0 11.25m 180e9 1n)
 RSRC      src    rfin   50
 RLOAD     rfout  0      50
 
@@ -38,7 +38,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(rfout) v(det)
-tran 0.1p 5n 0 0.1p
+* 0.2 ps steps give 27.8 points a cycle and 18,000 points in all
+tran 0.2p 3.6n 0 0.2p
 wrdata tone.dat v(src) v(rfout) v(det)
 .endc
 .end

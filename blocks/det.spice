@@ -19,8 +19,9 @@ XRBR   IBD   brb   VSS        rppd     w=1u   l=4u  b=0
 XRBD   IBD   bd    VSS        rppd     w=0.5u l=4u  b=0
 XCBR   IBD   VSS              cap_cmim w=10u  l=10u
 
-* input coupling, small to spare the output match
-XCIN   IN    bd               cap_cmim w=3u   l=3u
+* The input couples from the last collector through 97 fF, several times the
+* junctions' own capacitance, so the junctions take most of that swing.
+XCIN   IN    bd               cap_cmim w=8u   l=8u
 
 * detector
 XQD1   col   bd    VSS   VSS  npn13G2 Nx=1
@@ -55,7 +56,9 @@ XMK    IBD   DEN   VCC   VCC  sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0435p as=0.04
 *-------------------------------------------------------------------------------
 * Load and filter
 *-------------------------------------------------------------------------------
-XRL    DET   VSS   VSS        rsil     w=0.5u l=165u b=0
+* rppd load, 2.9 kohm at 0.2 mA: 0.59 V at slow_hot, where the fold PMOS has
+* the least headroom. rppd moves little over corners, unlike rsil.
+XRL    DET   VSS   VSS        rppd     w=1u   l=11u  b=0
 XCF    DET   VSS              cap_cmim w=4u   l=4u
 
 *-------------------------------------------------------------------------------

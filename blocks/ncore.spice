@@ -8,7 +8,7 @@
 * stage 1
 *-------------------------------------------------------------------------------
 * coupling cap, 101 fF: Q-10 feed resistance 0.88 ohm
-XCc1     B1       base1    cap_cmim w=8.1u l=8.1u
+XCc1     B1       base1    cap_cmim w=8.9u l=8.9u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ11     C1       base1    E1       VSS      npn13G2 Nx=2
@@ -63,7 +63,7 @@ XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 * stage 2
 *-------------------------------------------------------------------------------
 * coupling cap, 400 fF: Q-10 feed resistance 0.22 ohm
-XCc2     B2       base2    cap_cmim w=16.2u l=16.2u
+XCc2     B2       base2    cap_cmim w=20.0u l=20.0u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ21     C2       base2    E2       VSS      npn13G2 Nx=2
@@ -116,7 +116,7 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 * stage 3
 *-------------------------------------------------------------------------------
 * coupling cap, 398 fF: Q-10 feed resistance 0.22 ohm
-XCc3     B3       base3    cap_cmim w=16.2u l=16.2u
+XCc3     B3       base3    cap_cmim w=20.1u l=20.1u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ31     C3       base3    E3       VSS      npn13G2 Nx=2

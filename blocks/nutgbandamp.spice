@@ -10,60 +10,60 @@
 * input network
 *-------------------------------------------------------------------------------
 * The shunt coil also gives RFIN its DC and low-frequency return.
-XLIN     RFIN    VSS     VSS      coil    l=223.0p
+XLIN     RFIN    VSS     VSS      coil    l=240.7p
 XTIN     RFIN    nb1     VSS      line    l=1.0p    c=0.1f
-XLB1     nb1     VSS     VSS      coil    l=24.0p
-XFB1     nb1     B1               capfeed c=100.6f
+XLB1     nb1     VSS     VSS      coil    l=20.4p
+XFB1     nb1     B1               capfeed c=120.2f
 
 *-------------------------------------------------------------------------------
 * interstage 1 to 2
 *-------------------------------------------------------------------------------
-XLC1     C1      VCC1    VSS      coil    l=483.8p
-XT1      C1      nb2     VSS      line    l=17.7p   c=3.0f
-XLB2     nb2     VCC1    VSS      coil    l=33.8p
-XFB2     nb2     B2               capfeed c=400.0f
+XLC1     C1      VCC1    VSS      coil    l=599.2p
+XT1      C1      nb2     VSS      line    l=14.5p   c=1.5f
+XLB2     nb2     VCC1    VSS      coil    l=16.9p
+XFB2     nb2     B2               capfeed c=603.2f
 
 *-------------------------------------------------------------------------------
 * interstage 2 to 3
 *-------------------------------------------------------------------------------
-XLC2     C2      VCC2    VSS      coil    l=500.0p
-XT2      C2      nb3     VSS      line    l=20.7p   c=5.9f
-XLB3     nb3     VCC2    VSS      coil    l=88.9p
-XFB3     nb3     B3               capfeed c=397.7f
+XLC2     C2      VCC2    VSS      coil    l=140.3p
+XT2      C2      nb3     VSS      line    l=19.1p   c=17.9f
+XLB3     nb3     VCC2    VSS      coil    l=53.3p
+XFB3     nb3     B3               capfeed c=609.2f
 
 *-------------------------------------------------------------------------------
 * interstage 3 to 4
 *-------------------------------------------------------------------------------
-XLC3     C3      VCC3    VSS      coil    l=116.9p
-XT3      C3      nb4     VSS      line    l=28.4p   c=3.5f
-XLB4     nb4     VCC3    VSS      coil    l=299.0p
-XFB4     nb4     B4               capfeed c=201.5f
+XLC3     C3      VCC3    VSS      coil    l=84.9p
+XT3      C3      nb4     VSS      line    l=25.1p   c=21.1f
+XLB4     nb4     VCC3    VSS      coil    l=609.9p
+XFB4     nb4     B4               capfeed c=621.4f
 
 *-------------------------------------------------------------------------------
 * interstage 4 to 5
 *-------------------------------------------------------------------------------
-XLC4     C4      VCC4    VSS      coil    l=320.7p
-XT4      C4      nb5     VSS      line    l=13.0p   c=4.6f
-XLB5     nb5     VCC4    VSS      coil    l=12.3p
-XFB5     nb5     B5               capfeed c=201.5f
+XLC4     C4      VCC4    VSS      coil    l=598.7p
+XT4      C4      nb5     VSS      line    l=13.5p   c=9.5f
+XLB5     nb5     VCC4    VSS      coil    l=11.5p
+XFB5     nb5     B5               capfeed c=621.4f
 
 *-------------------------------------------------------------------------------
 * interstage 5 to 6
 *-------------------------------------------------------------------------------
-XLC5     C5      VCC5    VSS      coil    l=388.3p
-XT5      C5      nb6     VSS      line    l=33.9p   c=10.6f
-XLB6     nb6     VCC5    VSS      coil    l=263.7p
-XFB6     nb6     B6               capfeed c=201.5f
+XLC5     C5      VCC5    VSS      coil    l=611.2p
+XT5      C5      nb6     VSS      line    l=40.6p   c=4.9f
+XLB6     nb6     VCC5    VSS      coil    l=601.2p
+XFB6     nb6     B6               capfeed c=621.4f
 
 *-------------------------------------------------------------------------------
 * output network
 *-------------------------------------------------------------------------------
-XLC6     C6      VCC6    VSS      coil    l=90.4p
-XT6      C6      nout    VSS      line    l=38.6p   c=6.9f
-XFOUT    nout    ncout            capfeed c=251.1f
-XCOUT    ncout   RFOUT   cap_cmim w=12.9u l=12.9u
+XLC6     C6      VCC6    VSS      coil    l=30.8p
+XT6      C6      nout    VSS      line    l=3.7p   c=2.7f
+XFOUT    nout    ncout            capfeed c=609.2f
+XCOUT    ncout   RFOUT   cap_cmim w=20.1u l=20.1u
 * The shunt coil keeps a resistive path at RFOUT below the band for stability.
-XLOUT    RFOUT   VSS     VSS      coil    l=72.4p
+XLOUT    RFOUT   VSS     VSS      coil    l=80.8p
 
 *-------------------------------------------------------------------------------
 * emitter returns
@@ -91,7 +91,7 @@ XG6      B6  C6  E6  VCC6  IB6  EN6  VCC  VSS  gstage
 *-------------------------------------------------------------------------------
 * detector, bias distribution and self-test path
 *-------------------------------------------------------------------------------
-XDET     RFOUT DET DTAP IBD DEN VCC VSS det
+XDET     C6    DET DTAP IBD DEN VCC VSS det
 XREF     IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
 +        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS irefdist
 XMUX     VCC1 VCC2 VCC3 VCC4 VCC5 VCC6 DTAP SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
