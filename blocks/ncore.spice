@@ -116,7 +116,7 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 * stage 3
 *-------------------------------------------------------------------------------
 * coupling cap, 398 fF: Q-10 feed resistance 0.22 ohm
-XCc3     B3       base3    cap_cmim w=20.1u l=20.1u
+XCc3     B3       base3    cap_cmim w=15.2u l=15.2u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ31     C3       base3    E3       VSS      npn13G2 Nx=2

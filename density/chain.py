@@ -74,7 +74,7 @@ ELEMENTS = [
     ("XLC5", "coil"), ("XT5", "line"), ("XLB6", "coil"),
     ("XLC6", "coil"), ("XT6", "line"), ("XCOUT", "cap"), ("XLOUT", "coil"),
 ]
-BOUNDS = {"coil": (8e-12, 600e-12), "line_l": (1e-12, 80e-12), "line_z": (30.0, 100.0),
+BOUNDS = {"coil": (8e-12, 300e-12), "line_l": (1e-12, 80e-12), "line_z": (30.0, 100.0),
           "cap": (60e-15, 600e-15)}
 
 
@@ -515,7 +515,7 @@ def cost(vector, data, weights):
     for corner in CORNERS:
         # the bare noise stage is near K = 1 only at fast_cold
         result = figures(values, data[corner], corner, corner == "fast_cold")
-        total += 30 * hinge(result["droop"], weights["droop"])
+        total += 30 * hinge(result["droop"], weights.get(f"droop_{corner}", weights["droop"]))
         total += 10 * hinge(result["s11"], -9.5)
         total += 300 * hinge(weights["mu"], result["mu"])
         total += weights["stage"] * sum(hinge(1.08, m) for m in result["stage_mu"])
