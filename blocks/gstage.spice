@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 .subckt gstage B C E VCCL IB EN VCC VSS
 
-* coupling cap, 201 fF: Q-10 feed resistance 0.44 ohm
+* coupling cap, 621 fF: Q-10 feed resistance 0.14 ohm
 XCc      B        base     cap_cmim w=20.3u l=20.3u
 
 * amplifier, three Nx = 1 instances: 2.0 mA/Nx at 6.0 mA, near peak Gmax

@@ -7,7 +7,7 @@
 *-------------------------------------------------------------------------------
 * stage 1
 *-------------------------------------------------------------------------------
-* coupling cap, 101 fF: Q-10 feed resistance 0.88 ohm
+* coupling cap, 120 fF: Q-10 feed resistance 0.74 ohm
 XCc1     B1       base1    cap_cmim w=8.9u l=8.9u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
@@ -62,7 +62,7 @@ XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 2
 *-------------------------------------------------------------------------------
-* coupling cap, 400 fF: Q-10 feed resistance 0.22 ohm
+* coupling cap, 603 fF: Q-10 feed resistance 0.15 ohm
 XCc2     B2       base2    cap_cmim w=20.0u l=20.0u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
@@ -115,7 +115,7 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 3
 *-------------------------------------------------------------------------------
-* coupling cap, 398 fF: Q-10 feed resistance 0.22 ohm
+* coupling cap, 349 fF: Q-10 feed resistance 0.25 ohm
 XCc3     B3       base3    cap_cmim w=15.2u l=15.2u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA

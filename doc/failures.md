@@ -40,3 +40,17 @@ Each entry names the failure as it was met, its cause and the fix. Every figure 
 | The density-shifted replica with 38 ohm of degeneration set the gain stage at 3.9 mA. | The stage's internal ohmic drops at 2 mA/Nx were far larger than estimated. | 2.875 rsil units (92.6 ohm), tuned in the whole macro to 0.99 to 1.00 of nominal at tt. |
 | A replica tuned against an ideal 0.75 mA source set its stage 3 to 4 % low in the macro. | The branch current from irefdist differs from the ideal source by its drain-voltage error. | The degeneration was tuned in the whole macro. |
 | The slow_cold operating point of some benches converged only through ngspice's transient fallback, and one mismatch sample of the bias bench failed to converge with every branch off. | Zero-current npn13G2 instances and long rppd feed chains make the off-state operating point hard. | The bias bench holds the enables high from the start; the slow_cold notes stay open. |
+| A sweep of the noise stage at tt and 85 C lost its point at 0.07 mA/Nx in `make density`. | The operating point at the lowest currents stalled in the npn13G2 self-heating network. | Gear integration at reltol 1e-4, and one result file per density, so a missing point reads as missing rather than shifting the others. |
+| One sp run with all twelve stage ports and the detector port, noise on, ran for more than 10 minutes a corner in the network tool. | The noise correlation is worked out for every pair of ports. | One two-port run per stage and one for the detector, 50 s for all four corners with two processes. |
+| The network cascade gave 11.6 dB at 50 GHz where the sparam bench gave -2.2 dB (tt). | The cascade took every local rail as an AC ground, while the small base-side coils return through the rail's 1.36 pF and its sense resistor. | The rail impedance sits in the cascade; the cascade now lies within 0.15 dB of the sparam bench from 20 to 250 GHz at tt. |
+| The detector rose 0.65 mV at slow_hot and 6.4 mV at slow_cold. | 13.5 fF coupled RFOUT into a base whose own capacitance took most of the signal. | The detector takes the last collector (C6) through 97 fF, and an rppd load replaces the rsil load. |
+| The detector's rise at slow_hot did not grow with its load: 3.8 mV with 2.9 kohm and 3.9 mV with 3.4 kohm, 10 mV tone at its input (scratch deck of det alone, schematic). | The fold passes about 73 % of the detector's current change to DET, read from the DTAP drop in the same run; a longer fold device (0.5 um) settled slower and gave no more. | Not resolved; the load is held at 2.9 kohm and the conversion is taken as measured. |
+| S21 at 180 GHz stays near 8.8 dB at slow_cold in every network search (`make networks`, cascade, schematic). | Under the droop row the stages' tilt from 150 to 205 GHz differs by 4.3 dB between slow_hot and fast_cold, so S21(180) at slow_cold follows the available gain at 205 GHz (14.8 dB) less seven networks of 0.6 to 1.2 dB each and the detector's load at C6. | Not resolved; the project's row s21_180_reach is missed at slow_cold (section 4). |
+
+## 4. S21 and NF at slow_hot: recorded attempts
+
+The specification's rows s21_180 and nf_180 stay unmet at slow_hot. The stages' own reach is in the RF design notes, section 1, and the argument from the droop row in section 6. Each attempt below changed one lever in a scratch copy of the project, searched the networks again with density/chain.py at all four corners, and was then run on the schematic with `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` in that copy. The kept design gives -0.54 dB and 15.87 dB at slow_hot on the same benches.
+
+1. Networks optimised for slow_hot gain with the droop relaxed. The search's droop limit was raised from 2.4 dB to 8 dB at every corner and the weight on S21(180) at slow_hot tripled, with every other term and the stages unchanged. At slow_hot S21(180) rose to 2.59 dB and NF to 14.18 dB, with a droop of 8.05 dB there and 8.0 to 8.1 dB at the other corners (S21(180) 19.33 dB at tt, 11.70 dB at slow_cold, 36.16 dB at fast_cold, mu at least 1.16). Without the droop row the networks can favour 150 to 180 GHz, and slow_hot still stays 7.4 dB short of 10 dB, because each stage holds only 1.2 to 2.7 dB of MAG at 180 GHz and seven networks of Q 10 to 15 lose most of it.
+2. Noise stages at the density of least noise measure. Stages 1 to 3 ran at 1.1 mA/Nx (8.8 mA each, 440 irefdist units per branch instead of 200), near the least M_min of section 1, and the networks were searched again with the droop held. The specification places the noise stages at the NFmin density and the stage currents stay in the kept design, so this stays a measured alternative. At slow_hot S21(180) rose to 1.78 dB and NF fell to 14.40 dB with a droop of 2.88 dB. At tt S21(180) is 18.74 dB, NF 8.60 dB and the DC power 61.1 mW, over the specification's 50 mW. The noise stages then hold 2.3 dB of MAG each instead of 1.2 dB, but their NFmin rises by 0.6 dB and the later stages still add their noise, so NF stays 4.4 dB over the row.
+3. A reactive embedding in the gain stages. A 150 pH coil (Q 12) in series with a 12 um cap_cmim joins the B and C pins of each gain stage and neutralises part of its base-collector capacitance. At 180 GHz and slow_hot it raises a gain stage's MAG from 2.9 to 3.8 dB (stage runs with the embedding, cascade tool), while K falls below 1 at 150 GHz at tt, slow_cold and fast_cold (0.53, 0.81 and 0.22). The networks were searched again with the droop held. At slow_hot S21(180) is -0.54 dB and NF 16.32 dB, no better than the kept design. At slow_cold S21(180) rose to 9.86 dB, but the droop at fast_cold reached 3.18 dB, over the specification's 3 dB, and mu at fast_cold fell to 1.11. The embedding raises a gain stage's MAG at 150 GHz by more than at 180 GHz (3.4 dB against 0.9 dB at slow_hot), which the droop row then takes back, so the kept design has no embedding.
