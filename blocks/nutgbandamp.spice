@@ -91,6 +91,8 @@ XG6      B6  C6  E6  VCC6  IB6  EN6  VCC  VSS  gstage
 *-------------------------------------------------------------------------------
 * detector, bias distribution and self-test path
 *-------------------------------------------------------------------------------
+* The detector takes the last collector, which swings more than RFOUT, and
+* its input capacitance is part of the output network.
 XDET     C6    DET DTAP IBD DEN VCC VSS det
 XREF     IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
 +        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS irefdist

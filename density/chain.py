@@ -135,8 +135,7 @@ def write_values(values):
             line = re.sub(r"c=[0-9.eE+-]+f",
                           f"c={inductance / impedance ** 2 * 1e15:.1f}f", line)
         else:
-            side = side_from_cap(values[name][0]) * 1e-6 if False else \
-                side_from_cap(values[name][0])
+            side = side_from_cap(values[name][0])
             line = re.sub(r"w=[0-9.]+u l=[0-9.]+u", f"w={side:.1f}u l={side:.1f}u", line)
         text = text[:match.start()] + line + text[match.end():]
         path.write_text(text)
@@ -335,9 +334,6 @@ class Cascade:
         reduced = y[:, :2, :2] - np.einsum("fi,fj->fij", y[:, :2, 2], y[:, 2, :2]) / y[:, 2, 2][:, None, None]
         cy = self.four_kt / 2 * (reduced + np.conj(np.swapaxes(reduced, -1, -2)))
         self.add(noisecorr.chain_from_y(reduced), noisecorr.chain_correlation(reduced, cy), label)
-
-    def stage(self, y, cy, label=None):
-        self.add(noisecorr.chain_from_y(y), noisecorr.chain_correlation(y, cy), label)
 
     def total(self):
         abcd, ca = self.blocks[0][0], self.blocks[0][1]
