@@ -193,11 +193,11 @@ DTAP carries the detector and fold currents, 0.4 mA through five rsil units, the
 | slow_hot | 78.83 mV | 52.58 mV | 109.20 mV | 0.975 |
 | fast_cold | 51.66 mV | 33.11 mV | 68.76 mV | 1.014 |
 
-@@MC@@
+With the 20 fixed-seed mismatch samples at tt (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 20`, schematic) the DTAP drop spreads from 59.09 to 70.81 mV, 64.85 mV mean and 3.57 mV (5.5 %) one sigma, which is 0.90 to 1.09 of each sample's own window centre. Its least distance to either threshold is 25.3 % of V_N. The bias_window row's worst sample in the same run, 4.81 % (sample 10), is a stage current, not DTAP.
 
 ## 5. Results at every corner
 
-The table lists the figures of the whole macro on the schematic, with irefdist, det, smux and wcmp as transistors. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` from the project root. The tone bench starts its 180 GHz tone at 1 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers 5.5 of the detector's slowest time constants. At tt it took 3 min 20 s of wall time on a shared machine.
+The table lists the figures of the whole macro on the schematic, with irefdist, det, smux and wcmp as transistors. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` from the project root. The tone bench starts its 180 GHz tone at 1 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers 5.5 of the detector's slowest time constants. At tt it took 3 min 20 s of wall time on a shared machine. The coarser step reads low: the same run at 0.1 ps (36,000 points, scratch copy of the bench) gives 16.20 dB and 103.1 mV against 15.81 dB and 94.6 mV, so the tone gain lies 0.39 dB under the finer run and 0.50 dB under S21 from the sparam bench.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|

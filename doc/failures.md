@@ -45,7 +45,8 @@ Each entry names the failure as it was met, its cause and the fix. Every figure 
 | The network cascade gave 11.6 dB at 50 GHz where the sparam bench gave -2.2 dB (tt). | The cascade took every local rail as an AC ground, while the small base-side coils return through the rail's 1.36 pF and its sense resistor. | The rail impedance sits in the cascade; the cascade now lies within 0.15 dB of the sparam bench from 20 to 250 GHz at tt. |
 | The detector rose 0.65 mV at slow_hot and 6.4 mV at slow_cold. | 13.5 fF coupled RFOUT into a base whose own capacitance took most of the signal. | The detector takes the last collector (C6) through 97 fF, and an rppd load replaces the rsil load. |
 | The detector's rise at slow_hot did not grow with its load: 3.8 mV with 2.9 kohm and 3.9 mV with 3.4 kohm, 10 mV tone at its input (scratch deck of det alone, schematic). | The fold passes about 73 % of the detector's current change to DET, read from the DTAP drop in the same run; a longer fold device (0.5 um) settled slower and gave no more. | Not resolved; the load is held at 2.9 kohm and the conversion is taken as measured. |
-| S21 at 180 GHz stays near 8.8 dB at slow_cold in every network search (`make networks`, cascade, schematic). | Under the droop row the stages' tilt from 150 to 205 GHz differs by 4.3 dB between slow_hot and fast_cold, so S21(180) at slow_cold follows the available gain at 205 GHz (14.8 dB) less seven networks of 0.6 to 1.2 dB each and the detector's load at C6. | Not resolved; the project's row s21_180_reach is missed at slow_cold (section 4). |
+| `make` ran the tone at tt for 7.5 minutes. | 50,000 steps of 0.1 ps, sized for a detector time constant of 0.5 ns with a 2.5 ns quiet start. | 0.2 ps steps (27.8 points a cycle) over 3.6 ns, the tone from 1 ns, 18,000 points and 3 min 20 s; the gain reads 0.39 dB under a 0.1 ps run. |
+| S21 at 180 GHz stays near 8.8 dB at slow_cold in every network search (`make networks`, cascade, schematic). | Under the droop row the stages' tilt from 150 to 205 GHz differs by 4.3 dB between slow_hot and fast_cold, so S21(180) at slow_cold follows the available gain at 205 GHz (14.8 dB) less seven networks of 0.6 to 1.2 dB each and the detector's load at C6. | Not resolved; the project's row s21_180_reach is missed at slow_cold (RF design notes, section 6). |
 
 ## 4. S21 and NF at slow_hot: recorded attempts
 
