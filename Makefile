@@ -8,7 +8,7 @@ CONFIG  := signoff/nutgbandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all build layout tone test pytest signoff density crossed clean
+.PHONY: all build layout tone test pytest signoff density networks crossed clean
 
 #-------------------------------------------------------------------------------
 # main job at tt
@@ -66,7 +66,11 @@ signoff: build layout
 #-------------------------------------------------------------------------------
 
 density:
+	$(PYTHON) density/chain.py
 	$(PYTHON) density/density.py
+
+networks:
+	$(PYTHON) density/chain.py --search
 
 # crossed corners, one run of each bench at each
 CROSSED_CORNERS := slow_cold_high fast_hot_low hbt_slow_res_fast hbt_fast_res_slow \
