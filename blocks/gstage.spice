@@ -18,8 +18,23 @@ Cwc      C        VSS      3f
 * base feed, one rppd unit (R_B)
 XRb      base     IB       VSS      rppd w=0.5u l=2u b=0
 
-* replica, one Nx = 1 instance at 0.75 mA: 1/8 of the current, 3/8 of the density
-XQr      IB       rbase    remit    VSS      npn13G2 Nx=1
+* Replica of three separate Nx = 1 instances at 0.25 mA each, an eighth of the
+* stage's density (m = 8). The layout interleaves them with XQ1 to XQ3.
+XQr1     IB       rbase    remit1   VSS      npn13G2 Nx=1
+XQr2     IB       rbase    remit2   VSS      npn13G2 Nx=1
+XQr3     IB       rbase    remit3   VSS      npn13G2 Nx=1
+
+* Each replica emitter carries rhigh, which follows the stage's emitter
+* resistance over corners, and rsil, whose temperature coefficient is close to
+* PTAT, for the Vt ln m share. The rhigh part is 136 ohm, below (m - 1) R_E,
+* because the stage's self-heating at 2 mA/Nx takes back part of its own
+* ohmic drop, and that part does not follow R_E.
+XRh1     remit1   rdeg1    VSS      rhigh w=10u l=0.88u b=0
+XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=23.0u b=0
+XRh2     remit2   rdeg2    VSS      rhigh w=10u l=0.88u b=0
+XRd2     rdeg2    VSS      VSS      rsil w=0.5u l=23.0u b=0
+XRh3     remit3   rdeg3    VSS      rhigh w=10u l=0.88u b=0
+XRd3     rdeg3    VSS      VSS      rsil w=0.5u l=23.0u b=0
 
 * replica base feed, 8 R_B in series
 XRf1     IB       rfeed1   VSS      rppd w=0.5u l=2u b=0
@@ -30,21 +45,6 @@ XRf5     rfeed4   rfeed5   VSS      rppd w=0.5u l=2u b=0
 XRf6     rfeed5   rfeed6   VSS      rppd w=0.5u l=2u b=0
 XRf7     rfeed6   rfeed7   VSS      rppd w=0.5u l=2u b=0
 XRf8     rfeed7   rbase    VSS      rppd w=0.5u l=2u b=0
-
-* The replica runs below the stage's density, so its emitter carries 2.875
-* rsil units (92.6 ohm, 68 mV) instead of 8 x 0.5 ohm. The drop covers
-* Vt ln(8/3), the stage's emitter return and the stage's larger internal
-* ohmic drops at 2 mA/Nx, and it was tuned for 6.0 mA at tt.
-XRe1     remit    rdeg1    VSS      rsil w=2u l=8u b=0
-XRe2     rdeg1    rdeg2    VSS      rsil w=2u l=8u b=0
-XRe3     rdeg2    VSS      VSS      rsil w=2u l=8u b=0
-XRe4     rdeg2    rdeg3    VSS      rsil w=2u l=8u b=0
-XRe5     rdeg3    rdeg4    VSS      rsil w=2u l=8u b=0
-XRe6     rdeg4    rdeg5    VSS      rsil w=2u l=8u b=0
-XRe7     rdeg5    rdeg6    VSS      rsil w=2u l=8u b=0
-XRe8     rdeg6    rdeg7    VSS      rsil w=2u l=8u b=0
-XRe9     rdeg7    rdeg8    VSS      rsil w=2u l=8u b=0
-XRe10    rdeg8    VSS      VSS      rsil w=2u l=8u b=0
 
 * sense resistor, 3 rsil units at 2 mA each
 XRs1     VCC      VCCL     VSS      rsil w=2u l=8u b=0

@@ -23,28 +23,34 @@ Cwc1     C1       VSS      3f
 * base feed, one rppd unit (R_B)
 XRb1     base1    IB1      VSS      rppd w=0.5u l=2u b=0
 
-* replica, one Nx = 1 instance: 1/8 of the stage
-XQr1     IB1      rbase1   remit1   VSS      npn13G2 Nx=1
+* Replica of four separate Nx = 1 instances at 0.125 mA each, a quarter of the
+* stage's density (m = 4). The layout interleaves them with XQ11 to XQ14.
+XQr11    IB1      rbase1   remit11  VSS      npn13G2 Nx=1
+XQr12    IB1      rbase1   remit12  VSS      npn13G2 Nx=1
+XQr13    IB1      rbase1   remit13  VSS      npn13G2 Nx=1
+XQr14    IB1      rbase1   remit14  VSS      npn13G2 Nx=1
+
+* Each replica emitter carries (m - 1) R_E = 86 ohm in rhigh, which follows the
+* stage's own emitter resistance over corners and temperature, and the Vt ln m
+* share in rsil, whose temperature coefficient is close to PTAT.
+XRh11    remit11  rdeg11   VSS      rhigh w=16u l=0.9u b=0
+XRd11    rdeg11   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh12    remit12  rdeg12   VSS      rhigh w=16u l=0.9u b=0
+XRd12    rdeg12   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh13    remit13  rdeg13   VSS      rhigh w=16u l=0.9u b=0
+XRd13    rdeg13   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh14    remit14  rdeg14   VSS      rhigh w=16u l=0.9u b=0
+XRd14    rdeg14   VSS      VSS      rsil w=0.5u l=21.9u b=0
 
 * replica base feed, 8 R_B in series
-XRf11    IB1      rfeed11  VSS      rppd w=0.5u l=2u b=0
-XRf12    rfeed11  rfeed12  VSS      rppd w=0.5u l=2u b=0
-XRf13    rfeed12  rfeed13  VSS      rppd w=0.5u l=2u b=0
-XRf14    rfeed13  rfeed14  VSS      rppd w=0.5u l=2u b=0
-XRf15    rfeed14  rfeed15  VSS      rppd w=0.5u l=2u b=0
-XRf16    rfeed15  rfeed16  VSS      rppd w=0.5u l=2u b=0
-XRf17    rfeed16  rfeed17  VSS      rppd w=0.5u l=2u b=0
-XRf18    rfeed17  rbase1   VSS      rppd w=0.5u l=2u b=0
-
-* replica degeneration, 8 rsil units in parallel (4 ohm)
-XRe11    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe12    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe13    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe14    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe15    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe16    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe17    remit1   VSS      VSS      rsil w=2u l=8u b=0
-XRe18    remit1   VSS      VSS      rsil w=2u l=8u b=0
+XRf11    IB1        rfeed11    VSS      rppd w=0.5u l=2u b=0
+XRf12    rfeed11    rfeed12    VSS      rppd w=0.5u l=2u b=0
+XRf13    rfeed12    rfeed13    VSS      rppd w=0.5u l=2u b=0
+XRf14    rfeed13    rfeed14    VSS      rppd w=0.5u l=2u b=0
+XRf15    rfeed14    rfeed15    VSS      rppd w=0.5u l=2u b=0
+XRf16    rfeed15    rfeed16    VSS      rppd w=0.5u l=2u b=0
+XRf17    rfeed16    rfeed17    VSS      rppd w=0.5u l=2u b=0
+XRf18    rfeed17    rbase1     VSS      rppd w=0.5u l=2u b=0
 
 * sense resistor, 2 rsil units at 2 mA each
 XRs11    VCC      VCC1     VSS      rsil w=2u l=8u b=0
@@ -78,28 +84,34 @@ Cwc2     C2       VSS      3f
 * base feed, one rppd unit (R_B)
 XRb2     base2    IB2      VSS      rppd w=0.5u l=2u b=0
 
-* replica, one Nx = 1 instance: 1/8 of the stage
-XQr2     IB2      rbase2   remit2   VSS      npn13G2 Nx=1
+* Replica of four separate Nx = 1 instances at 0.125 mA each, a quarter of the
+* stage's density (m = 4). The layout interleaves them with XQ21 to XQ24.
+XQr21    IB2      rbase2   remit21  VSS      npn13G2 Nx=1
+XQr22    IB2      rbase2   remit22  VSS      npn13G2 Nx=1
+XQr23    IB2      rbase2   remit23  VSS      npn13G2 Nx=1
+XQr24    IB2      rbase2   remit24  VSS      npn13G2 Nx=1
+
+* Each replica emitter carries (m - 1) R_E = 86 ohm in rhigh, which follows the
+* stage's own emitter resistance over corners and temperature, and the Vt ln m
+* share in rsil, whose temperature coefficient is close to PTAT.
+XRh21    remit21  rdeg21   VSS      rhigh w=16u l=0.9u b=0
+XRd21    rdeg21   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh22    remit22  rdeg22   VSS      rhigh w=16u l=0.9u b=0
+XRd22    rdeg22   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh23    remit23  rdeg23   VSS      rhigh w=16u l=0.9u b=0
+XRd23    rdeg23   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh24    remit24  rdeg24   VSS      rhigh w=16u l=0.9u b=0
+XRd24    rdeg24   VSS      VSS      rsil w=0.5u l=21.9u b=0
 
 * replica base feed, 8 R_B in series
-XRf21    IB2      rfeed21  VSS      rppd w=0.5u l=2u b=0
-XRf22    rfeed21  rfeed22  VSS      rppd w=0.5u l=2u b=0
-XRf23    rfeed22  rfeed23  VSS      rppd w=0.5u l=2u b=0
-XRf24    rfeed23  rfeed24  VSS      rppd w=0.5u l=2u b=0
-XRf25    rfeed24  rfeed25  VSS      rppd w=0.5u l=2u b=0
-XRf26    rfeed25  rfeed26  VSS      rppd w=0.5u l=2u b=0
-XRf27    rfeed26  rfeed27  VSS      rppd w=0.5u l=2u b=0
-XRf28    rfeed27  rbase2   VSS      rppd w=0.5u l=2u b=0
-
-* replica degeneration, 8 rsil units in parallel (4 ohm)
-XRe21    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe22    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe23    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe24    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe25    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe26    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe27    remit2   VSS      VSS      rsil w=2u l=8u b=0
-XRe28    remit2   VSS      VSS      rsil w=2u l=8u b=0
+XRf21    IB2        rfeed21    VSS      rppd w=0.5u l=2u b=0
+XRf22    rfeed21    rfeed22    VSS      rppd w=0.5u l=2u b=0
+XRf23    rfeed22    rfeed23    VSS      rppd w=0.5u l=2u b=0
+XRf24    rfeed23    rfeed24    VSS      rppd w=0.5u l=2u b=0
+XRf25    rfeed24    rfeed25    VSS      rppd w=0.5u l=2u b=0
+XRf26    rfeed25    rfeed26    VSS      rppd w=0.5u l=2u b=0
+XRf27    rfeed26    rfeed27    VSS      rppd w=0.5u l=2u b=0
+XRf28    rfeed27    rbase2     VSS      rppd w=0.5u l=2u b=0
 
 * sense resistor, 2 rsil units at 2 mA each
 XRs21    VCC      VCC2     VSS      rsil w=2u l=8u b=0
@@ -131,28 +143,34 @@ Cwc3     C3       VSS      3f
 * base feed, one rppd unit (R_B)
 XRb3     base3    IB3      VSS      rppd w=0.5u l=2u b=0
 
-* replica, one Nx = 1 instance: 1/8 of the stage
-XQr3     IB3      rbase3   remit3   VSS      npn13G2 Nx=1
+* Replica of four separate Nx = 1 instances at 0.125 mA each, a quarter of the
+* stage's density (m = 4). The layout interleaves them with XQ31 to XQ34.
+XQr31    IB3      rbase3   remit31  VSS      npn13G2 Nx=1
+XQr32    IB3      rbase3   remit32  VSS      npn13G2 Nx=1
+XQr33    IB3      rbase3   remit33  VSS      npn13G2 Nx=1
+XQr34    IB3      rbase3   remit34  VSS      npn13G2 Nx=1
+
+* Each replica emitter carries (m - 1) R_E = 86 ohm in rhigh, which follows the
+* stage's own emitter resistance over corners and temperature, and the Vt ln m
+* share in rsil, whose temperature coefficient is close to PTAT.
+XRh31    remit31  rdeg31   VSS      rhigh w=16u l=0.9u b=0
+XRd31    rdeg31   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh32    remit32  rdeg32   VSS      rhigh w=16u l=0.9u b=0
+XRd32    rdeg32   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh33    remit33  rdeg33   VSS      rhigh w=16u l=0.9u b=0
+XRd33    rdeg33   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRh34    remit34  rdeg34   VSS      rhigh w=16u l=0.9u b=0
+XRd34    rdeg34   VSS      VSS      rsil w=0.5u l=21.9u b=0
 
 * replica base feed, 8 R_B in series
-XRf31    IB3      rfeed31  VSS      rppd w=0.5u l=2u b=0
-XRf32    rfeed31  rfeed32  VSS      rppd w=0.5u l=2u b=0
-XRf33    rfeed32  rfeed33  VSS      rppd w=0.5u l=2u b=0
-XRf34    rfeed33  rfeed34  VSS      rppd w=0.5u l=2u b=0
-XRf35    rfeed34  rfeed35  VSS      rppd w=0.5u l=2u b=0
-XRf36    rfeed35  rfeed36  VSS      rppd w=0.5u l=2u b=0
-XRf37    rfeed36  rfeed37  VSS      rppd w=0.5u l=2u b=0
-XRf38    rfeed37  rbase3   VSS      rppd w=0.5u l=2u b=0
-
-* replica degeneration, 8 rsil units in parallel (4 ohm)
-XRe31    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe32    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe33    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe34    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe35    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe36    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe37    remit3   VSS      VSS      rsil w=2u l=8u b=0
-XRe38    remit3   VSS      VSS      rsil w=2u l=8u b=0
+XRf31    IB3        rfeed31    VSS      rppd w=0.5u l=2u b=0
+XRf32    rfeed31    rfeed32    VSS      rppd w=0.5u l=2u b=0
+XRf33    rfeed32    rfeed33    VSS      rppd w=0.5u l=2u b=0
+XRf34    rfeed33    rfeed34    VSS      rppd w=0.5u l=2u b=0
+XRf35    rfeed34    rfeed35    VSS      rppd w=0.5u l=2u b=0
+XRf36    rfeed35    rfeed36    VSS      rppd w=0.5u l=2u b=0
+XRf37    rfeed36    rfeed37    VSS      rppd w=0.5u l=2u b=0
+XRf38    rfeed37    rbase3     VSS      rppd w=0.5u l=2u b=0
 
 * sense resistor, 2 rsil units at 2 mA each
 XRs31    VCC      VCC3     VSS      rsil w=2u l=8u b=0
