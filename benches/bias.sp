@@ -1,6 +1,6 @@
-NutGbandAmp bias bench: idle currents, branch drains and the comparator window
+NutGbandAmp bias bench: each self-test state against the comparator's own trip points
 *-------------------------------------------------------------------------------
-* bias.sp  stage currents against the window thresholds
+* bias.sp  sense drops against the comparator trip points
 *-------------------------------------------------------------------------------
 
 .include blocks/nutgbandamp.spice
@@ -15,34 +15,58 @@ IREF_SINK  iref     0        DC 50u
 *-------------------------------------------------------------------------------
 * Control pins
 *-------------------------------------------------------------------------------
-* Normal mode with the ladder and comparators also on (CEN high), so that the
-* thresholds exist. The enables are high from the start: with every branch
-* off, the operating point of some mismatch samples failed to converge.
-* The currents are still read late in a transient, never from the operating
-* point alone.
-VON        on_src   0        {vdd}
-VOFF       off_src  0        0
-RON        on_src   on_in    50
-ROFF       off_src  off_in   50
-CON        on_in    0        0.5p
-COFF       off_in   0        0.5p
+* One source a pin, so that the control block can set each self-test state.
+* Every pin reaches the macro through 50 ohm and a kit buffer.
+VEN1       en1_src  0        0
+VEN2       en2_src  0        0
+VEN3       en3_src  0        0
+VEN4       en4_src  0        0
+VEN5       en5_src  0        0
+VEN6       en6_src  0        0
+VDEN       den_src  0        0
+VCEN       cen_src  0        {vdd}
+VPD        pd_src   0        0
+VSEL1      sel1_src 0        0
+VSEL2      sel2_src 0        0
+VSEL3      sel3_src 0        0
+VSEL4      sel4_src 0        0
+VSEL5      sel5_src 0        0
+VSEL6      sel6_src 0        0
+VSEL7      sel7_src 0        0
 
-XB_EN1     en1      on_in    vdd 0 sg13g2_buf_1
-XB_EN2     en2      on_in    vdd 0 sg13g2_buf_1
-XB_EN3     en3      on_in    vdd 0 sg13g2_buf_1
-XB_EN4     en4      on_in    vdd 0 sg13g2_buf_1
-XB_EN5     en5      on_in    vdd 0 sg13g2_buf_1
-XB_EN6     en6      on_in    vdd 0 sg13g2_buf_1
-XB_DEN     den      on_in    vdd 0 sg13g2_buf_1
-XB_CEN     cen      on_in    vdd 0 sg13g2_buf_1
-XB_PD      pd       off_in   vdd 0 sg13g2_buf_1
-XB_S1      sel1     off_in   vdd 0 sg13g2_buf_1
-XB_S2      sel2     off_in   vdd 0 sg13g2_buf_1
-XB_S3      sel3     off_in   vdd 0 sg13g2_buf_1
-XB_S4      sel4     off_in   vdd 0 sg13g2_buf_1
-XB_S5      sel5     off_in   vdd 0 sg13g2_buf_1
-XB_S6      sel6     off_in   vdd 0 sg13g2_buf_1
-XB_S7      sel7     off_in   vdd 0 sg13g2_buf_1
+RSEN1      en1_src  en1_in   50
+RSEN2      en2_src  en2_in   50
+RSEN3      en3_src  en3_in   50
+RSEN4      en4_src  en4_in   50
+RSEN5      en5_src  en5_in   50
+RSEN6      en6_src  en6_in   50
+RSDEN      den_src  den_in   50
+RSCEN      cen_src  cen_in   50
+RSPD       pd_src   pd_in    50
+RSSEL1     sel1_src sel1_in  50
+RSSEL2     sel2_src sel2_in  50
+RSSEL3     sel3_src sel3_in  50
+RSSEL4     sel4_src sel4_in  50
+RSSEL5     sel5_src sel5_in  50
+RSSEL6     sel6_src sel6_in  50
+RSSEL7     sel7_src sel7_in  50
+
+XB_EN1     en1      en1_in   vdd 0 sg13g2_buf_1
+XB_EN2     en2      en2_in   vdd 0 sg13g2_buf_1
+XB_EN3     en3      en3_in   vdd 0 sg13g2_buf_1
+XB_EN4     en4      en4_in   vdd 0 sg13g2_buf_1
+XB_EN5     en5      en5_in   vdd 0 sg13g2_buf_1
+XB_EN6     en6      en6_in   vdd 0 sg13g2_buf_1
+XB_DEN     den      den_in   vdd 0 sg13g2_buf_1
+XB_CEN     cen      cen_in   vdd 0 sg13g2_buf_1
+XB_PD      pd       pd_in    vdd 0 sg13g2_buf_1
+XB_S1      sel1     sel1_in  vdd 0 sg13g2_buf_1
+XB_S2      sel2     sel2_in  vdd 0 sg13g2_buf_1
+XB_S3      sel3     sel3_in  vdd 0 sg13g2_buf_1
+XB_S4      sel4     sel4_in  vdd 0 sg13g2_buf_1
+XB_S5      sel5     sel5_in  vdd 0 sg13g2_buf_1
+XB_S6      sel6     sel6_in  vdd 0 sg13g2_buf_1
+XB_S7      sel7     sel7_in  vdd 0 sg13g2_buf_1
 
 *-------------------------------------------------------------------------------
 * RF ports and loads
@@ -60,10 +84,23 @@ XDUT rfin rfout det iref pd en1 en2 en3 en4 en5 en6 den
 +    sel1 sel2 sel3 sel4 sel5 sel6 sel7 cen inlo inhi vcc 0 nutgbandamp
 
 *-------------------------------------------------------------------------------
+* Trip-point probes
+*-------------------------------------------------------------------------------
+* A bench current drawn from each sensed rail moves its drop until INLO or
+* INHI flips, so every edge is read through the comparator of the same sample.
+IX1        xdut.vcc1 0       DC 0
+IX2        xdut.vcc2 0       DC 0
+IX3        xdut.vcc3 0       DC 0
+IX4        xdut.vcc4 0       DC 0
+IX5        xdut.vcc5 0       DC 0
+IX6        xdut.vcc6 0       DC 0
+IX7        xdut.dtap 0       DC 0
+
+*-------------------------------------------------------------------------------
 * Resistance gauge
 *-------------------------------------------------------------------------------
-* One rsil unit outside the macro carries the 2 mA unit current, so a sense
-* drop converts to a collector current at whatever corner the run is at.
+* One rsil unit outside the macro carries the 2 mA unit current, so its drop
+* is the nominal sense drop V_N at whatever corner the run is at.
 IGAUGE     gauge    0        DC 2m
 XRGAUGE    vcc      gauge    0   rsil w=2u l=8u b=0
 
@@ -72,71 +109,120 @@ XRGAUGE    vcc      gauge    0   rsil w=2u l=8u b=0
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
-save vcc gauge xdut.vcc1 xdut.vcc2 xdut.vcc3 xdut.vcc4 xdut.vcc5 xdut.vcc6
-+ xdut.dtap xdut.ibt xdut.xcmp.vlo xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4
-+ xdut.ib5 xdut.ib6 xdut.ibd
-tran 1n 1.5u
-
-* averages over the last 200 ns
+save vcc gauge inlo inhi xdut.vcc1 xdut.vcc2 xdut.vcc3 xdut.vcc4 xdut.vcc5
++ xdut.vcc6 xdut.dtap xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.ib5 xdut.ib6
++ xdut.ibd
+let vsup = @vcc[dc]
+let vhalf = vsup/2
 let missing = 0
-let sentinel = -999
-let vcc_av = sentinel
-meas tran vcc_av avg v(vcc) from=1.3u to=1.5u
-let gauge_av = sentinel
-meas tran gauge_av avg v(gauge) from=1.3u to=1.5u
-let lo_av = sentinel
-meas tran lo_av avg v(xdut.xcmp.vlo) from=1.3u to=1.5u
-let hi_av = sentinel
-meas tran hi_av avg v(xdut.ibt) from=1.3u to=1.5u
-let tap_av = sentinel
-meas tran tap_av avg v(xdut.dtap) from=1.3u to=1.5u
-let ibd_av = sentinel
-meas tran ibd_av avg v(xdut.ibd) from=1.3u to=1.5u
-foreach k 1 2 3 4 5 6
-  let rail$k = sentinel
-  meas tran rail$k avg v(xdut.vcc$k) from=1.3u to=1.5u
-  let ib$k = sentinel
-  meas tran ib$k avg v(xdut.ib$k) from=1.3u to=1.5u
-end
+let margin = 1000
+let stage_margin = 1000
+let det_margin = 1000
 
-* every average must exist
-foreach name vcc_av gauge_av lo_av hi_av tap_av ibd_av rail1 rail2 rail3 rail4 rail5 rail6 ib1 ib2 ib3 ib4 ib5 ib6
-  if $name = sentinel
-    echo bias: measure $name missing
+foreach k 1 2 3 4 5 6 7
+
+  * probe range from 0.9 of the nominal current below to 0.8 above, which
+  * holds both flips for a current between 0.55 and 1.45 of nominal
+  if $k < 4
+    let inom = 4m
+  else
+    if $k < 7
+      let inom = 6m
+    else
+      let inom = 0.4m
+    end
+  end
+  let ilo = -0.9*inom
+  let ihi = 0.8*inom
+  let istep = inom/100
+
+  * state k: stage k (or the detector) with its branch, ladder and comparator
+  if $k < 7
+    alter VEN$k dc = $&vsup
+  else
+    alter VDEN dc = $&vsup
+  end
+  alter VSEL$k dc = $&vsup
+  dc IX$k $&ilo $&ihi $&istep
+
+  if $k < 7
+    let vdrop = v(vcc) - v(xdut.vcc$k)
+    let vd_all = v(xdut.ib$k)
+  else
+    let vdrop = v(vcc) - v(xdut.dtap)
+    let vd_all = v(xdut.ibd)
+  end
+  let vnom = v(vcc) - v(gauge)
+  let vlo = v(inlo)
+  let vhi = v(inhi)
+
+  * every figure starts from a sentinel, because a failed meas keeps its value
+  let drop0 = -999
+  meas dc drop0 find vdrop at=0
+  let vn = -999
+  meas dc vn find vnom at=0
+  let vd = -999
+  meas dc vd find vd_all at=0
+  let trip_lo = -999
+  meas dc trip_lo find vdrop when vlo=$&vhalf
+  let trip_hi = -999
+  meas dc trip_hi find vdrop when vhi=$&vhalf
+
+  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999) + (trip_lo eq -999) + (trip_hi eq -999)
+  if bad > 0
+    echo bias: state $k has no flip inside the probe range
+    set state_edge = -1000
+  else
+    let edge_lo = 100*(drop0 - trip_lo)/vn
+    let edge_hi = 100*(trip_hi - drop0)/vn
+    let edge = edge_lo
+    if edge_hi < edge_lo
+      let edge = edge_hi
+    end
+    let ratio = drop0/vn
+    let lo_mv = 1000*trip_lo
+    let hi_mv = 1000*trip_hi
+    echo edge_lo_$k = $&edge_lo
+    echo edge_hi_$k = $&edge_hi
+    echo trip_lo_mv_$k = $&lo_mv
+    echo trip_hi_mv_$k = $&hi_mv
+    if $k < 7
+      echo ic_ratio_$k = $&ratio
+      echo vd_ib_$k = $&vd
+    else
+      echo dtap_ratio = $&ratio
+      echo vd_ib_d = $&vd
+    end
+    set state_edge = $&edge
+  end
+
+  * back to the constant plot, where the running minima live
+  setplot const
+  if $state_edge < -999
     let missing = missing + 1
   end
+  if $state_edge < margin
+    let margin = $state_edge
+  end
+  if $k < 7
+    if $state_edge < stage_margin
+      let stage_margin = $state_edge
+    end
+  else
+    let det_margin = $state_edge
+  end
+
+  if $k < 7
+    alter VEN$k dc = 0
+  else
+    alter VDEN dc = 0
+  end
+  alter VSEL$k dc = 0
 end
 
 if missing = 0
-  * Every sense unit carries 2 mA at nominal current, whatever the stage.
-  let r_unit = (vcc_av - gauge_av)/2m
-  let drop_lo = vcc_av - lo_av
-  let drop_hi = vcc_av - hi_av
-  let v_nom = (drop_lo + drop_hi)/2
-  let drop_tap = vcc_av - tap_av
-  let margin = 100*min(drop_tap - drop_lo, drop_hi - drop_tap)/v_nom
-  let k = 1
-  foreach rail rail1 rail2 rail3 rail4 rail5 rail6
-    let drop = vcc_av - $rail
-    let ratio = drop/(r_unit*2m)
-    let edge = 100*min(drop - drop_lo, drop_hi - drop)/v_nom
-    if edge < margin
-      let margin = edge
-    end
-    echo ic_ratio_$&k = $&ratio
-    let k = k + 1
-  end
-  foreach k 1 2 3 4 5 6
-    let vd = ib$k
-    echo vd_ib_$k = $&vd
-  end
-  echo vd_ib_d = $&ibd_av
-  let drop_lo_mv = 1000*drop_lo
-  let drop_hi_mv = 1000*drop_hi
-  let drop_tap_mv = 1000*drop_tap
-  echo thr_lo_drop_mv = $&drop_lo_mv
-  echo thr_hi_drop_mv = $&drop_hi_mv
-  echo dtap_drop_mv = $&drop_tap_mv
+  echo stage_margin_pct = $&stage_margin
+  echo det_margin_pct = $&det_margin
   echo window_margin_pct = $&margin
 end
 .endc
