@@ -109,6 +109,10 @@ XRGAUGE    vcc      gauge    0   rsil w=2u l=8u b=0
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* A 1e12 ohm shunt at every node keeps the matrix from going singular
+* when a poly resistor pinches in an early Newton step at an off stage.
+option rshunt=1e12
 save vcc gauge inlo inhi xdut.vcc1 xdut.vcc2 xdut.vcc3 xdut.vcc4 xdut.vcc5
 + xdut.vcc6 xdut.dtap xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.ib5 xdut.ib6
 + xdut.ibd

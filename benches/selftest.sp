@@ -1,6 +1,6 @@
 NutGbandAmp self-test of the whole macro with its sequencer
 *-------------------------------------------------------------------------------
-* selftest.sp  whole macro under the sequencer at 10 MHz
+* selftest.sp  whole macro under the sequencer at 25 MHz
 *-------------------------------------------------------------------------------
 
 .include blocks/nutgbandamp.spice
@@ -9,17 +9,21 @@ NutGbandAmp self-test of the whole macro with its sequencer
 * supplies and reference
 *-------------------------------------------------------------------------------
 
-VCC       vcc   0   {vdd}
-VDD       vdd   0   {vdd}
-IREF_SINK iref  0   DC 50u
+* The supplies and the reference ramp up from zero, so the operating point is
+* solved with every block unpowered. With full supplies it needs the
+* transient fallback, because the sequencer's outputs start low and every
+* stage sits at its keep-alive current.
+VCC       vcc   0   pwl(0 0 100n {vdd})
+VDD       vdd   0   pwl(0 0 100n {vdd})
+IREF_SINK iref  0   pwl(0 0 100n 50u)
 
 *-------------------------------------------------------------------------------
-* tester: 10 MHz clock, reset release, test request, 50 ohm drivers
+* tester: 25 MHz clock, reset release, test request, 50 ohm drivers
 *-------------------------------------------------------------------------------
 
-VTCK   tck_src   0  pulse(0 {vdd} 50n 2n 2n 48n 100n)
-VTRST  trst_src  0  pwl(0 0 300n 0 302n {vdd})
-VTEST  test_src  0  pwl(0 0 1u 0 1.002u {vdd})
+VTCK   tck_src   0  pulse(0 {vdd} 50n 2n 2n 18n 40n)
+VTRST  trst_src  0  pwl(0 0 200n 0 202n {vdd})
+VTEST  test_src  0  pwl(0 0 400n 0 402n {vdd})
 VPD    pd_src    0  0
 RTCK   tck_src   tck   50
 RTRST  trst_src  trst  50
@@ -111,31 +115,74 @@ CDONE done   0  1p
 
 .control
 set num_threads=1
-save flag1 flag2 flag3 flag4 flag5 flag6 flag7 done vdd inlo inhi cen sel1 en1
-tran 1n 9.5u
-meas tran done_v  find v(done)  at=9.4u
-meas tran flag1_v find v(flag1) at=9.4u
-meas tran flag2_v find v(flag2) at=9.4u
-meas tran flag3_v find v(flag3) at=9.4u
-meas tran flag4_v find v(flag4) at=9.4u
-meas tran flag5_v find v(flag5) at=9.4u
-meas tran flag6_v find v(flag6) at=9.4u
-meas tran flag7_v find v(flag7) at=9.4u
-meas tran vdd_v   find v(vdd)   at=9.4u
-let half = 0.5 * vdd_v
+save flag1 flag2 flag3 flag4 flag5 flag6 flag7 done vdd tck inlo inhi
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7
+tran 1n 3.45u
+
+* flags after DONE
+let missing = 0
+let vfin = -999
+meas tran vfin find v(vdd) at=3.4u
+let half = 0.5*vfin
+let done_v = -999
+meas tran done_v find v(done) at=3.4u
+if done_v eq -999
+  let missing = missing + 1
+end
+let passes = 0
+foreach k 1 2 3 4 5 6 7
+  let flag_v = -999
+  meas tran flag_v find v(flag$k) at=3.4u
+  if flag_v eq -999
+    let missing = missing + 1
+  end
+  let bit = flag_v gt half
+  echo flag_$k = $&bit
+  let passes = passes + bit
+end
 let done_bit = done_v gt half
-let passes = (flag1_v gt half) + (flag2_v gt half) + (flag3_v gt half) + (flag4_v gt half)
-let passes = passes + (flag5_v gt half) + (flag6_v gt half) + (flag7_v gt half)
-let flags_pass = passes * done_bit
-echo "done = $&done_bit"
-echo "flag_1 = $&flag1_v"
-echo "flag_2 = $&flag2_v"
-echo "flag_3 = $&flag3_v"
-echo "flag_4 = $&flag4_v"
-echo "flag_5 = $&flag5_v"
-echo "flag_6 = $&flag6_v"
-echo "flag_7 = $&flag7_v"
-echo "flags_pass = $&flags_pass"
+
+* Latest comparator decision in each step against the TCK edge at which the
+* first synchroniser flop samples it. The flag is latched at the edge that
+* ends the step, and that flop sampled INLO and INHI two cycles earlier.
+let least_slack = 1000
+foreach k 1 2 3 4 5 6 7
+  let t_on = -999
+  meas tran t_on when v(sel$k)=$&half rise=1
+  let t_off = -999
+  meas tran t_off when v(sel$k)=$&half fall=1
+  if t_on eq -999 or t_off eq -999
+    let missing = missing + 1
+  else
+    let t_sample = t_off - 80.5n
+    let t_lo = t_on
+    let t_hi = t_on
+    meas tran t_lo when v(inlo)=$&half cross=last from=$&t_on to=$&t_sample
+    meas tran t_hi when v(inhi)=$&half cross=last from=$&t_on to=$&t_sample
+    let t_dec = t_lo
+    if t_hi gt t_lo
+      let t_dec = t_hi
+    end
+    let step_ns = 1e9*(t_off - t_on)
+    let dec_ns = 1e9*(t_dec - t_on)
+    let slack_ns = 1e9*(t_sample - t_dec)
+    echo step_ns_$k = $&step_ns
+    echo decision_ns_$k = $&dec_ns
+    echo latch_slack_ns_$k = $&slack_ns
+    if slack_ns lt least_slack
+      let least_slack = slack_ns
+    end
+  end
+end
+
+if missing = 0
+  let flags_pass = passes*done_bit
+  echo done = $&done_bit
+  echo latch_slack_ns = $&least_slack
+  echo flags_pass = $&flags_pass
+else
+  echo selftest: $&missing figures missing
+end
 .endc
 
 .end

@@ -34,13 +34,13 @@ XQr14    IB1      rbase1   remit14  VSS      npn13G2 Nx=1
 * stage's own emitter resistance over corners and temperature, and the Vt ln m
 * share in rsil, whose temperature coefficient is close to PTAT.
 XRh11    remit11  rdeg11   VSS      rhigh w=16u l=0.9u b=0
-XRd11    rdeg11   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd11    rdeg11   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh12    remit12  rdeg12   VSS      rhigh w=16u l=0.9u b=0
-XRd12    rdeg12   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd12    rdeg12   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh13    remit13  rdeg13   VSS      rhigh w=16u l=0.9u b=0
-XRd13    rdeg13   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd13    rdeg13   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh14    remit14  rdeg14   VSS      rhigh w=16u l=0.9u b=0
-XRd14    rdeg14   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd14    rdeg14   VSS      VSS      rsil w=0.5u l=21.3u b=0
 
 * replica base feed, 8 R_B in series
 XRf11    IB1        rfeed11    VSS      rppd w=0.5u l=2u b=0
@@ -95,13 +95,13 @@ XQr24    IB2      rbase2   remit24  VSS      npn13G2 Nx=1
 * stage's own emitter resistance over corners and temperature, and the Vt ln m
 * share in rsil, whose temperature coefficient is close to PTAT.
 XRh21    remit21  rdeg21   VSS      rhigh w=16u l=0.9u b=0
-XRd21    rdeg21   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd21    rdeg21   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh22    remit22  rdeg22   VSS      rhigh w=16u l=0.9u b=0
-XRd22    rdeg22   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd22    rdeg22   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh23    remit23  rdeg23   VSS      rhigh w=16u l=0.9u b=0
-XRd23    rdeg23   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd23    rdeg23   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh24    remit24  rdeg24   VSS      rhigh w=16u l=0.9u b=0
-XRd24    rdeg24   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd24    rdeg24   VSS      VSS      rsil w=0.5u l=21.3u b=0
 
 * replica base feed, 8 R_B in series
 XRf21    IB2        rfeed21    VSS      rppd w=0.5u l=2u b=0
@@ -154,13 +154,13 @@ XQr34    IB3      rbase3   remit34  VSS      npn13G2 Nx=1
 * stage's own emitter resistance over corners and temperature, and the Vt ln m
 * share in rsil, whose temperature coefficient is close to PTAT.
 XRh31    remit31  rdeg31   VSS      rhigh w=16u l=0.9u b=0
-XRd31    rdeg31   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd31    rdeg31   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh32    remit32  rdeg32   VSS      rhigh w=16u l=0.9u b=0
-XRd32    rdeg32   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd32    rdeg32   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh33    remit33  rdeg33   VSS      rhigh w=16u l=0.9u b=0
-XRd33    rdeg33   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd33    rdeg33   VSS      VSS      rsil w=0.5u l=21.3u b=0
 XRh34    remit34  rdeg34   VSS      rhigh w=16u l=0.9u b=0
-XRd34    rdeg34   VSS      VSS      rsil w=0.5u l=21.9u b=0
+XRd34    rdeg34   VSS      VSS      rsil w=0.5u l=21.3u b=0
 
 * replica base feed, 8 R_B in series
 XRf31    IB3        rfeed31    VSS      rppd w=0.5u l=2u b=0
