@@ -53,8 +53,10 @@ XDUT rfin rfout det iref pd en1 en2 en3 en4 en5 en6 den
 * sequencer: Icarus through d_cosim, behind the kit's buffers
 *-------------------------------------------------------------------------------
 
-* Vectors are listed most significant bit first.
-.model to_logic   adc_bridge  in_low={0.4*vdd} in_high={0.6*vdd}
+* Vectors are listed most significant bit first. Both bridge thresholds sit
+* at half the supply, because an input between two thresholds reads as
+* unknown, and Icarus counts 0 to X and X to 1 as two rising clock edges.
+.model to_logic   adc_bridge  in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog  dac_bridge  out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 .model seq_model  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 
