@@ -30,11 +30,11 @@ XQr3     IB       rbase    remit3   VSS      npn13G2 Nx=1
 * because the stage's self-heating at 2 mA/Nx takes back part of its own
 * ohmic drop, and that part does not follow R_E.
 XRh1     remit1   rdeg1    VSS      rhigh w=10u l=0.7u b=0
-XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=26.9u b=0
+XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=27.8u b=0
 XRh2     remit2   rdeg2    VSS      rhigh w=10u l=0.7u b=0
-XRd2     rdeg2    VSS      VSS      rsil w=0.5u l=26.9u b=0
+XRd2     rdeg2    VSS      VSS      rsil w=0.5u l=27.8u b=0
 XRh3     remit3   rdeg3    VSS      rhigh w=10u l=0.7u b=0
-XRd3     rdeg3    VSS      VSS      rsil w=0.5u l=26.9u b=0
+XRd3     rdeg3    VSS      VSS      rsil w=0.5u l=27.8u b=0
 
 * replica base feed, 8 R_B in series
 XRf1     IB       rfeed1   VSS      rppd w=0.5u l=2u b=0
@@ -51,7 +51,7 @@ XRf8     rfeed7   rbase    VSS      rppd w=0.5u l=2u b=0
 * replica does not see. The current injected here lowers the drop across the
 * replica feed as VCC rises, which takes the stage from +11 % to -2 % of its
 * tt current at fast_cold.
-XRv      VCC      rbase    VSS      rhigh w=0.5u l=100u b=0
+XRv      VCC      rbase    VSS      rhigh w=0.5u l=80u b=0
 
 * sense resistor, 3 rsil units at 2 mA each
 XRs1     VCC      VCCL     VSS      rsil w=2u l=8u b=0

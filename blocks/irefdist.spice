@@ -7,15 +7,13 @@
 *-------------------------------------------------------------------------------
 * Reference and gate bus
 *-------------------------------------------------------------------------------
-* Every PMOS of the mirror is the same 40u/2u unit at 2.5 uA, so each branch
-* ratio is a unit count. At 0.0625 uA/um the units sit in weak inversion, which
+* Every PMOS of the mirror is the same 20u/1u unit at 2.5 uA, so each branch
+* ratio is a unit count. At 0.125 uA/um the units sit in weak inversion, which
 * keeps their saturation voltage near 100 mV at -20 C for the replica stack.
-* The 2 um length halves the drain-voltage error of a gain branch, whose
-* drain sits 0.1 V below VCC at slow_cold.
-XMR0   rtop  rtop  VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=20
-XCR0   IREF  IREF  rtop  VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=20
+XMR0   rtop  rtop  VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XCR0   IREF  IREF  rtop  VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
 
-* The branch gates add up to some 68000 um2, and IREF alone recharges them
+* The branch gates add up to some 34000 um2, and IREF alone recharges them
 * too slowly after a branch is switched on. The bus is therefore driven by a
 * 160-unit diode at eight times IREF.
 XPTR   gr    PD    rtop  VCC  sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -25,22 +23,22 @@ XPUR   gr    pdb   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.3
 * The copy of IREF is cascoded from the IREF pin, as the reference is, so both
 * sit at the same source-drain voltage. Without it the copy ran 11 % low at
 * slow_cold, where the NMOS diode stack left it 0.13 V.
-XMR1   drvm  gr    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=20
-XCR1   drvc  IREF  drvm  VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=20
+XMR1   drvm  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XCR1   drvc  IREF  drvm  VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
 
 * 1:8 NMOS mirror, its output cascode biased one diode above the input, so
 * both bottom devices see the same drain voltage
 XMDD   drvc  drvc  VSS   VSS  sg13_lv_nmos w=40u   l=8u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
 XMDO   drvo  drvc  VSS   VSS  sg13_lv_nmos w=40u   l=8u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=8
 XMDK   bus   vcas  drvo  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u  m=8
-XMR2   vcas  gr    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=2
+XMR2   vcas  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=2
 XMDB   vcas  vcas  vmid  VSS  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMDA   vmid  vmid  VSS   VSS  sg13_lv_nmos w=4u    l=8u    ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XNDR   drvc  PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * The bus diode's drain sits about 0.1 V above its gate, so its source-drain
 * voltage lies between those of the noise and the gain branches.
-XMRB   busd  bus   VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=160
+XMRB   busd  bus   VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
 XRBD   busd  bus   VSS        rppd w=2u l=2u b=0
 
 * power-down inverter
@@ -64,7 +62,7 @@ XNI1  on1   off1  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT1  g1    off1  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT1  g1    on1   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU1  g1    on1   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=200
+XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
 
 * stage 2, 0.5 mA
 XPA2  off2  EN2   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -76,7 +74,7 @@ XNI2  on2   off2  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT2  g2    off2  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT2  g2    on2   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU2  g2    on2   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=200
+XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
 
 * stage 3, 0.5 mA
 XPA3  off3  EN3   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -88,7 +86,7 @@ XNI3  on3   off3  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT3  g3    off3  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT3  g3    on3   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU3  g3    on3   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=200
+XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
 
 * stage 4, 0.75 mA
 XPA4  off4  EN4   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -100,7 +98,7 @@ XNI4  on4   off4  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT4  g4    off4  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT4  g4    on4   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU4  g4    on4   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB4  IB4   g4    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=300
+XMB4  IB4   g4    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
 * stage 5, 0.75 mA
 XPA5  off5  EN5   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -112,7 +110,7 @@ XNI5  on5   off5  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT5  g5    off5  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT5  g5    on5   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU5  g5    on5   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB5  IB5   g5    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=300
+XMB5  IB5   g5    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
 * stage 6, 0.75 mA
 XPA6  off6  EN6   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -124,7 +122,7 @@ XNI6  on6   off6  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT6  g6    off6  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT6  g6    on6   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU6  g6    on6   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB6  IB6   g6    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=300
+XMB6  IB6   g6    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
 * detector replica, 0.4 mA
 XPAD  offD  DEN   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -136,7 +134,7 @@ XNID  onD   offD  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPTD  gD    offD  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNTD  gD    onD   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPUD  gD    onD   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBD  IBD   gD    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=160
+XMBD  IBD   gD    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
 
 * ladder, 0.1 mA
 XPAT  offT  CEN   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
@@ -155,7 +153,7 @@ XPUT  gT    onT   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34
 * Cascoded 1:1 sink. The stacked input diodes give the bottom pair equal drain
 * voltages and leave the branch PMOS near the source-drain voltage of the stage
 * branches, because a plain mirror runs high on both counts.
-XMBT  sinkc gT    VCC   VCC  sg13_lv_pmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=40
+XMBT  sinkc gT    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=40
 XMNC   sinkc sinkc sinkg VSS  sg13_lv_nmos w=10u   l=0.5u  ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
 XMND   sinkg sinkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
 XMNO   sinko sinkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
