@@ -172,24 +172,37 @@ foreach k 1 2 3 4 5 6 7
   let trip_hi = -999
   meas dc trip_hi find vdrop when vhi=$&vhalf
 
-  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999) + (trip_lo eq -999) + (trip_hi eq -999)
+  * A stage far off nominal leaves one flip outside the probe range. Its
+  * other edge is then negative and sets the margin, and the missing edge
+  * is bounded by the end of the range.
+  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999) + (trip_lo eq -999)*(trip_hi eq -999)
   if bad > 0
     echo bias: state $k has no flip inside the probe range
     set state_edge = -1000
   else
-    let edge_lo = 100*(drop0 - trip_lo)/vn
-    let edge_hi = 100*(trip_hi - drop0)/vn
+    if trip_lo eq -999
+      echo bias: state $k low flip beyond the probe range
+      let edge_lo = 100*(drop0 - vecmin(vdrop))/vn
+    else
+      let edge_lo = 100*(drop0 - trip_lo)/vn
+      let lo_mv = 1000*trip_lo
+      echo trip_lo_mv_$k = $&lo_mv
+    end
+    if trip_hi eq -999
+      echo bias: state $k high flip beyond the probe range
+      let edge_hi = 100*(vecmax(vdrop) - drop0)/vn
+    else
+      let edge_hi = 100*(trip_hi - drop0)/vn
+      let hi_mv = 1000*trip_hi
+      echo trip_hi_mv_$k = $&hi_mv
+    end
     let edge = edge_lo
     if edge_hi < edge_lo
       let edge = edge_hi
     end
     let ratio = drop0/vn
-    let lo_mv = 1000*trip_lo
-    let hi_mv = 1000*trip_hi
     echo edge_lo_$k = $&edge_lo
     echo edge_hi_$k = $&edge_hi
-    echo trip_lo_mv_$k = $&lo_mv
-    echo trip_hi_mv_$k = $&hi_mv
     if $k < 7
       echo ic_ratio_$k = $&ratio
       echo vd_ib_$k = $&vd
