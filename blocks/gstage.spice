@@ -46,11 +46,11 @@ XRf6     rfeed5   rfeed6   VSS      rppd w=0.5u l=2u b=0
 XRf7     rfeed6   rfeed7   VSS      rppd w=0.5u l=2u b=0
 XRf8     rfeed7   rbase    VSS      rppd w=0.5u l=2u b=0
 
-* Supply feed-forward, about 1 uA at tt. The stage's current at 2 mA/Nx rises
-* with its collector voltage through self-heating, which the diode-connected
-* replica does not see. The current injected here lowers the drop across the
-* replica feed as VCC rises, which takes the stage from +11 % to -2 % of its
-* tt current at fast_cold.
+* Supply feed-forward, about 1.2 uA at tt. The stage's current at 2 mA/Nx
+* rises with its collector voltage through self-heating, which the
+* diode-connected replica does not see. The current injected here lowers the
+* drop across the replica feed as VCC rises, which holds the stage within
+* 2 % of its tt current at fast_cold, against 11 % without it.
 XRv      VCC      rbase    VSS      rhigh w=0.5u l=80u b=0
 
 * sense resistor, 3 rsil units at 2 mA each
