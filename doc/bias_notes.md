@@ -2,18 +2,34 @@
 
 ## 1. Bias distribution (irefdist)
 
-The 50 uA reference sunk from IREF flows through a PMOS diode of 20 units. Every PMOS of the distribution is the same unit (sg13_lv_pmos, 20 um by 1 um, two fingers) at 2.5 uA, which is 0.125 uA/um and places it in weak inversion. A branch ratio is therefore a unit count, as the table below shows.
+The 50 uA reference sunk from IREF flows through a cascoded PMOS diode of 20 units. Every PMOS of the distribution is the same unit (sg13_lv_pmos, 20 um by 1 um, two fingers) at 2.5 uA, which is 0.125 uA/um and places it in weak inversion. A branch ratio is therefore a unit count, as the table below shows.
 
 | branch | pin | units | current at tt | load |
 |---|---|---|---|---|
-| reference diode | IREF | 20 | 50 uA | bench sink |
-| bus driver | internal | 20 in, 160 out | 50 uA and 400 uA | cascoded NMOS 1:8 |
+| reference diode, cascoded | IREF | 20 and 20 | 50 uA | bench sink |
+| copy of IREF, cascoded from the IREF pin | internal | 20 and 20 | 50 uA | NMOS diode of the bus driver |
+| bus driver | internal | NMOS 1:8 with output cascode, 160-unit PMOS diode | 400 uA | gate bus |
+| cascode bias | internal | 2 | 5 uA | two stacked NMOS diodes |
 | stages 1 to 3 | IB1 to IB3 | 200 each | 0.5 mA | replica node in ncore |
 | stages 4 to 6 | IB4 to IB6 | 300 each | 0.75 mA | replica node in gstage |
 | detector replica | IBD | 160 | 0.4 mA | replica in det |
 | ladder | IBT (sink) | 40 | 0.1 mA | cascoded NMOS 1:1 into the wcmp ladder |
 
-The branch gates add up to some 34,000 um2 of gate area, so the gate bus is not the reference diode itself. A copy of IREF is multiplied by eight in a cascoded NMOS mirror and drawn from a 160-unit PMOS diode, and every branch takes its gate from that bus. Any error of this driver is common to all branches and to the ladder, so it cancels in the window. In a scratch run of irefdist alone (tt, replica nodes held at 0.93 V), one stage branch reached 98 % of its nominal current 55 ns after its enable rose, and all branches together took 220 ns. With the bus taken straight from the reference diode the same run took 250 ns and 1.5 us.
+The branch gates add up to some 34,000 um2 of gate area, so the gate bus is not the reference diode itself. A copy of IREF is multiplied by eight in an NMOS mirror and drawn from a 160-unit PMOS diode, and every branch takes its gate from that bus. In a scratch run of irefdist alone in the first cut (tt, replica nodes held at 0.93 V), one stage branch reached 98 % of its nominal current 55 ns after its enable rose, and all branches together took 220 ns. With the bus taken straight from the reference diode the same run took 250 ns and 1.5 us.
+
+The reference is two stacked PMOS diodes, and the copy of IREF is cascoded by a device whose gate is the IREF pin. The copy therefore sits at the same source-drain voltage as the reference at every corner, which the first cut's copy did not: there the NMOS diode stack under it left 0.13 V at slow_cold against the reference's 0.44 V, and every branch read 0.89 of nominal. The IREF pin sits two source-gate voltages below VCC, about 0.13 V at slow_cold and 0.57 V at fast_cold, and the bench's sink must comply down to that voltage. The 1:8 NMOS mirror takes its output cascode gate from two stacked diodes fed with 5 uA, so its output device sits at the drain voltage of its input diode. The 160-unit bus diode carries a 2 um by 2 um rppd between its drain and the bus, which lowers its source-drain voltage by about 0.1 V towards that of the branches.
+
+The table lists each branch current over its nominal value from scratch runs of irefdist alone on the schematic, with the replica nodes held at the voltages that the bias bench reads (0.85 and 0.94 V at tt, 0.90 and 0.98 V at slow_cold, 0.82 and 0.93 V at slow_hot, 0.88 and 0.95 V at fast_cold).
+
+| branch | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| stage 1 (0.5 mA) | 1.020 | 0.974 | 1.003 | 1.037 |
+| stage 4 (0.75 mA) | 1.008 | 0.937 | 0.978 | 1.029 |
+| detector replica | 1.025 | 0.996 | 1.005 | 1.046 |
+| ladder | 1.024 | 0.962 | 0.990 | 1.052 |
+| first cut, stage 4 | 0.984 | 0.863 | 0.934 | 1.026 |
+
+A gain branch sits 87 mV below VCC at slow_cold, which is 4 kT/q at -20 C, so it runs near the edge of saturation in weak inversion and reads lowest there. Units of 40 um by 2 um raised it to 0.958 but quadrupled the gate area behind the transmission gates and slowed the self-test steps at slow_cold past 250 ns, so the units stay at 20 um by 1 um.
 
 Each branch is switched at its gate. When its enable is high and PD is low, a transmission gate (20 um PMOS, 5 um NMOS) joins its gate to the bus, and otherwise a PMOS pulls the gate to VCC. No switch sits in a branch drain. The enable logic is a NAND of the enable and the inverted PD with an inverter, built from sg13_lv devices. PD also turns off the bus driver. The ladder sink is a cascoded NMOS mirror with stacked input diodes, so its bottom devices see equal drain voltages and its PMOS branch sits near the source-drain voltage of the stage branches. A plain two-device mirror in the same place read 8.7 % high in a scratch run at tt.
 

@@ -40,32 +40,43 @@ The table lists the parts of one stage of each kind.
 | part | noise stage (ncore) | gain stage (gstage) | reason |
 |---|---|---|---|
 | amplifier | 4 x npn13G2 Nx = 2, 4.0 mA | 3 x npn13G2 Nx = 1, 6.0 mA | densities of section 1 |
-| replica | 1 x npn13G2 Nx = 1, 0.5 mA | 1 x npn13G2 Nx = 1, 0.75 mA | separate instance, current ratio N = 8 |
+| replica | 4 x npn13G2 Nx = 1, 0.125 mA each | 3 x npn13G2 Nx = 1, 0.25 mA each | separate instances interleaved with the stage's, current ratio 8, density 1/4 and 1/8 of the stage's |
 | base feed R_B | 1 rppd, 0.5 um x 2 um, 1.16 kohm | the same | D = I_C R_B / beta, 14 mV (noise) and 21 mV (gain) by hand at a beta of 330 |
-| replica feed N R_B | 8 rppd units in series, 9.25 kohm | the same | same drop as the stage's base feed |
-| replica degeneration | 8 rsil units in parallel, 4.0 ohm | 2.875 rsil units, 92.6 ohm | 8 times the 0.5 ohm emitter return (noise), density offset (gain) |
+| replica feed 8 R_B | 8 rppd units in series, 9.25 kohm | the same | same drop as the stage's base feed |
+| replica emitter, each instance | rhigh 16 um x 0.9 um (86 ohm) and rsil 0.5 um x 21.3 um (310 ohm) | rhigh 10 um x 0.7 um (112 ohm) and rsil 0.5 um x 27.8 um (400 ohm) | rhigh follows R_E, rsil carries the Vt ln m share |
+| supply feed-forward | none | rhigh 0.5 um x 80 um (240 kohm) from VCC to the replica base node | see below |
 | sense resistor | 2 rsil units in parallel, 16.1 ohm | 3 rsil units in parallel, 10.7 ohm | 2 mA per unit, V_N = 64.4 mV |
 | rail decoupling | cap_cmim, 30 um x 30 um, 1.36 pF | the same | 0.65 ohm at 180 GHz, by hand |
 | coupling cap | cap_cmim, 101, 400 and 398 fF | cap_cmim, 201 fF | section 3 |
 | keep-alive | sg13_lv_pmos, 0.15 um x 10 um, gate on EN | the same | about 0.5 uA, see below |
 | wire loads | C of 3 fF on the base and collector nodes | the same | estimates until the block is drawn |
 
-The rsil unit is 2 um x 8 um (32.2 ohm at tt). The gain stage's degeneration is two units in series followed by one unit in parallel with seven in series.
+The rsil unit of the sense resistors is 2 um x 8 um (32.2 ohm at tt). Resistances in the table are at tt.
 
-The gain stage keeps the branch current of 0.75 mA and the ratio of 8, so its replica runs at 3/8 of the stage's density and must drop the difference of the two base-emitter voltages on its emitter. That difference is Vt ln(8/3) = 25 mV, plus the stage's 3 mV emitter return, plus the larger internal ohmic drops of a stripe at 2 mA, and the last term is the largest. An operating point of gstage alone fed from an ideal 0.75 mA branch (scratch deck, schematic, tt) needs about 90 ohm, or 66 mV, for 6.0 mA, and the unit count was then set on the bias bench. The rsil value rises nearly in proportion to absolute temperature, like Vt, but the ohmic part does not track it. The same scratch operating point gives 5.45 mA at slow_cold, 5.81 mA at slow_hot and 6.47 mA at fast_cold against 6.11 mA at tt, with the branch held at 0.75 mA. That is -11 % to +6 % of the tt current over those corners, against 8 % for every corner effect together in the window budget. In the whole macro, where irefdist also moves, the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic) gives the gain stages 0.77 of nominal at slow_cold, 0.90 at slow_hot and 1.09 to 1.11 at fast_cold, against 0.89 to 0.95 and 1.08 for the noise stages. The window moves with irefdist, so the least window margin there is still 21.3 % (slow_cold), but the low gain-stage current at slow_cold costs gain.
+Each replica is built from separate Nx = 1 instances, which the layout interleaves common-centroid with the stage's own instances. The kit varies the area of every instance by 10 % (one sigma), and with N_S stage and N_R replica instances the stage current spreads by about 10 % sqrt(1/N_S + 1/N_R), less what the matched base drop suppresses. Four replica instances in a noise stage and three in a gain stage give 7.1 % and 8.2 % before suppression. A fifth and a fourth would cut that by 0.4 and 0.6 points at the cost of a lower density still, so the counts stop at the stage's own.
 
-The degeneration also costs headroom. The replica node sits at 0.938 V at tt (bias bench) and at 0.989 V at slow_cold with VCC at 1.08 V (scratch operating point), which leaves 91 mV for the branch PMOS against the 100 mV that it needs to saturate at -20 C.
+The mirror takes 12.5 % of its stage's current. At the stage's density that needs half an Nx = 1 instance in a noise stage and 3/8 of one in a gain stage, so the replica runs at 1/m of the stage's density, m = 4 (noise) and 8 (gain). Its junction then sits Vt ln m below the stage's, and its own emitter resistance R_E (28.5 ohm at Nx = 1) carries 1/m of the stage instance's current. Each replica emitter therefore carries two resistors in series. The rhigh part stands for (m - 1) R_E, because rhigh moves with R_E over the kit's corners far more closely than rsil does. Against tt, R_E moves by +36 %, +18 % and -22 % at slow_cold, slow_hot and fast_cold, rhigh by +36 %, +7 % and -14 %, and rsil by -3 %, +33 % and -25 %. The rsil part carries the Vt ln m share, because its temperature coefficient of 3100 ppm/K is close to PTAT.
+
+The split was set on a scratch deck of one stage with an ideal branch current and its collector at VCC - 0.1 V (schematic), which found the replica emitter resistance that gives the nominal current at each corner and fitted rhigh and rsil to it. The noise stage carries exactly (m - 1) R_E = 86 ohm of rhigh, with its rsil set at tt. The gain stage's fit puts 112 ohm in rhigh against (m - 1) R_E = 200 ohm, because at 2 mA/Nx each stage instance heats by about 20 K (the model card's thermal resistance times 2 mW) and takes back part of its own ohmic drop, and that part does not follow R_E. With 200 ohm of rhigh the gain stage read 1.05 of its tt current at slow_cold, 0.90 at slow_hot and 1.10 at fast_cold in that deck.
+
+The gain stage's current also rises with its collector voltage, through self-heating, while the diode-connected replica sees no supply. Before the feed-forward, the bias bench read the gain stages at 0.90 of their tt current at slow_cold and 1.11 at fast_cold, and those corners differ most in supply. A rhigh of 240 kohm from VCC into the replica base node injects about 1.2 uA at tt, which lowers the drop across the 9.25 kohm replica feed as VCC rises, and holds the gain stages within 0.93 to 1.06 of nominal.
+
+The table lists each stage's current over nominal and each branch's drain voltage from the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic, each stage read in its own self-test state).
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| stages 1 to 3, current over nominal | 1.014 to 1.015 | 1.016 to 1.018 | 0.977 to 0.978 | 1.028 to 1.030 |
+| stages 4 to 6, current over nominal | 1.034 to 1.045 | 0.930 to 0.937 | 0.954 to 0.958 | 1.040 to 1.060 |
+| vd_ib_1 to vd_ib_3 | 0.852 V | 0.904 V | 0.825 V | 0.876 V |
+| vd_ib_4 to vd_ib_6 | 0.943 V | 0.993 V | 0.941 V | 0.942 V |
+
+At slow_cold the gain branch's drain sits 87 mV below VCC, so the stack of VBE(replica), I R_E, the matched base drop and the branch PMOS's saturation voltage (4 kT/q, 87 mV at -20 C in weak inversion) just fits under 1.08 V. The noise branch keeps 176 mV.
 
 The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of a disabled gstage alone (scratch deck, schematic, tt) gives 1.6 uA in the stage. No switch sits in the branch or in the signal path.
 
-The bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0`, schematic) reads each stage's current from its sense drop, with every branch current supplied by irefdist. The table lists its result.
+MISMATCH_PARAGRAPH
 
-| stage | 1 | 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|---|
-| current over nominal | 1.015 | 1.014 | 1.017 | 0.993 | 0.989 | 0.998 |
-| replica node (V) | 0.852 | 0.852 | 0.852 | 0.938 | 0.938 | 0.938 |
-
-The same run gives a window margin of 33.5 %. With the 20 fixed-seed mismatch samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, schematic), the gain stages' current ratios spread from 0.87 to 1.30 and window_margin_pct was at least 5.5 % (sample 10, where stages 3 and 6 ran at 1.29 and 1.30 of nominal). A transient of the whole macro at tt (scratch copy of the power deck, schematic) puts the collectors at 1.10 to 1.12 V in the noise stages and at 1.04 to 1.12 V in the gain stages, against bases at 0.846 and 0.923 V. The coil models keep their Q-12 series resistance at DC, so most of a collector's current returns through its series line and the next stage's base-side coil. Stage 5's collector sits lowest, because the base-side coil after it is 264 pH.
+A transient of the whole macro at tt in the first cut (scratch copy of the power deck, schematic) put the collectors at 1.10 to 1.12 V in the noise stages and at 1.04 to 1.12 V in the gain stages, against bases at 0.846 and 0.923 V. The coil models keep their Q-12 series resistance at DC, so most of a collector's current returns through its series line and the next stage's base-side coil. Stage 5's collector sits lowest, because the base-side coil after it is 264 pH.
 
 ## 3. Interstage networks
 
