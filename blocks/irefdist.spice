@@ -10,22 +10,36 @@
 * Every PMOS of the mirror is the same 20u/1u unit at 2.5 uA, so each branch
 * ratio is a unit count. At 0.125 uA/um the units sit in weak inversion, which
 * keeps their saturation voltage near 100 mV at -20 C for the replica stack.
-XMR0   IREF  IREF  VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XMR0   rtop  rtop  VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XCR0   IREF  IREF  rtop  VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
 
 * The branch gates add up to some 34000 um2, and IREF alone recharges them
 * too slowly after a branch is switched on. The bus is therefore driven by a
-* 160-unit diode at eight times IREF. Its ratio error is common to every branch
-* and to the ladder, so it cancels in the window.
-XPTR   gr    PD    IREF  VCC  sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XNTR   gr    pdb   IREF  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* 160-unit diode at eight times IREF.
+XPTR   gr    PD    rtop  VCC  sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XNTR   gr    pdb   rtop  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XPUR   gr    pdb   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMR1   drvc  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
-XMDC   drvc  drvc  drvg  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
-XMDD   drvg  drvg  VSS   VSS  sg13_lv_nmos w=20u   l=2u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
-XMDO   drvo  drvg  VSS   VSS  sg13_lv_nmos w=20u   l=2u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=8
-XMDK   bus   drvc  drvo  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u  m=8
+
+* The copy of IREF is cascoded from the IREF pin, as the reference is, so both
+* sit at the same source-drain voltage. Without it the copy ran 11 % low at
+* slow_cold, where the NMOS diode stack left it 0.13 V.
+XMR1   drvm  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+XCR1   drvc  IREF  drvm  VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=20
+
+* 1:8 NMOS mirror, its output cascode biased one diode above the input, so
+* both bottom devices see the same drain voltage
+XMDD   drvc  drvc  VSS   VSS  sg13_lv_nmos w=40u   l=8u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
+XMDO   drvo  drvc  VSS   VSS  sg13_lv_nmos w=40u   l=8u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u  m=8
+XMDK   bus   vcas  drvo  VSS  sg13_lv_nmos w=5u    l=0.5u  ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u  m=8
+XMR2   vcas  gr    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=2
+XMDB   vcas  vcas  vmid  VSS  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XMDA   vmid  vmid  VSS   VSS  sg13_lv_nmos w=4u    l=8u    ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XNDR   drvc  PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMRB   bus   bus   VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
+
+* The bus diode's drain sits about 0.1 V above its gate, so its source-drain
+* voltage lies between those of the noise and the gain branches.
+XMRB   busd  bus   VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=160
+XRBD   busd  bus   VSS        rppd w=2u l=2u b=0
 
 * power-down inverter
 XPP    pdb   PD    VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
