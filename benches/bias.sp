@@ -175,42 +175,66 @@ foreach k 1 2 3 4 5 6 7
   * A stage far off nominal leaves one flip outside the probe range. Its
   * other edge is then negative and sets the margin, and the missing edge
   * is bounded by the end of the range.
-  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999) + (trip_lo eq -999)*(trip_hi eq -999)
+  * With both flips outside the range the drop lies beyond one of them over
+  * the whole range, and the range end bounds that negative edge.
+  let both = (trip_lo eq -999)*(trip_hi eq -999)
+  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999)
   if bad > 0
-    echo bias: state $k has no flip inside the probe range
+    echo bias: state $k has no drop at zero probe current
     set state_edge = -1000
   else
-    if trip_lo eq -999
-      echo bias: state $k low flip beyond the probe range
-      let edge_lo = 100*(drop0 - vecmin(vdrop))/vn
+    if both > 0
+      let lo0 = -999
+      meas dc lo0 find vlo at=0
+      if lo0 lt vhalf
+        let edge = 100*(drop0 - vecmax(vdrop))/vn
+      else
+        let edge = 100*(vecmin(vdrop) - drop0)/vn
+      end
+      let ratio = drop0/vn
+      echo bias: state $k has no flip inside the probe range
+      echo edge_bound_$k = $&edge
+      if $k < 7
+        echo ic_ratio_$k = $&ratio
+        echo vd_ib_$k = $&vd
+      else
+        echo dtap_ratio = $&ratio
+        echo vd_ib_d = $&vd
+      end
+      set state_edge = $&edge
     else
-      let edge_lo = 100*(drop0 - trip_lo)/vn
-      let lo_mv = 1000*trip_lo
-      echo trip_lo_mv_$k = $&lo_mv
+      if trip_lo eq -999
+        echo bias: state $k low flip beyond the probe range
+        let edge_lo = 100*(drop0 - vecmin(vdrop))/vn
+      else
+        let edge_lo = 100*(drop0 - trip_lo)/vn
+        let lo_mv = 1000*trip_lo
+        echo trip_lo_mv_$k = $&lo_mv
+      end
+      if trip_hi eq -999
+        echo bias: state $k high flip beyond the probe range
+        let edge_hi = 100*(vecmax(vdrop) - drop0)/vn
+      else
+        let edge_hi = 100*(trip_hi - drop0)/vn
+        let hi_mv = 1000*trip_hi
+        echo trip_hi_mv_$k = $&hi_mv
+      end
+      let edge = edge_lo
+      if edge_hi < edge_lo
+        let edge = edge_hi
+      end
+      let ratio = drop0/vn
+      echo edge_lo_$k = $&edge_lo
+      echo edge_hi_$k = $&edge_hi
+      if $k < 7
+        echo ic_ratio_$k = $&ratio
+        echo vd_ib_$k = $&vd
+      else
+        echo dtap_ratio = $&ratio
+        echo vd_ib_d = $&vd
+      end
+      set state_edge = $&edge
     end
-    if trip_hi eq -999
-      echo bias: state $k high flip beyond the probe range
-      let edge_hi = 100*(vecmax(vdrop) - drop0)/vn
-    else
-      let edge_hi = 100*(trip_hi - drop0)/vn
-      let hi_mv = 1000*trip_hi
-      echo trip_hi_mv_$k = $&hi_mv
-    end
-    let edge = edge_lo
-    if edge_hi < edge_lo
-      let edge = edge_hi
-    end
-    let ratio = drop0/vn
-    echo edge_lo_$k = $&edge_lo
-    echo edge_hi_$k = $&edge_hi
-    if $k < 7
-      echo ic_ratio_$k = $&ratio
-      echo vd_ib_$k = $&vd
-    else
-      echo dtap_ratio = $&ratio
-      echo vd_ib_d = $&vd
-    end
-    set state_edge = $&edge
   end
 
   * back to the constant plot, where the running minima live
