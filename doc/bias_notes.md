@@ -64,7 +64,7 @@ Seven sg13_lv PMOS pass switches (4 um by 0.13 um) connect VCC1 to VCC6 and DTAP
 
 The ladder is 27 rsil units of the project's unit (2 um by 8 um) in series from VCC, carrying the 0.1 mA of IBT. The low threshold is taken 13 units down and the high threshold at the bottom of the ladder, the IBT pin itself. One twentieth of the 2 mA unit current through 13 and 27 units gives drops of 0.65 V_N and 1.35 V_N, so the half-width is w = 0.35 and both edges are ratios of unit counts and of branch counts in irefdist.
 
-The value w = 0.35 is the point at which the window budget of NutGbandAmp architecture, section 4 (Mirror and window), balances, with 15 % for HBT area mismatch, 8 % for corners, 3 % for ratios, 5 % for comparator offset and 4 % left to each edge. The comparator's own offset measured below fits its 5 % share. A narrower window (w = 0.30, 14 and 26 units) leaves no margin in that budget, and a wider one still rejects a stage that has lost half of its instances up to w = 0.45 (11 and 29 units), so the ladder can be re-tapped without other changes once the corner and mismatch spreads are known.
+The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.8 to 5.5 % (one sigma) at every corner, so three sigma is at most 17 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the comparator's own offset, 1.0 mV (one sigma) over the same samples, is 6 % of V_N at three sigma at fast_cold. Those add up to 30 %, inside 35 %. A window of w = 0.40 would also hold the detector at three sigma, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
 
 Both inputs sit within 0.1 V of VCC, which is too high for an NMOS pair with PMOS loads and out of reach of a PMOS pair. Three matched NMOS source followers (40 um by 2 um) therefore shift SNS and both thresholds down by one gate-source voltage. Each comparator is an NMOS pair (40 um by 2 um) with a PMOS mirror load (10 um by 2 um), a PMOS common-source second stage and a NOR with the inverted CEN, so INLO and INHI are CMOS levels and are forced low while CEN is low. INLO is high when SNS is below the low threshold, and INHI is high when SNS is above the high threshold. A rppd resistor sets a 16 uA reference that CEN switches, and the followers, tails and second stages mirror it. The comparators draw about 0.1 mA while CEN is high.
 
@@ -81,37 +81,63 @@ The table lists the comparator's figures from scratch runs of wcmp alone on the 
 
 The largest offset, three sigma of 1.3 mV, is 6 % of V_N, against the 5 % share in the budget.
 
-## 5. Bias bench at tt
+## 5. Bias bench
 
-The bias testbench holds the whole macro in normal mode with CEN also high. The enables are driven high through kit buffers from the start of a 1.5 us transient, and every figure is an average over its last 200 ns. A stage current is its sense drop divided by the resistance of a separate rsil unit that carries 2 mA in the bench, and the window margin is the least distance of any sense drop or the DTAP drop from either threshold, in percent of the ladder's own V_N. The table lists the figures from `signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0` on the schematic.
+The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes about 35 s.
 
-| figure | value |
-|---|---|
-| ic_ratio_1 to ic_ratio_3 | 1.016, 1.012, 1.017 |
-| ic_ratio_4 to ic_ratio_6 | 1.010, 1.007, 1.012 |
-| vd_ib_1 to vd_ib_3 | 0.852 V |
-| vd_ib_4 to vd_ib_6 | 0.875 V |
-| vd_ib_d | 0.791 V |
-| thr_lo_drop_mv, thr_hi_drop_mv | 41.95 mV, 87.13 mV |
-| dtap_drop_mv | 65.10 mV |
-| window_margin_pct | 33.5 % |
+The table lists the plain runs (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic).
 
-The same averages taken over 1.0 to 1.2 us in a scratch copy of the bench agreed to every printed digit, so the run has settled.
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| V_N (gauge) | 64.4 mV | 61.7 mV | 85.3 mV | 48.5 mV |
+| low and high trip points, stage 1 | 42.7, 89.4 mV | 38.6, 80.6 mV | 53.8, 114.4 mV | 33.3, 68.9 mV |
+| ic_ratio, stages 1 to 3 | 1.014 to 1.015 | 1.016 to 1.018 | 0.977 to 0.978 | 1.028 to 1.030 |
+| ic_ratio, stages 4 to 6 | 1.034 to 1.045 | 0.930 to 0.937 | 0.954 to 0.958 | 1.040 to 1.060 |
+| dtap_ratio | 1.032 | 0.962 | 0.968 | 1.101 |
+| window_margin_pct | 34.2 % | 28.8 % | 32.3 % | 32.2 % |
 
-Three further scratch copies of the bench (schematic, tt, outputs read at 1.15 us) exercised the test path. The table lists what the comparator outputs read.
+The trip points sit at 0.66 and 1.39 of V_N at tt and at 0.69 and 1.42 at fast_cold, because the ladder current follows irefdist's own error at that corner (section 1).
 
-| state | INLO | INHI |
-|---|---|---|
-| stage 1 alone enabled, SEL1 high | high | high |
-| detector alone enabled, SEL7 high | high | high |
-| no stage enabled, SEL1 high | low | high |
+The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries.
 
-With the 20 fixed-seed mismatch samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, schematic, with the gain stages at 2.0 mA/Nx and the enables high from the start), window_margin_pct ranged from 5.5 % (sample 10, where stage 3 ran at 1.29 and stage 6 at 1.30 of nominal) to 27.0 %. Over those samples the gain stages spread from 0.87 to 1.30 of nominal. The stage spread is set by the HBT area mismatch of the stages and of their single-instance replicas in ncore and gstage.
+MCTABLE
 
-## 6. Open items
+The stages spread far less than in the first cut, whose gain stages ran from 0.87 to 1.30 of nominal at tt with a least margin of 5.5 %. The detector now sets the least margin at most corners.
 
-No corner and no layout has been run yet, and the mismatch row has been run at tt only. The following points are known from scratch runs and must be settled at the corners.
+## 6. Faults that the window catches
 
-- At slow_cold (ss, 1.08 V, -20 C) a stage branch of irefdist alone (scratch run, schematic) gave 0.918, 0.900 and 0.863 of its nominal current at 0.3, 0.2 and 0.1 V of source-drain voltage. Drain-induced barrier lowering against the reference diode (0.44 V) costs about 10 %, and the ladder branch sees a different drain voltage from the stage branches, so the window tracking must be measured at that corner. Longer units or a reference diode held at the branch drain voltage would reduce it.
-- The DTAP drop spreads by 9.2 % (one sigma) under the kit's HBT area mismatch because the detector has no DC degeneration and only two instances. Three sigma is 28 %, inside w = 0.35 but with less margin than the budget gives the stages.
-- The comparator response at 5 mV overdrive (up to 49 ns) and the bus settling (55 ns for one stage) fit 8 TCK at 25 MHz at tt only.
+Each fault below was planted in a scratch copy and read by the plain bias bench (schematic). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 17 %).
+
+| fault | current over nominal | least edge | caught |
+|---|---|---|---|
+| noise stage with two of its four instances | 0.565 (tt), 0.574 (slow_cold), 0.582 (slow_hot), 0.553 (fast_cold) | -9.5, -4.5, -4.6, -13.4 % | at nominal only |
+| gain stage with one of its three instances lost | 0.751 (tt), 0.669 (slow_cold), 0.744 (fast_cold) | +8.4, +4.5, +6.3 % | no |
+| gain stage with two of its three instances lost | 0.41 (tt) | -25.3 % | at three sigma |
+| stage without its base feed | 0.00 (tt) | -66 % | at three sigma |
+| stage without its replica | 7.3 (tt) | below -61 % | at three sigma |
+| dead detector (both detector instances missing) | 0.00 (tt) | -66 % | at three sigma |
+
+The planted fault of the sign-off, fault_circuit, wires the emitter of one gain replica instance to VSS past its degeneration. The gain stages then run at 0.24 of nominal, and bias_corners reads -41.5 % at tt (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0` in a patched scratch copy).
+
+## 7. Self-test bench
+
+The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns, each step lasts 10 TCK cycles (400 ns), and DONE rises at 3.29 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
+
+The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic). None of them printed a note of the transient fallback; at slow_hot the operating point took ngspice's dynamic gmin stepping.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| flags_pass | 7 | 7 | 7 | 7 |
+| latest decision, noise stages | 56 ns | 100 ns | 65 ns | 47 ns |
+| latest decision, gain stages | 57 ns | 145 ns | 76 ns | 52 ns |
+| least latch slack | 262 ns | 175 ns | 244 ns | 268 ns |
+| run time | 6.1 min | 6.2 min | 5.5 min | 5.8 min |
+
+In step 7 the outputs did not move at any corner, because the detector's tap lies inside the window as soon as the mux selects it.
+
+## 8. Open items
+
+- The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
+- The detector's tap sets the least margin. Its dtap_ratio reads 1.10 at fast_cold and spreads by DETSIGMA (one sigma). It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
+- A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold, which is less than three sigma.
+- The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
