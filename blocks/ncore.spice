@@ -60,7 +60,7 @@ XRs12    VCC      VCC1     VSS      rsil w=2u l=8u b=0
 XCd1     VCC1     VSS      cap_cmim w=30u l=30u
 
 * A disabled branch leaves the replica node floating, so this long PMOS
-* feeds it about 0.5 uA while EN is low. The stage then idles near 4 uA,
+* feeds it about 0.5 uA while EN is low. The stage then idles near 1 uA,
 * which keeps the npn13G2 self-heating network out of its zero-current stall.
 XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 +        ad=0.0435p as=0.0435p pd=0.88u ps=0.88u

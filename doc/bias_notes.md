@@ -64,7 +64,7 @@ Seven sg13_lv PMOS pass switches (4 um by 0.13 um) connect VCC1 to VCC6 and DTAP
 
 The ladder is 27 rsil units of the project's unit (2 um by 8 um) in series from VCC, carrying the 0.1 mA of IBT. The low threshold is taken 13 units down and the high threshold at the bottom of the ladder, the IBT pin itself. One twentieth of the 2 mA unit current through 13 and 27 units gives drops of 0.65 V_N and 1.35 V_N, so the half-width is w = 0.35 and both edges are ratios of unit counts and of branch counts in irefdist.
 
-The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.8 to 5.5 % (one sigma) at every corner, so three sigma is at most 17 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the comparator's own offset, 1.0 mV (one sigma) over the same samples, is 6 % of V_N at three sigma at fast_cold. Those add up to 30 %, inside 35 %. A window of w = 0.40 would also hold the detector at three sigma, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
+The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.4 to 6.1 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would hold the detector at three sigma, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
 
 Both inputs sit within 0.1 V of VCC, which is too high for an NMOS pair with PMOS loads and out of reach of a PMOS pair. Three matched NMOS source followers (40 um by 2 um) therefore shift SNS and both thresholds down by one gate-source voltage. Each comparator is an NMOS pair (40 um by 2 um) with a PMOS mirror load (10 um by 2 um), a PMOS common-source second stage and a NOR with the inverted CEN, so INLO and INHI are CMOS levels and are forced low while CEN is low. INLO is high when SNS is below the low threshold, and INHI is high when SNS is above the high threshold. A rppd resistor sets a 16 uA reference that CEN switches, and the followers, tails and second stages mirror it. The comparators draw about 0.1 mA while CEN is high.
 
@@ -100,13 +100,24 @@ The trip points sit at 0.66 and 1.39 of V_N at tt and at 0.69 and 1.42 at fast_c
 
 The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries.
 
-MCTABLE
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| stages 1 to 3, current over nominal | 0.897 to 1.132 | 0.908 to 1.126 | 0.882 to 1.065 | 0.895 to 1.167 |
+| stages 4 to 6, current over nominal | 0.945 to 1.184 | 0.849 to 1.059 | 0.874 to 1.071 | 0.949 to 1.214 |
+| one sigma of a stage's current | 4.2 to 5.5 % | 3.8 to 4.9 % | 3.4 to 4.4 % | 4.7 to 6.1 % |
+| dtap_ratio | 0.869 to 1.160 | 0.813 to 1.082 | 0.821 to 1.080 | 0.926 to 1.241 |
+| one sigma of dtap_ratio | 7.7 % | 7.1 % | 6.9 % | 8.3 % |
+| one sigma of the low and high trip points | 1.0, 1.0 mV | 1.0, 1.0 mV | 1.2, 1.0 mV | 1.0, 0.9 mV |
+| least stage margin | 21.5 % | 18.4 % | 23.5 % | 20.5 % |
+| least detector margin | 20.4 % | 18.4 % | 19.3 % | 20.2 % |
+| window_margin_pct | 20.4 % (sample 10) | 18.4 % (sample 14) | 19.3 % (sample 10) | 20.2 % (sample 4) |
+| highest gain-branch drain voltage | 0.948 V | 0.998 V | 0.947 V | 0.946 V |
 
 The stages spread far less than in the first cut, whose gain stages ran from 0.87 to 1.30 of nominal at tt with a least margin of 5.5 %. The detector now sets the least margin at most corners.
 
 ## 6. Faults that the window catches
 
-Each fault below was planted in a scratch copy and read by the plain bias bench (schematic). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 17 %).
+Each fault below was planted in a scratch copy and read by the plain bias bench (schematic). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 18 %).
 
 | fault | current over nominal | least edge | caught |
 |---|---|---|---|
@@ -138,6 +149,6 @@ In step 7 the outputs did not move at any corner, because the detector's tap lie
 ## 8. Open items
 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
-- The detector's tap sets the least margin. Its dtap_ratio reads 1.10 at fast_cold and spreads by DETSIGMA (one sigma). It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
+- The detector's tap sets the least margin. Its dtap_ratio reads 1.10 at fast_cold and spreads by 6.9 to 8.3 % (one sigma), so the highest sample reads 1.24 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
 - A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold, which is less than three sigma.
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.

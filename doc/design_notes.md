@@ -72,9 +72,9 @@ The table lists each stage's current over nominal and each branch's drain voltag
 
 At slow_cold the gain branch's drain sits 87 mV below VCC, so the stack of VBE(replica), I R_E, the matched base drop and the branch PMOS's saturation voltage (4 kT/q, 87 mV at -20 C in weak inversion) just fits under 1.08 V. The noise branch keeps 176 mV.
 
-The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of a disabled gstage alone (scratch deck, schematic, tt) gives 1.6 uA in the stage. No switch sits in the branch or in the signal path.
+The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of the whole macro with stage 1 alone enabled (scratch copy of the bias bench, schematic, tt) gives 1.1 uA in each disabled noise stage and 1.3 uA in each disabled gain stage. No switch sits in the branch or in the signal path.
 
-MISMATCH_PARAGRAPH
+With the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic, HBT, MOS and resistor mismatch), the stages ran from 0.85 to 1.21 of nominal, and one sigma of a stage's current was 3.4 to 6.1 %. The instance counts alone predict 7.1 % (noise) and 8.2 % (gain), so the matched base drop and the replica's degeneration suppress the area mismatch by a factor of about 1.5. The first cut's single-instance replicas spread the gain stages from 0.87 to 1.30 at tt. The window margin over those samples is given in the bias notes, section 5.
 
 A transient of the whole macro at tt in the first cut (scratch copy of the power deck, schematic) put the collectors at 1.10 to 1.12 V in the noise stages and at 1.04 to 1.12 V in the gain stages, against bases at 0.846 and 0.923 V. The coil models keep their Q-12 series resistance at DC, so most of a collector's current returns through its series line and the next stage's base-side coil. Stage 5's collector sits lowest, because the base-side coil after it is 264 pH.
 
