@@ -64,7 +64,7 @@ Seven sg13_lv PMOS pass switches (4 um by 0.13 um) connect VCC1 to VCC6 and DTAP
 
 The ladder is 27 rsil units of the project's unit (2 um by 8 um) in series from VCC, carrying the 0.1 mA of IBT. The low threshold is taken 13 units down and the high threshold at the bottom of the ladder, the IBT pin itself. One twentieth of the 2 mA unit current through 13 and 27 units gives drops of 0.65 V_N and 1.35 V_N, so the half-width is w = 0.35 and both edges are ratios of unit counts and of branch counts in irefdist.
 
-The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.4 to 6.1 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would hold the detector at three sigma, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
+The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.4 to 6.1 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would give the detector more room, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
 
 Both inputs sit within 0.1 V of VCC, which is too high for an NMOS pair with PMOS loads and out of reach of a PMOS pair. Three matched NMOS source followers (40 um by 2 um) therefore shift SNS and both thresholds down by one gate-source voltage. Each comparator is an NMOS pair (40 um by 2 um) with a PMOS mirror load (10 um by 2 um), a PMOS common-source second stage and a NOR with the inverted CEN, so INLO and INHI are CMOS levels and are forced low while CEN is low. INLO is high when SNS is below the low threshold, and INHI is high when SNS is above the high threshold. A rppd resistor sets a 16 uA reference that CEN switches, and the followers, tails and second stages mirror it. The comparators draw about 0.1 mA while CEN is high.
 
@@ -83,7 +83,7 @@ The largest offset, three sigma of 1.3 mV, is 6 % of V_N, against the 5 % share 
 
 ## 5. Bias bench
 
-The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes about 35 s.
+The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes 35 s at tt and up to 60 s at fast_cold, so the four corners with 20 samples each cost about 60 CPU minutes.
 
 The table lists the plain runs (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic).
 
@@ -134,7 +134,7 @@ The planted fault of the sign-off, fault_circuit, wires the emitter of one gain 
 
 The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns, each step lasts 10 TCK cycles (400 ns), and DONE rises at 3.29 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
 
-The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic). None of them printed a note of the transient fallback; at slow_hot the operating point took ngspice's dynamic gmin stepping.
+The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic). None of them printed a note of the transient fallback. At slow_hot the operating point took ngspice's dynamic gmin stepping.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
