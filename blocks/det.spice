@@ -19,9 +19,10 @@ XRBR   IBD   brb   VSS        rppd     w=1u   l=4u  b=0
 XRBD   IBD   bd    VSS        rppd     w=0.5u l=4u  b=0
 XCBR   IBD   VSS              cap_cmim w=10u  l=10u
 
-* The input couples from the last collector through 97 fF, several times the
-* junctions' own capacitance, so the junctions take most of that swing.
-XCIN   IN    bd               cap_cmim w=8u   l=8u
+* The input couples from the last collector through 13.5 fF. The junctions'
+* conductance behind 97 fF took a quarter of the output power, 1.2 dB of S21
+* at every corner, which the slow_cold gain row cannot spare.
+XCIN   IN    bd               cap_cmim w=3u   l=3u
 
 * detector
 XQD1   col   bd    VSS   VSS  npn13G2 Nx=1
@@ -38,9 +39,48 @@ XRT3   tap2  tap3  VSS        rsil     w=2u   l=8u  b=0
 XRT4   tap3  tap4  VSS        rsil     w=2u   l=8u  b=0
 XRT5   tap4  DTAP  VSS        rsil     w=2u   l=8u  b=0
 
-* PMOS fold, wide to keep the collector high
+* PMOS diode and tap copy. The copy keeps the load of the first cut, so the
+* tap current and its spread stay what the self-test window was set for.
 XMPD   col   col   DTAP  DTAP sg13_lv_pmos w=30u l=0.18u ng=4 ad=5.7p as=7.95p pd=16u ps=31.5u
-XMPF   DET   col   DTAP  DTAP sg13_lv_pmos w=30u l=0.18u ng=4 ad=5.7p as=7.95p pd=16u ps=31.5u
+XMPF   tcopy col   DTAP  DTAP sg13_lv_pmos w=30u l=0.18u ng=4 ad=5.7p as=7.95p pd=16u ps=31.5u
+XRF    tcopy VSS   VSS        rppd     w=1u   l=11u  b=0
+
+* Fold copy of twice the detector current, on a tap of its own with the
+* same drop
+XRG1   VCC   gtap1 VSS        rsil     w=2u   l=8u  b=0
+XRG2   gtap1 gtap2 VSS        rsil     w=2u   l=8u  b=0
+XRG3   gtap2 gtap3 VSS        rsil     w=2u   l=8u  b=0
+XRG4   gtap3 gtap4 VSS        rsil     w=2u   l=8u  b=0
+XRG5   gtap4 gtap  VSS        rsil     w=2u   l=8u  b=0
+XMPG   fold  col   gtap  gtap sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=15.9p pd=32u ps=63u
+
+*-------------------------------------------------------------------------------
+* Quiescent subtraction
+*-------------------------------------------------------------------------------
+* Three dummy detector instances with no input sink 1.5 times the detector's
+* quiescent current from the fold node, so only half of it, and twice the
+* rectified current, reach the load. Their base feed is scaled for the same
+* drop as the detector's, and they track it over corners and temperature.
+XQS1   fold  bs    VSS   VSS  npn13G2 Nx=1
+XQS2   fold  bs    VSS   VSS  npn13G2 Nx=1
+XQS3   fold  bs    VSS   VSS  npn13G2 Nx=1
+XRBS   IBD   bs    VSS        rppd     w=0.75u l=4u b=0
+
+* Cascode into the load. It holds the fold node near 0.7 V, which keeps the
+* dummy instances out of saturation, and isolates the load from the short
+* fold devices' output conductance, which cost 30 % of the rise before.
+XMPC   DET   vcb   fold  fold sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=12u ps=22u
+
+* cascode gate at VCC/8
+XRV1   VCC   vcb1  VSS        rppd     w=0.5u l=20u b=0
+XRV2   vcb1  vcb2  VSS        rppd     w=0.5u l=20u b=0
+XRV3   vcb2  vcb3  VSS        rppd     w=0.5u l=20u b=0
+XRV4   vcb3  vcb4  VSS        rppd     w=0.5u l=20u b=0
+XRV5   vcb4  vcb5  VSS        rppd     w=0.5u l=20u b=0
+XRV6   vcb5  vcb6  VSS        rppd     w=0.5u l=20u b=0
+XRV7   vcb6  vcb   VSS        rppd     w=0.5u l=20u b=0
+XRV8   vcb   VSS   VSS        rppd     w=0.5u l=20u b=0
+XCV    vcb   VSS              cap_cmim w=10u  l=10u
 
 *-------------------------------------------------------------------------------
 * Disabled state
@@ -56,10 +96,9 @@ XMK    IBD   DEN   VCC   VCC  sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0435p as=0.04
 *-------------------------------------------------------------------------------
 * Load and filter
 *-------------------------------------------------------------------------------
-* rppd load, 2.9 kohm at 0.2 mA: 0.59 V at slow_hot, where the fold PMOS has
-* the least headroom. rppd moves little over corners, unlike rsil.
-XRL    DET   VSS   VSS        rppd     w=1u   l=11u  b=0
-XCF    DET   VSS              cap_cmim w=4u   l=4u
+* rppd load, about 3 kohm at 0.1 mA, flat over corners
+XRL    DET   VSS   VSS        rppd     w=1u   l=11.5u b=0
+XCF    DET   VSS              cap_cmim w=2u   l=2u
 
 *-------------------------------------------------------------------------------
 * Wire-load estimates

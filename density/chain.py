@@ -25,6 +25,7 @@ SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 OUT = ROOT / "build" / "chain"
 TOP = ROOT / "blocks" / "nutgbandamp.spice"
 NCORE = ROOT / "blocks" / "ncore.spice"
+NCORE_EXTRACTED = ROOT / "build" / "extracted" / "ncore.spice"
 GSTAGE = ROOT / "blocks" / "gstage.spice"
 
 CORNERS = {
@@ -52,8 +53,8 @@ RSIL_UNIT = 32.2
 
 # Detector rise per squared amplitude at its input, mV per mV^2, from
 # transients of det alone with a 10 mV tone at 180 GHz (schematic)
-DETECTOR_CONVERSION = {"tt": 0.0677, "slow_cold": 0.0697, "slow_hot": 0.0382,
-                       "fast_cold": 0.107}
+DETECTOR_CONVERSION = {"tt": 0.149, "slow_cold": 0.150, "slow_hot": 0.0844,
+                       "fast_cold": 0.234}
 TONE_EMF_MV = 11.25
 
 # A stage's coupling cap sits in its block. The extraction replaces it with a
@@ -138,6 +139,14 @@ def write_values(values):
             side = side_from_cap(values[name][0])
             line = re.sub(r"w=[0-9.]+u l=[0-9.]+u", f"w={side:.1f}u l={side:.1f}u", line)
         text = text[:match.start()] + line + text[match.end():]
+        if kind == "cap" and path != TOP:
+            # the comment line above a coupling cap states its value and feed
+            nominal = cap_from_side(round(side, 1))
+            feed = 1 / (2 * np.pi * F_Q * nominal * Q_FEED)
+            text = re.sub(rf"^(\* coupling cap, )[0-9.]+ fF: Q-10 feed resistance [0-9.]+ ohm"
+                          rf"(\n{name}\s)",
+                          rf"\g<1>{nominal * 1e15:.0f} fF: Q-10 feed resistance {feed:.2f} ohm\2",
+                          text, flags=re.MULTILINE)
         path.write_text(text)
     # the cap feeds follow their caps
     text = TOP.read_text()
@@ -155,9 +164,18 @@ def write_values(values):
 #-------------------------------------------------------------------------------
 def block_without_coupling_caps(path):
     text = path.read_text()
-    return re.sub(r"^(XCc\w*\s+\S+\s+\S+\s+cap_cmim)\s+w=\S+\s+l=\S+",
-                  rf"\1 w={EXTRACTION_CAP_UM}u l={EXTRACTION_CAP_UM}u",
-                  text, flags=re.MULTILINE)
+    text, count = re.subn(r"^(XCc\w*\s+\S+\s+\S+\s+cap_cmim)\s+w=\S+\s+l=\S+",
+                          rf"\1 w={EXTRACTION_CAP_UM}u l={EXTRACTION_CAP_UM}u",
+                          text, flags=re.MULTILINE)
+    if count == 0:
+        # extracted netlist: the coupling caps are the cap_cmim from a B pin
+        # to its base node, sized l= w= in either order
+        text, count = re.subn(r"^(X\S+\s+B\d?\s+base\d?\s+cap_cmim)\s+\S+=\S+\s+\S+=\S+",
+                              rf"\1 w={EXTRACTION_CAP_UM}u l={EXTRACTION_CAP_UM}u",
+                              text, flags=re.MULTILINE | re.IGNORECASE)
+    if count == 0:
+        raise ValueError(f"no coupling cap found in {path}")
+    return text
 
 
 def extraction_deck(corner, port):
@@ -238,11 +256,14 @@ def run_port(job):
     return values[:, :4].reshape(-1, 2, 2), values[:, 4:].reshape(-1, 2, 2)
 
 
-def extract_all(corners):
+def extract_all(corners, schematic=False):
+    core = NCORE if schematic else NCORE_EXTRACTED
+    if not core.exists():
+        raise RuntimeError(f"{core} is missing: run signoff extract signoff/ncore.toml ncore")
     for corner in corners:
         folder = OUT / corner
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "ncore.spice").write_text(block_without_coupling_caps(NCORE))
+        (folder / "ncore.spice").write_text(block_without_coupling_caps(core))
         (folder / "gstage.spice").write_text(block_without_coupling_caps(GSTAGE))
         (folder / ".spiceinit").write_text(Path(SPICEINIT).read_text())
     jobs = [(corner, port) for corner in corners for port in range(7)]
@@ -568,10 +589,12 @@ def main():
     parser.add_argument("--restarts", type=int, default=3)
     parser.add_argument("--weights", default="{}", help="JSON overrides of the weights")
     parser.add_argument("--start", help="JSON file of start values")
+    parser.add_argument("--schematic", action="store_true",
+                        help="ncore's schematic instead of its extracted netlist")
     arguments = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
-    data = extract_all(list(CORNERS))
+    data = extract_all(list(CORNERS), arguments.schematic)
 
     values = read_values()
     if arguments.start:
