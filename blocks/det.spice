@@ -19,9 +19,9 @@ XRBR   IBD   brb   VSS        rppd     w=1u   l=4u  b=0
 XRBD   IBD   bd    VSS        rppd     w=0.5u l=4u  b=0
 XCBR   IBD   VSS              cap_cmim w=10u  l=10u
 
-* The input couples from the last collector through 13.5 fF. The junctions'
-* conductance behind 97 fF took a quarter of the output power, 1.2 dB of S21
-* at every corner, which the slow_cold gain row cannot spare.
+* The input couples from the last collector through 14 fF. Behind 97 fF the
+* junctions took a quarter of the output power, 1.2 dB of S21 at every
+* corner, which the slow_cold gain row cannot spare.
 XCIN   IN    bd               cap_cmim w=3u   l=3u
 
 * detector
@@ -96,7 +96,7 @@ XMK    IBD   DEN   VCC   VCC  sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0435p as=0.04
 *-------------------------------------------------------------------------------
 * Load and filter
 *-------------------------------------------------------------------------------
-* rppd load, about 3 kohm at 0.1 mA, flat over corners
+* rppd load, 3.0 kohm at tt and 3.4 kohm at slow_hot
 XRL    DET   VSS   VSS        rppd     w=1u   l=11.5u b=0
 XCF    DET   VSS              cap_cmim w=2u   l=2u
 

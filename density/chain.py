@@ -53,8 +53,8 @@ RSIL_UNIT = 32.2
 
 # Detector rise per squared amplitude at its input, mV per mV^2, from
 # transients of det alone with a 10 mV tone at 180 GHz (schematic)
-DETECTOR_CONVERSION = {"tt": 0.149, "slow_cold": 0.150, "slow_hot": 0.0844,
-                       "fast_cold": 0.234}
+DETECTOR_CONVERSION = {"tt": 0.0640, "slow_cold": 0.0667, "slow_hot": 0.0378,
+                       "fast_cold": 0.0974}
 TONE_EMF_MV = 11.25
 
 # A stage's coupling cap sits in its block. The extraction replaces it with a
@@ -591,6 +591,10 @@ def main():
     parser.add_argument("--start", help="JSON file of start values")
     parser.add_argument("--schematic", action="store_true",
                         help="ncore's schematic instead of its extracted netlist")
+    parser.add_argument("--evolve", type=float, default=0.0,
+                        help="differential evolution first, within this log span of the start")
+    parser.add_argument("--generations", type=int, default=50)
+    parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
@@ -606,6 +610,21 @@ def main():
     if arguments.search:
         vector = pack(values)
         best = cost(vector, data, weights)
+        if arguments.evolve > 0:
+            # Powell alone stays in the basin of its start; a population within
+            # a span of the start finds the neighbouring ones
+            span = arguments.evolve
+            limits = [(max(low, x - span), min(high, x + span))
+                      for x, (low, high) in zip(vector, bounds())]
+            start = np.clip(vector, [low + 1e-6 for low, _ in limits],
+                            [high - 1e-6 for _, high in limits])
+            outcome = optimize.differential_evolution(
+                cost, limits, args=(data, weights), popsize=10,
+                maxiter=arguments.generations, seed=arguments.seed, x0=start,
+                polish=False, tol=1e-8, mutation=(0.5, 1.0), recombination=0.7)
+            print(f"evolution: cost {outcome.fun:.4f}", flush=True)
+            if outcome.fun < best:
+                best, vector = outcome.fun, outcome.x
         for restart in range(arguments.restarts):
             outcome = optimize.minimize(cost, vector, args=(data, weights), method="Powell",
                                         options={"maxfev": arguments.iterations,

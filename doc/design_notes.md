@@ -1,6 +1,6 @@
 # RF chain: design notes
 
-The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm ports. Stages 1 to 3 (ncore) run at 4.0 mA and stages 4 to 6 (gstage, used three times) at 6.0 mA. Each stage is AC-coupled at its base through a cap_cmim, fed from its own replica mirror through one rppd unit, and draws its collector current through an rsil sense resistor into a decoupled local rail. Stagger-tuned lumped networks from blocks/passives.spice join the stages in the top level (blocks/nutgbandamp.spice), and the square-law detector hangs on the last collector. Every figure below comes from ngspice on the kit's models, schematic; none is from an extracted layout or from the model.
+The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm ports. Stages 1 to 3 (ncore) run at 4.0 mA and stages 4 to 6 (gstage, used three times) at 6.0 mA. Each stage is AC-coupled at its base through a cap_cmim, fed from its own replica mirror through one rppd unit, and draws its collector current through an rsil sense resistor into a decoupled local rail. Stagger-tuned lumped networks from blocks/passives.spice join the stages in the top level (blocks/nutgbandamp.spice), and the square-law detector hangs on the last collector. Every figure below comes from ngspice on the kit's models. Sections 1 and 2 are on the schematic; sections 3 to 6 are on the extracted ncore where they say so, with the other blocks as schematics. No figure is from the model.
 
 
 ## 1. Current-density sweep
@@ -72,25 +72,25 @@ The fourth table is the stage-by-stage cascade at slow_hot and 180 GHz. It gives
 | stage 5 (gain) | 2.66 dB | 6.85 dB | 8.89 dB | 9.68 dB |
 | stage 6 (gain) | 2.66 dB | 6.85 dB | 11.55 dB | 9.91 dB |
 
-The fifth table repeats the cascade with each network's own dissipation at slow_hot and 180 GHz, taken from the network tool's cascade of the kept values (section 3) and counted at 85 C. It still gives every stage its NFmin and MAG at once.
+The fifth table repeats the cascade with each network's own dissipation at slow_hot and 180 GHz, taken from the network tool's cascade of the kept values on the extracted core (section 3) and counted at 85 C. It still gives every stage its NFmin and MAG at once.
 
 | block | gain | F | gain so far | NF so far |
 |---|---|---|---|---|
-| input network | -0.79 dB | 0.96 dB | -0.79 dB | 0.96 dB |
-| stage 1 (noise) | 1.19 dB | 5.36 dB | 0.40 dB | 6.20 dB |
-| network 1 to 2 | -0.75 dB | 0.91 dB | -0.35 dB | 6.42 dB |
-| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.84 dB | 8.47 dB |
-| network 2 to 3 | -0.82 dB | 0.99 dB | 0.02 dB | 8.60 dB |
-| stage 3 (noise) | 1.19 dB | 5.36 dB | 1.21 dB | 9.85 dB |
-| network 3 to 4 | -0.84 dB | 1.02 dB | 0.37 dB | 9.94 dB |
-| stage 4 (gain) | 2.66 dB | 6.85 dB | 3.03 dB | 11.27 dB |
-| network 4 to 5 | -1.85 dB | 2.19 dB | 1.18 dB | 11.37 dB |
-| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.84 dB | 12.21 dB |
-| network 5 to 6 | -0.78 dB | 0.94 dB | 3.06 dB | 12.24 dB |
-| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.72 dB | 12.70 dB |
-| output network | -0.96 dB | 1.16 dB | 4.76 dB | 12.72 dB |
+| input network | -0.86 dB | 1.04 dB | -0.86 dB | 1.04 dB |
+| stage 1 (noise) | 1.19 dB | 5.36 dB | 0.33 dB | 6.27 dB |
+| network 1 to 2 | -1.01 dB | 1.22 dB | -0.68 dB | 6.57 dB |
+| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.51 dB | 8.68 dB |
+| network 2 to 3 | -0.83 dB | 1.00 dB | -0.32 dB | 8.82 dB |
+| stage 3 (noise) | 1.19 dB | 5.36 dB | 0.87 dB | 10.10 dB |
+| network 3 to 4 | -0.84 dB | 1.02 dB | 0.03 dB | 10.19 dB |
+| stage 4 (gain) | 2.66 dB | 6.85 dB | 2.69 dB | 11.54 dB |
+| network 4 to 5 | -1.63 dB | 1.94 dB | 1.06 dB | 11.64 dB |
+| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.72 dB | 12.45 dB |
+| network 5 to 6 | -0.79 dB | 0.96 dB | 2.93 dB | 12.48 dB |
+| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.59 dB | 12.93 dB |
+| output network | -1.06 dB | 1.28 dB | 4.53 dB | 12.95 dB |
 
-With the networks' real loss no network can bring S21 at slow_hot above 4.8 dB or NF below 12.7 dB at 180 GHz. The whole chain falls further short (-0.5 dB and 15.9 dB) because the stages are matched for a flat band, not for their NFmin and MAG at 180 GHz.
+With the networks' real loss no network can bring S21 at slow_hot above 4.5 dB or NF below 12.9 dB at 180 GHz. The whole chain falls further short (-0.07 dB and 16.04 dB on the extracted core, section 5) because the stages are matched for a flat band, not for their NFmin and MAG at 180 GHz.
 
 ## 2. Stage sizing
 
@@ -141,93 +141,103 @@ A transient of the whole macro at tt in the first cut (scratch copy of the power
 
 Every network is a shunt coil at the collector to that stage's local rail, a series line, a shunt coil at the next stage's B pin and the coupling cap inside the next block. The base-side coil returns to the previous stage's rail rather than to VSS, because the series line carries the collector's DC to it. The input network is a shunt coil at RFIN, a short line, a shunt coil to VSS and the first coupling cap. The output network is a shunt coil at C6, a short line, a cap_cmim in the top level and a shunt coil from RFOUT to VSS. The detector hangs on C6 (section 4). The coils at RFIN and RFOUT give both ports a resistive path below the band, so mu stays above 1 down to 1 GHz.
 
-The models state their loss at 180 GHz. A line is a pi section (C/2, L, C/2) with series resistance for Q 15. A coil is an L with series resistance for Q 12 and 1 fF to VSS at each end. Each coupling cap is fed through a resistance that gives it Q 10, because the kit's cap_cmim holds only 55 milliohm. The coil's shunt capacitance does not grow with L, so a large coil would resonate above the band in the model but not in silicon. The search therefore holds every coil at or below 300 pH (self-resonance near 290 GHz in the model), and three coils ended at 303 to 314 pH.
+The models state their loss at 180 GHz. A line is a pi section (C/2, L, C/2) with series resistance for Q 15. A coil is an L with series resistance for Q 12 and 1 fF to VSS at each end. Each coupling cap is fed through a resistance that gives it Q 10, because the kit's cap_cmim holds only 55 milliohm. The coil's shunt capacitance does not grow with L, so a large coil would resonate above the band in the model but not in silicon. The search therefore holds every coil near or below 300 pH (self-resonance near 290 GHz in the model), and six coils ended at 301 to 310 pH.
 
 ### 3.1 Network tool
 
-density/chain.py holds the element values of all seven networks. It runs one two-port `sp` analysis with noise on each stage inside the whole bias environment (ncore, three gstage, irefdist and det, with each coupling cap swapped for a 300 um cap so that the cap can be sized in the cascade), and one on the detector's input, at the four corners from 5 to 300 GHz in 5 GHz steps. It then cascades chain matrices and noise correlation matrices of the stages and of the passive models, including each local rail's decoupling cap and sense resistor, because the small base-side coils return through them. The cascade gives S21, droop, S11, mu, NF at 180 GHz, the dissipation of each network between its real neighbours, mu of each stage between its own input and output networks, and the detector's swing at C6 for a -35 dBm tone. Against the sparam bench on the schematic it lies within 0.15 dB from 20 to 250 GHz at tt, and within 0.2 dB of S21(180) at every corner.
+density/chain.py holds the element values of all seven networks. It runs one two-port `sp` analysis with noise on each stage inside the whole bias environment (the extracted ncore from build/extracted/ncore.spice, three gstage, irefdist and det, with each coupling cap swapped for a 300 um cap so that the cap can be sized in the cascade), and one on the detector's input, at the four corners from 5 to 300 GHz in 5 GHz steps. `signoff extract signoff/ncore.toml ncore` writes the extracted netlist, and `--schematic` takes ncore's schematic instead. The stages therefore carry the drawn core's wiring (12.1 to 15.1 fF on the bases, 9.5 fF on the collectors, 13.9 fF on the emitters) and the mirrors' own currents at each corner. The extracted bottom plate of each coupling cap stays at the size drawn when the netlist was extracted, so the tool is run again after `make layout` has drawn a new size. It then cascades chain matrices and noise correlation matrices of the stages and of the passive models, including each local rail's decoupling cap and sense resistor, because the small base-side coils return through them. The cascade gives S21, droop, S11, mu, NF at 180 GHz, the dissipation of each network between its real neighbours, mu of each stage between its own input and output networks, and the detector's swing at C6 for a -35 dBm tone. On the extracted core it lies within 0.1 dB of the sparam bench in S21(180), droop and S11 at slow_cold, where the rows are tightest (10.07 against 10.02 dB, 2.98 against 2.94 dB).
 
-`make density` evaluates the values in the netlists and writes build/chain/summary.md and the networks' loss at slow_hot, which the density sweep then uses for its lossy cascade. `make networks` searches the values (Powell from the values in the netlists) and writes its result to build/chain/values.json; `python3 density/chain.py --search --apply` writes them back into blocks/nutgbandamp.spice and the XCc lines. Both targets stay outside CI. The search minimises a cost over all four corners: droop over 2.4 dB below the peak of the whole sweep, S11 over -9.5 dB, mu under 1.17, a stage with its networks under mu = 1.08 at fast_cold, a network losing more than 0.8 dB at 205 GHz or the input network more than 0.5 dB at 180 GHz, and S21(180) under 12.5 dB at tt, slow_cold and fast_cold, while it rewards S21(180) at slow_hot and a low NF at tt. The kept values come from two such searches in a row, run through the tool's own cost: the first from the first cut's values with the default weights, the second from its result with every coil held at 300 pH or less and a weight of 300 on each stage's own stability (`--weights '{"stage": 300}'`).
+`make density` evaluates the values in the netlists and writes build/chain/summary.md and the networks' loss at slow_hot, which the density sweep then uses for its lossy cascade. `make networks` searches the values (Powell from the values in the netlists) and writes its result to build/chain/values.json; `python3 density/chain.py --search --apply` writes them back into blocks/nutgbandamp.spice and the XCc lines with their comments. `--evolve SPAN` runs a differential evolution within SPAN (natural log of each value) around the start before Powell, because Powell alone stays in the basin where it starts. Both targets stay outside CI. The search minimises a cost over all four corners: droop over 2.4 dB below the peak of the whole sweep, S11 over -9.5 dB, mu under 1.17, a stage with its networks under mu = 1.08 at fast_cold, a network losing more than 0.8 dB at 205 GHz or the input network more than 0.5 dB at 180 GHz, and S21(180) under 12.5 dB at tt, slow_cold and fast_cold, while it rewards S21(180) at slow_hot, the detector's rise at every corner and a low NF at tt.
+
+The kept values come from three searches in a row on the extracted core with the default weights: Powell from the merged design's values, then two evolutions with a span of 0.35 (50 generations, each followed by Powell), the second with the 13.5 fF detector cap of section 4. Powell from the merged values ended at S21(180) of 9.49 dB and a droop of 3.12 dB at slow_cold, and the first evolution moved that to 9.50 and 3.14 dB, so the detector's load was the remaining lever (section 6).
 
 ### 3.2 Values
 
-The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value.
+The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value. XCc3 grew from 15.2 um to 20.1 um on a side, over the 16.6 um that fits beside the npn row, so the drawn core's north edge rises (20,900 um2 against 18,993 um2), and `signoff run signoff/ncore.toml` passes DRC, LVS, its row and its fault with the new caps.
 
 | network | collector or port coil | series line L, Z0 | base-side coil | coupling cap |
 |---|---|---|---|---|
-| input | 300.2 pH (RFIN to VSS) | 1.0 pH, 100 ohm | 20.3 pH (to VSS) | 120 fF (XCc1) |
-| 1 to 2 | 306.3 pH | 15.0 pH, 100 ohm | 19.2 pH | 603 fF (XCc2) |
-| 2 to 3 | 128.8 pH | 19.7 pH, 34 ohm | 38.7 pH | 349 fF (XCc3) |
-| 3 to 4 | 65.1 pH | 26.0 pH, 36 ohm | 305.9 pH | 621 fF (XCc) |
-| 4 to 5 | 303.1 pH | 13.4 pH, 34 ohm | 11.5 pH | 621 fF (XCc) |
-| 5 to 6 | 314.4 pH | 41.5 pH, 88 ohm | 302.7 pH | 621 fF (XCc) |
-| output | 29.7 pH (C6) | 8.4 pH, 33 ohm | 58.0 pH (RFOUT to VSS) | 603 fF (XCOUT) |
+| input | 301.9 pH (RFIN to VSS) | 1.0 pH, 100 ohm | 18.2 pH (to VSS) | 134 fF (XCc1) |
+| 1 to 2 | 301.3 pH | 13.1 pH, 100 ohm | 12.8 pH | 621 fF (XCc2) |
+| 2 to 3 | 303.3 pH | 18.4 pH, 67 ohm | 47.7 pH | 609 fF (XCc3) |
+| 3 to 4 | 35.4 pH | 26.9 pH, 52 ohm | 304.7 pH | 615 fF (XCc) |
+| 4 to 5 | 284.4 pH | 11.7 pH, 33 ohm | 12.5 pH | 615 fF (XCc) |
+| 5 to 6 | 310.0 pH | 37.8 pH, 64 ohm | 302.0 pH | 615 fF (XCc) |
+| output | 33.9 pH (C6) | 14.0 pH, 37 ohm | 50.9 pH (RFOUT to VSS) | 522 fF (XCOUT) |
 
-The next table gives each network's dissipation at 180 and 205 GHz from the same cascade (`make density`, schematic).
+The next table gives each network's dissipation at 180 and 205 GHz from the same cascade (`python3 density/chain.py`, extracted core).
 
 | corner | input | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 | output |
 |---|---|---|---|---|---|---|---|
-| tt, 180 / 205 GHz | 0.91 / 0.77 dB | 0.80 / 0.68 dB | 1.00 / 0.95 dB | 1.06 / 0.91 dB | 1.92 / 1.15 dB | 0.97 / 0.91 dB | 0.96 / 0.76 dB |
-| slow_cold | 0.83 / 0.69 dB | 0.76 / 0.65 dB | 0.90 / 0.85 dB | 0.99 / 0.85 dB | 2.01 / 1.25 dB | 0.88 / 0.83 dB | 0.96 / 0.76 dB |
-| slow_hot | 0.79 / 0.64 dB | 0.75 / 0.63 dB | 0.82 / 0.78 dB | 0.84 / 0.78 dB | 1.85 / 1.25 dB | 0.78 / 0.75 dB | 0.96 / 0.76 dB |
-| fast_cold | 0.99 / 0.98 dB | 0.96 / 0.84 dB | 1.44 / 1.23 dB | 1.43 / 1.02 dB | 2.29 / 1.18 dB | 1.27 / 1.15 dB | 0.96 / 0.76 dB |
+| tt, 180 / 205 GHz | 0.95 / 0.84 dB | 1.13 / 0.84 dB | 1.06 / 1.00 dB | 1.00 / 0.91 dB | 1.72 / 1.03 dB | 1.01 / 0.92 dB | 1.06 / 0.84 dB |
+| slow_cold | 0.88 / 0.74 dB | 1.02 / 0.78 dB | 0.94 / 0.89 dB | 0.94 / 0.85 dB | 1.75 / 1.09 dB | 0.92 / 0.84 dB | 1.06 / 0.84 dB |
+| slow_hot | 0.86 / 0.71 dB | 1.01 / 0.77 dB | 0.83 / 0.80 dB | 0.84 / 0.80 dB | 1.63 / 1.11 dB | 0.79 / 0.74 dB | 1.06 / 0.84 dB |
+| fast_cold | 1.01 / 1.04 dB | 1.47 / 1.07 dB | 1.54 / 1.33 dB | 1.32 / 0.99 dB | 2.14 / 1.09 dB | 1.35 / 1.18 dB | 1.06 / 0.84 dB |
 
-The loss targets are not met. The input network loses 0.79 to 0.99 dB at 180 GHz against 0.5 dB, and network 4 to 5 loses up to 1.25 dB at 205 GHz against 0.8 dB. The stages give about 11 dB more gain at 40 GHz than at 180 GHz, and the droop row measures against the peak of the whole sweep, so some network must cut the low band. Network 4 to 5 does it with an 11.5 pH base-side coil, and every search that removed that coil either broke the droop row or moved the loss elsewhere.
+The loss targets are still not met. The input network loses 0.86 to 1.01 dB at 180 GHz against 0.5 dB, and network 4 to 5 loses up to 1.11 dB at 205 GHz against 0.8 dB. The stages give about 11 dB more gain at 40 GHz than at 180 GHz, and the droop row measures against the peak of the whole sweep, so some network must cut the low band. Network 4 to 5 does it with a 12.5 pH base-side coil, and every search that removed that coil either broke the droop row or moved the loss elsewhere. On the extracted core every corner's response falls by 2.1 to 2.9 dB from 180 to 205 GHz, and the droop row is set at 205 GHz at every corner.
 
-Each stage between its own input and output networks is unconditionally stable at tt, slow_cold and slow_hot (least mu 1.07). At fast_cold stage 3 between networks 2 to 3 and 3 to 4 reaches mu = 0.95 and stage 2 reaches 1.04, so those two stages are not stable alone against every passive termination there. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
+Each stage between its own input and output networks is unconditionally stable at tt, slow_cold and slow_hot (least mu 1.07). At fast_cold stage 3 between networks 2 to 3 and 3 to 4 reaches mu = 0.95, so it is not stable alone against every passive termination there. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
 
 ## 4. Detector
 
-The detector (blocks/det.spice) keeps its structure: two separate npn13G2 Nx = 1 instances at 0.1 mA each with no DC degeneration, a replica of four instances that sets their current from IBD, five rsil units from VCC to the DTAP tap, and a PMOS fold into a VSS-referenced load with an RC filter. Three things changed, because the first cut rose only 0.65 mV at slow_hot.
+The detector (blocks/det.spice) is two separate npn13G2 Nx = 1 instances at 0.1 mA each with no DC degeneration, biased class AB from a replica of four instances that IBD sets at 0.4 mA. Both base feeds are rppd with equal drops, and the input couples from the last collector (C6) through a 3 um square cap_cmim (14 fF). The collector is fed from VCC through five rsil units (the DTAP tap) and a PMOS diode.
 
-- The input is the last collector (C6) instead of RFOUT. In the kept networks C6 swings 1.1 times RFOUT at 180 GHz (network cascade, slow_hot), and the output network's 29.7 pH coil and short line absorb the detector's input capacitance.
-- The coupling cap is 97 fF (8 um square) instead of 13.5 fF, several times the junctions' own capacitance. An .ac run of det alone at slow_hot puts 0.92 of the input swing on the base node.
-- The load is rppd (1 um by 11 um) instead of rsil. rppd moves from 2.37 kohm (fast_cold) to 2.92 kohm (slow_hot) against rsil's 1.38 between slow_cold and slow_hot, so the load drop is sized at slow_hot.
+A junction driven by a swing of x Vt rises by about x^2/4 of its quiescent current, so a load that carries the whole quiescent current can convert no more than its own drop allows. The detector therefore folds only the part of its current above a replica of its quiescent current:
+- A PMOS copy (60 um by 0.18 um) on a tap of its own with the same drop as DTAP (five rsil units at 0.4 mA) carries twice the detector current into the fold node.
+- Three dummy detector instances with no input sink 1.5 times the detector's quiescent current from that node. They hang from the same replica node through a base feed scaled for the same drop, so they follow the detector over corners and temperature.
+- A PMOS cascode (20 um by 0.13 um, gate at VCC/8 from an rppd divider) passes the rest, half the quiescent current and twice the rectified current, into an rppd load (1 um by 11.5 um, 3.0 kohm at tt and 3.4 kohm at slow_hot) with a 6 fF cap_cmim filter. It holds the fold node near 0.66 V, which keeps the dummy instances out of saturation.
+- The first copy on DTAP keeps the first cut's rppd load, so the DTAP current and its spread stay those that the self-test window was set for.
 
-The table gives the detector alone on the schematic (scratch deck, IBD from an ideal 0.4 mA source, DEN high, 100 fF on DET, a 10 mV tone at 180 GHz on IN from 1 ohm, 4 ns transient at 0.2 ps). The rise is the mean of DET over 3.5 to 4.0 ns less its mean before the tone. The time constant is read from the ratio of successive 0.5 ns steps of the settling rise.
+The first cut's fold passed only 70 % of the detector's current change to DET at slow_hot (1.20 of 1.70 uA, read from current probes in a scratch deck of det alone). Two operating points with DET held 20 mV apart give the fold PMOS (30 um by 0.18 um at 0.18 mA) an output resistance of 13 kohm, which shunted the 2.9 kohm load, and its source-drain voltage of 0.41 V against the diode's 0.59 V set its current 6.5 % under the detector's. The cascode removes the first loss. The PMOS copy into the fold node still passes 73 to 88 % of twice the change, because its own output resistance (0.18 um at 0.4 mA) shares the change with the cascode's source.
 
-| corner | quiescent DET | detector collector | base | rise for 10 mV at IN | slowest time constant |
-|---|---|---|---|---|---|
-| tt | 0.573 V | 0.573 V | 0.790 V | 6.77 mV | 0.40 ns |
-| slow_cold | 0.574 V | 0.392 V | 0.843 V | 6.97 mV | 0.45 ns |
-| slow_hot | 0.591 V | 0.408 V | 0.742 V | 3.82 mV | 0.47 ns |
-| fast_cold | 0.553 V | 0.742 V | 0.829 V | 10.74 mV | 0.38 ns |
+The table gives the detector alone on the schematic (scratch deck, IBD from an ideal 0.4 mA source, DEN high, 100 fF on DET, a 10 mV tone at 180 GHz on IN from 1 ohm, transient at 0.2 ps). The rise is the mean of DET over 3.5 to 4.0 ns less its mean before the tone at 1 ns. The time constant is fitted to the settling rise of an 8 ns run in 0.25 ns windows. The spread is DET's no-input value over 20 fixed-seed samples of the kit's HBT, MOS and resistor mismatch libraries (operating points).
 
-The fold output sits at VSD = 0.41 V and VSG = 0.59 V at slow_hot, so it stays saturated while its threshold exceeds 0.18 V. The rise does not follow the load, though: a 3.4 kohm load gave 3.9 mV at slow_hot where 2.9 kohm gave 3.8 mV, and the DTAP drop of the same run shows that only about 73 % of the detector's current change reaches DET. The slowest time constant is the DET node's own (load against the filter and the 100 fF of the bench), at most 0.47 ns.
+| corner | quiescent DET | fold node | rise for 10 mV at IN | slowest time constant | DET over 20 samples, mean and sigma | lowest and highest sample |
+|---|---|---|---|---|---|---|
+| tt | 0.271 V | 0.665 V | 6.40 mV | 0.47 ns | 0.292 V, 73.6 mV | 0.122 to 0.394 V |
+| slow_cold | 0.183 V | 0.708 V | 6.67 mV | 0.53 ns | 0.203 V, 70.5 mV | 0.049 to 0.305 V |
+| slow_hot | 0.231 V | 0.664 V | 3.78 mV | 0.53 ns | 0.251 V, 73.2 mV | 0.084 to 0.354 V |
+| fast_cold | 0.309 V | 0.660 V | 9.74 mV | 0.43 ns | 0.328 V, 70.4 mV | 0.165 to 0.429 V |
 
-DTAP carries the detector and fold currents, 0.4 mA through five rsil units, the same current per unit as a stage sense resistor. The table gives its drop and the comparator thresholds from the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic).
+With the merged design's 97 fF coupling cap the same detector rises 8.44 mV for 10 mV at IN at slow_hot (14.89 mV at tt, 14.99 mV at slow_cold, 23.35 mV at fast_cold), against 3.82 mV for the first cut's fold. The 14 fF cap kept for the gain rows (section 6) takes it back to 3.78 mV.
 
-| corner | DTAP drop | low threshold | high threshold | drop over the window's centre |
-|---|---|---|---|---|
-| tt | 63.89 mV | 41.95 mV | 87.13 mV | 0.990 |
-| slow_cold | 53.59 mV | 35.74 mV | 74.22 mV | 0.975 |
-| slow_hot | 78.83 mV | 52.58 mV | 109.20 mV | 0.975 |
-| fast_cold | 51.66 mV | 33.11 mV | 68.76 mV | 1.014 |
+The no-input value spreads because the detector's two instances and the three dummies each carry their own area draw: the HBT library alone gives 94 mV of one sigma in a higher-gain trial where the MOS library alone gives 8 mV. The spread and the rise grow together with the fold gain and the load, so their ratio is set by the junction swing and the instance count alone (section 6). DET stays between 0 V and the cascode's saturation edge (about 0.5 V at slow_hot) in every sample.
 
-With the 20 fixed-seed mismatch samples at tt (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 20`, schematic) the DTAP drop spreads from 59.09 to 70.81 mV, 64.85 mV mean and 3.57 mV (5.5 %) one sigma, which is 0.90 to 1.09 of each sample's own window centre. Its least distance to either threshold is 25.3 % of V_N. The bias_window row's worst sample in the same run, 4.81 % (sample 10), is a stage current, not DTAP.
+DTAP carries the detector and first-copy currents, 0.4 mA through five rsil units, the same current per unit as a stage sense resistor. The table compares its drop, from the dtap_ratio figure of the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, extracted core), with the merged design's detector in the same bench.
+
+| corner | DTAP drop, this detector | DTAP drop, merged design | window margin, this detector |
+|---|---|---|---|
+| tt | 65.17 mV | 65.23 mV | 34.20 % |
+| slow_cold | 57.59 mV | 57.64 mV | 28.37 % |
+| slow_hot | 81.90 mV | 82.07 mV | 32.34 % |
+| fast_cold | 51.77 mV | 51.78 mV | 34.25 % |
+
+Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sigma) at tt, as it does with the merged design's detector in the same deck.
 
 ## 5. Results at every corner
 
-The table lists the figures of the whole macro on the schematic, with irefdist, det, smux and wcmp as transistors. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` from the project root. The tone bench starts its 180 GHz tone at 1 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers 5.5 of the detector's slowest time constants. At tt it took 3 min 20 s of wall time on a shared machine. The coarser step reads low: the same run at 0.1 ps (36,000 points, scratch copy of the bench) gives 16.20 dB and 103.1 mV against 15.81 dB and 94.6 mV, so the tone gain lies 0.39 dB under the finer run and 0.50 dB under S21 from the sparam bench.
+The table lists the figures of the whole macro with ncore extracted (capacitance only) and irefdist, gstage, det, smux and wcmp as schematics. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER` from the project root, one run of a bench at a time (the tone runs at slow_cold and fast_cold in a copy of the project at the same commit, so that three could run side by side). The tone bench starts its 180 GHz tone at 0.8 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers five of the detector's slowest time constants. At tt it took 4 min 52 s of wall time on a shared machine. The coarser step reads low: in the first cut a run at 0.1 ps gave 0.39 dB more tone gain and 9 % more rise than one at 0.2 ps.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 180 GHz | 10 dB min | 16.31 dB | 8.70 dB (unmet) | -0.54 dB (unmet) | 33.29 dB | sparam |
-| S21 droop, 150 to 205 GHz | 3 dB max | 2.71 dB | 2.84 dB | 2.92 dB | 2.64 dB | sparam |
-| S21 droop, 140 to 220 GHz | 3 dB max (stretch) | 5.90 dB | 5.92 dB | 5.61 dB | 6.17 dB | sparam |
-| S11, worst from 150 to 205 GHz | -7 dB max | -10.43 dB | -9.46 dB | -9.50 dB | -12.00 dB | sparam |
-| mu, least from 1 to 300 GHz | 1.05 min | 1.146 | 1.139 | 1.138 | 1.157 | sparam |
-| NF at 180 GHz | 10 dB max at slow_hot, 8 dB at tt (stretch) | 9.05 dB | | 15.87 dB (unmet) | | noise |
-| tone gain at 180 GHz | 10 dB min at tt | 15.81 dB | 8.12 dB | -1.13 dB | 31.95 dB | tone |
-| detector rise at -35 dBm | 10 mV min | 94.6 mV | 17.5 mV | 1.18 mV (unmet) | 445.7 mV | tone |
-| ring-down after a kick | -20 dB max | -144.4 dB | -145.6 dB | -124.3 dB | -161.2 dB | kick |
+| S21 at 180 GHz | 10 dB min | 15.96 dB | 10.02 dB | -0.07 dB (unmet) | 31.56 dB | sparam |
+| S21 droop, 150 to 205 GHz | 3 dB max | 2.41 dB | 2.94 dB | 2.71 dB | 2.00 dB | sparam |
+| S21 droop, 140 to 220 GHz | 3 dB max (stretch) | 5.35 dB | 5.95 dB | 5.25 dB | 5.25 dB | sparam |
+| S11, worst from 150 to 205 GHz | -7 dB max | -9.90 dB | -8.97 dB | -9.50 dB | -11.12 dB | sparam |
+| mu, least from 1 to 300 GHz | 1.05 min | 1.147 | 1.141 | 1.140 | 1.156 | sparam |
+| NF at 180 GHz, a .noise estimate | 10 dB max at slow_hot, 8 dB at tt (stretch) | 9.46 dB | | 16.04 dB (unmet) | | noise |
+| tone gain at 180 GHz | 10 dB min at tt | 15.48 dB | 9.42 dB | -0.67 dB | 30.95 dB | tone |
+| detector rise at -35 dBm | 10 mV min | 103.1 mV | 26.7 mV | 1.55 mV (unmet) | 820.3 mV | tone |
+| ring-down after a kick | -20 dB max | -145.9 dB | -147.0 dB | -127.7 dB | -163.6 dB | kick |
 
-The droop row now holds at every corner, and S11, mu and the kick hold with it. S21 at 180 GHz holds at tt and fast_cold and is missed at slow_cold and slow_hot, and the detector's rise is missed at slow_hot (section 6). Of the design targets, S11 of -9 dB is met at every corner, mu of 1.15 only at fast_cold and a droop of 2.5 dB at none. The NF stretch of 8 dB at tt is not met.
+Every row but S21 and NF at slow_hot and the detector's rise at slow_hot now holds at every corner on the extracted core. S21 at 180 GHz at slow_cold holds with 0.02 dB to spare and the droop there with 0.06 dB, so neither has margin for a further load on the chain. Of the design targets, S11 of -9 dB is met at tt, slow_hot and fast_cold and missed at slow_cold by 0.03 dB, mu of 1.15 only at fast_cold, a droop of 2.5 dB at tt and fast_cold, and 12 dB of S21 at tt and fast_cold. The NF stretch of 8 dB at tt is not met.
 
 ## 6. Reach at slow_hot
 
-S21 and NF at 180 GHz at slow_hot stay unmet, and so do S21 at slow_cold and the detector's rise at slow_hot, because all four follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. The networks therefore equalise near 18.6 dB, which leaves S21 rising by about 2 dB across the band at slow_hot, so S21(180) sits below S21(205). At 205 GHz six stages hold 4.9 dB at slow_hot and 14.8 dB at slow_cold before seven networks lose 5 to 6 dB and the detector loads C6. The cascade and the sparam bench agree on the outcome: -0.5 dB at slow_hot and 8.7 dB at slow_cold.
+S21 and NF at 180 GHz at slow_hot stay unmet, and so does the detector's rise at slow_hot, because all three follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. On the extracted core the response falls by 1.9 to 2.8 dB from 180 to 205 GHz at every corner, and the droop row is set at 205 GHz. At 205 GHz six stages hold 4.9 dB at slow_hot and 14.8 dB at slow_cold before seven networks lose 5.5 to 6 dB and the detector loads C6. The sparam bench gives -0.07 dB at slow_hot and 10.02 dB at slow_cold.
 
-The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once and lossless networks, the cascade of section 1 gives 9.91 dB at slow_hot. With the networks' own loss it gives 12.72 dB (section 1), and the whole chain gives 15.9 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
+The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once and lossless networks, the cascade of section 1 gives 9.91 dB at slow_hot. With the networks' own loss it gives 12.95 dB (section 1), and the whole chain gives 16.04 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
 
-Three attempts with other levers are recorded in the design failures, section 4. None brought S21 at slow_hot to 10 dB or NF to 10 dB. The best S21 at slow_hot, 2.7 dB, came with a droop of 8 dB, and the best NF, 13.9 dB, with the same networks.
+The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.8 mV in the network cascade and the rise would be about 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.55 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
+
+Three attempts with other levers are recorded in the design failures, section 5. None brought S21 at slow_hot to 10 dB or NF to 10 dB. The best S21 at slow_hot, 2.6 dB, came with a droop of 8 dB, and the best NF, 14.2 dB, with the same networks.
