@@ -188,7 +188,7 @@ A junction driven by a swing of x Vt rises by about x^2/4 of its quiescent curre
 - A PMOS cascode (20 um by 0.13 um, gate at VCC/8 from an rppd divider) passes the rest, half the quiescent current and twice the rectified current, into an rppd load (1 um by 11.5 um, 3.0 kohm at tt and 3.4 kohm at slow_hot) with a 6 fF cap_cmim filter. It holds the fold node near 0.66 V, which keeps the dummy instances out of saturation.
 - The first copy on DTAP keeps the first cut's rppd load, so the DTAP current and its spread stay those that the self-test window was set for.
 
-The first cut's fold passed only 70 % of the detector's current change to DET at slow_hot (1.20 of 1.70 uA, read from current probes in a scratch deck of det alone). Two operating points with DET held 20 mV apart give the fold PMOS (30 um by 0.18 um at 0.18 mA) an output resistance of 13 kohm, which shunted the 2.9 kohm load, and its source-drain voltage of 0.41 V against the diode's 0.59 V set its current 6.5 % under the detector's. The cascode removes the first loss. The PMOS copy into the fold node still passes 73 to 88 % of twice the change, because its own output resistance (0.18 um at 0.4 mA) shares the change with the cascode's source.
+The first cut's fold passed only 70 % of the detector's current change to DET at slow_hot (1.20 of 1.70 uA, read from current probes in a scratch deck of det alone). Two operating points with DET held 20 mV apart give the fold PMOS (30 um by 0.18 um at 0.18 mA) an output resistance of 13 kohm, which shunted the load of about 3 kohm, and its source-drain voltage of 0.41 V against the diode's 0.59 V set its current 6.5 % under the detector's. The cascode removes the first loss. The PMOS copy into the fold node still passes 73 to 88 % of twice the change, because its own output resistance (0.18 um at 0.4 mA) shares the change with the cascode's source.
 
 The table gives the detector alone on the schematic (scratch deck, IBD from an ideal 0.4 mA source, DEN high, 100 fF on DET, a 10 mV tone at 180 GHz on IN from 1 ohm, transient at 0.2 ps). The rise is the mean of DET over 3.5 to 4.0 ns less its mean before the tone at 1 ns. The time constant is fitted to the settling rise of an 8 ns run in 0.25 ns windows. The spread is DET's no-input value over 20 fixed-seed samples of the kit's HBT, MOS and resistor mismatch libraries (operating points).
 
@@ -201,7 +201,7 @@ The table gives the detector alone on the schematic (scratch deck, IBD from an i
 
 With the merged design's 97 fF coupling cap the same detector rises 8.44 mV for 10 mV at IN at slow_hot (14.89 mV at tt, 14.99 mV at slow_cold, 23.35 mV at fast_cold), against 3.82 mV for the first cut's fold. The 14 fF cap kept for the gain rows (section 6) takes it back to 3.78 mV.
 
-The no-input value spreads because the detector's two instances and the three dummies each carry their own area draw: the HBT library alone gives 94 mV of one sigma in a higher-gain trial where the MOS library alone gives 8 mV. The spread and the rise grow together with the fold gain and the load, so their ratio is set by the junction swing and the instance count alone (section 6). DET stays between 0 V and the cascode's saturation edge (about 0.5 V at slow_hot) in every sample.
+The no-input value spreads because the detector's two instances and the three dummies each carry their own area draw: the HBT library alone gives 94 mV of one sigma in a higher-gain trial where the MOS library alone gives 8 mV. The spread and the rise grow together with the fold gain and the load, so their ratio is set by the junction swing and the instance count alone (section 6). DET stays between 0 V and the cascode's saturation edge (0.5 V or more at every corner) in every sample, so the fold stays saturated.
 
 DTAP carries the detector and first-copy currents, 0.4 mA through five rsil units, the same current per unit as a stage sense resistor. The table compares its drop, from the dtap_ratio figure of the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, extracted core), with the merged design's detector in the same bench.
 
@@ -212,7 +212,7 @@ DTAP carries the detector and first-copy currents, 0.4 mA through five rsil unit
 | slow_hot | 81.90 mV | 82.07 mV | 32.34 % |
 | fast_cold | 51.77 mV | 51.78 mV | 34.25 % |
 
-Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sigma) at tt, as it does with the merged design's detector in the same deck.
+Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sigma) at tt, as it does with the merged design's detector in the same deck. With the 20 fixed-seed samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, extracted core) the DTAP drop spreads from 55.23 to 73.66 mV, 65.40 mV mean and 4.66 mV one sigma, against 54.94 to 73.13 mV, 65.43 mV and 4.69 mV with the merged design's detector in the same bench. The row's worst sample is DTAP in both runs, 17.35 % and 18.63 % of V_N (sample 10). The added devices change the draws that each seed gives to the other instances, so the two runs' samples do not pair.
 
 ## 5. Results at every corner
 
