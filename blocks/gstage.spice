@@ -3,8 +3,8 @@
 *-------------------------------------------------------------------------------
 .subckt gstage B C E VCCL IB EN VCC VSS
 
-* coupling cap, 615 fF: Q-10 feed resistance 0.14 ohm
-XCc      B        base     cap_cmim w=20.2u l=20.2u
+* coupling cap, 603 fF: Q-10 feed resistance 0.15 ohm
+XCc      B        base     cap_cmim w=20.0u l=20.0u
 
 * amplifier, three Nx = 1 instances: 2.0 mA/Nx at 6.0 mA, near peak Gmax
 XQ1      C        base     E        VSS      npn13G2 Nx=1

@@ -7,8 +7,8 @@
 *-------------------------------------------------------------------------------
 * stage 1
 *-------------------------------------------------------------------------------
-* coupling cap, 134 fF: Q-10 feed resistance 0.66 ohm
-XCc1     B1       base1    cap_cmim w=9.4u l=9.4u
+* coupling cap, 95 fF: Q-10 feed resistance 0.93 ohm
+XCc1     B1       base1    cap_cmim w=7.9u l=7.9u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ11     C1       base1    E1       VSS      npn13G2 Nx=2
@@ -64,8 +64,8 @@ XMk1     IB1      EN1      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 2
 *-------------------------------------------------------------------------------
-* coupling cap, 621 fF: Q-10 feed resistance 0.14 ohm
-XCc2     B2       base2    cap_cmim w=20.3u l=20.3u
+* coupling cap, 603 fF: Q-10 feed resistance 0.15 ohm
+XCc2     B2       base2    cap_cmim w=20.0u l=20.0u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ21     C2       base2    E2       VSS      npn13G2 Nx=2
@@ -119,8 +119,8 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 3
 *-------------------------------------------------------------------------------
-* coupling cap, 609 fF: Q-10 feed resistance 0.15 ohm
-XCc3     B3       base3    cap_cmim w=20.1u l=20.1u
+* coupling cap, 562 fF: Q-10 feed resistance 0.16 ohm
+XCc3     B3       base3    cap_cmim w=19.3u l=19.3u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ31     C3       base3    E3       VSS      npn13G2 Nx=2

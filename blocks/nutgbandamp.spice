@@ -10,60 +10,60 @@
 * input network
 *-------------------------------------------------------------------------------
 * The shunt coil also gives RFIN its DC and low-frequency return.
-XLIN     RFIN    VSS     VSS      coil    l=301.9p
+XLIN     RFIN    VSS     VSS      coil    l=288.6p
 XTIN     RFIN    nb1     VSS      line    l=1.0p    c=0.1f
-XLB1     nb1     VSS     VSS      coil    l=18.2p
-XFB1     nb1     B1               capfeed c=134.0f
+XLB1     nb1     VSS     VSS      coil    l=19.1p
+XFB1     nb1     B1               capfeed c=94.9f
 
 *-------------------------------------------------------------------------------
 * interstage 1 to 2
 *-------------------------------------------------------------------------------
-XLC1     C1      VCC1    VSS      coil    l=301.3p
-XT1      C1      nb2     VSS      line    l=13.1p   c=1.3f
-XLB2     nb2     VCC1    VSS      coil    l=12.8p
-XFB2     nb2     B2               capfeed c=621.4f
+XLC1     C1      VCC1    VSS      coil    l=150.9p
+XT1      C1      nb2     VSS      line    l=15.0p   c=1.5f
+XLB2     nb2     VCC1    VSS      coil    l=14.1p
+XFB2     nb2     B2               capfeed c=603.2f
 
 *-------------------------------------------------------------------------------
 * interstage 2 to 3
 *-------------------------------------------------------------------------------
-XLC2     C2      VCC2    VSS      coil    l=303.3p
-XT2      C2      nb3     VSS      line    l=18.4p   c=4.1f
-XLB3     nb3     VCC2    VSS      coil    l=47.7p
-XFB3     nb3     B3               capfeed c=609.2f
+XLC2     C2      VCC2    VSS      coil    l=300.3p
+XT2      C2      nb3     VSS      line    l=19.3p   c=2.9f
+XLB3     nb3     VCC2    VSS      coil    l=41.0p
+XFB3     nb3     B3               capfeed c=561.8f
 
 *-------------------------------------------------------------------------------
 * interstage 3 to 4
 *-------------------------------------------------------------------------------
-XLC3     C3      VCC3    VSS      coil    l=35.4p
-XT3      C3      nb4     VSS      line    l=26.9p   c=9.9f
-XLB4     nb4     VCC3    VSS      coil    l=304.7p
-XFB4     nb4     B4               capfeed c=615.3f
+XLC3     C3      VCC3    VSS      coil    l=35.1p
+XT3      C3      nb4     VSS      line    l=26.4p   c=8.6f
+XLB4     nb4     VCC3    VSS      coil    l=301.9p
+XFB4     nb4     B4               capfeed c=603.2f
 
 *-------------------------------------------------------------------------------
 * interstage 4 to 5
 *-------------------------------------------------------------------------------
-XLC4     C4      VCC4    VSS      coil    l=284.4p
-XT4      C4      nb5     VSS      line    l=11.7p   c=10.5f
-XLB5     nb5     VCC4    VSS      coil    l=12.5p
-XFB5     nb5     B5               capfeed c=615.3f
+XLC4     C4      VCC4    VSS      coil    l=300.5p
+XT4      C4      nb5     VSS      line    l=13.4p   c=13.6f
+XLB5     nb5     VCC4    VSS      coil    l=10.7p
+XFB5     nb5     B5               capfeed c=603.2f
 
 *-------------------------------------------------------------------------------
 * interstage 5 to 6
 *-------------------------------------------------------------------------------
-XLC5     C5      VCC5    VSS      coil    l=310.0p
-XT5      C5      nb6     VSS      line    l=37.8p   c=9.2f
-XLB6     nb6     VCC5    VSS      coil    l=302.0p
-XFB6     nb6     B6               capfeed c=615.3f
+XLC5     C5      VCC5    VSS      coil    l=301.2p
+XT5      C5      nb6     VSS      line    l=40.5p   c=6.3f
+XLB6     nb6     VCC5    VSS      coil    l=300.1p
+XFB6     nb6     B6               capfeed c=603.2f
 
 *-------------------------------------------------------------------------------
 * output network
 *-------------------------------------------------------------------------------
-XLC6     C6      VCC6    VSS      coil    l=33.9p
-XT6      C6      nout    VSS      line    l=14.0p   c=10.0f
-XFOUT    nout    ncout            capfeed c=521.9f
-XCOUT    ncout   RFOUT   cap_cmim w=18.6u l=18.6u
+XLC6     C6      VCC6    VSS      coil    l=38.0p
+XT6      C6      nout    VSS      line    l=8.4p   c=6.2f
+XFOUT    nout    ncout            capfeed c=603.2f
+XCOUT    ncout   RFOUT   cap_cmim w=20.0u l=20.0u
 * The shunt coil keeps a resistive path at RFOUT below the band for stability.
-XLOUT    RFOUT   VSS     VSS      coil    l=50.9p
+XLOUT    RFOUT   VSS     VSS      coil    l=53.7p
 
 *-------------------------------------------------------------------------------
 * emitter returns
