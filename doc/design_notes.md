@@ -76,21 +76,21 @@ The fifth table repeats the cascade with each network's own dissipation at slow_
 
 | block | gain | F | gain so far | NF so far |
 |---|---|---|---|---|
-| input network | -0.86 dB | 1.04 dB | -0.86 dB | 1.04 dB |
-| stage 1 (noise) | 1.19 dB | 5.36 dB | 0.33 dB | 6.27 dB |
-| network 1 to 2 | -1.01 dB | 1.22 dB | -0.68 dB | 6.57 dB |
-| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.51 dB | 8.68 dB |
-| network 2 to 3 | -0.83 dB | 1.00 dB | -0.32 dB | 8.82 dB |
-| stage 3 (noise) | 1.19 dB | 5.36 dB | 0.87 dB | 10.10 dB |
-| network 3 to 4 | -0.84 dB | 1.02 dB | 0.03 dB | 10.19 dB |
-| stage 4 (gain) | 2.66 dB | 6.85 dB | 2.69 dB | 11.54 dB |
-| network 4 to 5 | -1.63 dB | 1.94 dB | 1.06 dB | 11.64 dB |
-| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.72 dB | 12.45 dB |
-| network 5 to 6 | -0.79 dB | 0.96 dB | 2.93 dB | 12.48 dB |
-| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.59 dB | 12.93 dB |
-| output network | -1.06 dB | 1.28 dB | 4.53 dB | 12.95 dB |
+| input network | -1.06 dB | 1.28 dB | -1.06 dB | 1.28 dB |
+| stage 1 (noise) | 1.19 dB | 5.36 dB | 0.13 dB | 6.48 dB |
+| network 1 to 2 | -1.00 dB | 1.20 dB | -0.87 dB | 6.78 dB |
+| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.32 dB | 8.89 dB |
+| network 2 to 3 | -0.84 dB | 1.02 dB | -0.52 dB | 9.02 dB |
+| stage 3 (noise) | 1.19 dB | 5.36 dB | 0.67 dB | 10.30 dB |
+| network 3 to 4 | -0.83 dB | 1.00 dB | -0.16 dB | 10.39 dB |
+| stage 4 (gain) | 2.66 dB | 6.85 dB | 2.50 dB | 11.74 dB |
+| network 4 to 5 | -1.99 dB | 2.35 dB | 0.51 dB | 11.86 dB |
+| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.17 dB | 12.73 dB |
+| network 5 to 6 | -0.79 dB | 0.96 dB | 2.38 dB | 12.76 dB |
+| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.04 dB | 13.24 dB |
+| output network | -0.87 dB | 1.05 dB | 4.17 dB | 13.26 dB |
 
-With the networks' real loss no network can bring S21 at slow_hot above 4.5 dB or NF below 12.9 dB at 180 GHz. The whole chain falls further short (-0.07 dB and 16.04 dB on the extracted core, section 5) because the stages are matched for a flat band, not for their NFmin and MAG at 180 GHz.
+With the networks' real loss no network can bring S21 at slow_hot above 4.2 dB or NF below 13.3 dB at 180 GHz. The whole chain falls further short (0.01 dB and 16.11 dB on the extracted core, section 5) because the stages are matched for a flat band, not for their NFmin and MAG at 180 GHz.
 
 ## 2. Stage sizing
 
@@ -141,29 +141,29 @@ A transient of the whole macro at tt in the first cut (scratch copy of the power
 
 Every network is a shunt coil at the collector to that stage's local rail, a series line, a shunt coil at the next stage's B pin and the coupling cap inside the next block. The base-side coil returns to the previous stage's rail rather than to VSS, because the series line carries the collector's DC to it. The input network is a shunt coil at RFIN, a short line, a shunt coil to VSS and the first coupling cap. The output network is a shunt coil at C6, a short line, a cap_cmim in the top level and a shunt coil from RFOUT to VSS. The detector hangs on C6 (section 4). The coils at RFIN and RFOUT give both ports a resistive path below the band, so mu stays above 1 down to 1 GHz.
 
-The models state their loss at 180 GHz. A line is a pi section (C/2, L, C/2) with series resistance for Q 15. A coil is an L with series resistance for Q 12 and 1 fF to VSS at each end. Each coupling cap is fed through a resistance that gives it Q 10, because the kit's cap_cmim holds only 55 milliohm. The coil's shunt capacitance does not grow with L, so a large coil would resonate above the band in the model but not in silicon. The search therefore holds every coil near or below 300 pH (self-resonance near 290 GHz in the model), and six coils ended at 301 to 310 pH.
+The models state their loss at 180 GHz. A line is a pi section (C/2, L, C/2) with series resistance for Q 15. A coil is an L with series resistance for Q 12 and 1 fF to VSS at each end. Each coupling cap is fed through a resistance that gives it Q 10, because the kit's cap_cmim holds only 55 milliohm. The coil's shunt capacitance does not grow with L, so a large coil would resonate above the band in the model but not in silicon. The search therefore holds every coil near or below 300 pH (self-resonance near 290 GHz in the model), and five coils ended at 300.1 to 301.9 pH.
 
 ### 3.1 Network tool
 
-density/chain.py holds the element values of all seven networks. It runs one two-port `sp` analysis with noise on each stage inside the whole bias environment (the extracted ncore from build/extracted/ncore.spice, three gstage, irefdist and det, with each coupling cap swapped for a 300 um cap so that the cap can be sized in the cascade), and one on the detector's input, at the four corners from 5 to 300 GHz in 5 GHz steps. `signoff extract signoff/ncore.toml ncore` writes the extracted netlist, and `--schematic` takes ncore's schematic instead. The stages therefore carry the drawn core's wiring (12.1 to 15.1 fF on the bases, 9.5 fF on the collectors, 13.9 fF on the emitters) and the mirrors' own currents at each corner. The extracted bottom plate of each coupling cap stays at the size drawn when the netlist was extracted, so the tool is run again after `make layout` has drawn a new size. It then cascades chain matrices and noise correlation matrices of the stages and of the passive models, including each local rail's decoupling cap and sense resistor, because the small base-side coils return through them. The cascade gives S21, droop, S11, mu, NF at 180 GHz, the dissipation of each network between its real neighbours, mu of each stage between its own input and output networks, and the detector's swing at C6 for a -35 dBm tone. On the extracted core it lies within 0.1 dB of the sparam bench in S21(180), droop and S11 at slow_cold, where the rows are tightest (10.07 against 10.02 dB, 2.98 against 2.94 dB).
+density/chain.py holds the element values of all seven networks. It runs one two-port `sp` analysis with noise on each stage inside the whole bias environment (the extracted ncore from build/extracted/ncore.spice, three gstage, irefdist and det, with each coupling cap swapped for a 300 um cap so that the cap can be sized in the cascade), and one on the detector's input, at the four corners from 5 to 300 GHz in 5 GHz steps. `signoff extract signoff/ncore.toml ncore` writes the extracted netlist, and `--schematic` takes ncore's schematic instead. The stages therefore carry the drawn core's wiring (12.1 to 15.1 fF on the bases, 9.5 fF on the collectors, 13.9 fF on the emitters) and the mirrors' own currents at each corner. The extracted bottom plate of each coupling cap stays at the size drawn when the netlist was extracted, so the tool is run again after `make layout` has drawn a new size. It then cascades chain matrices and noise correlation matrices of the stages and of the passive models, including each local rail's decoupling cap and sense resistor, because the small base-side coils return through them. The cascade gives S21, droop, S11, mu, NF at 180 GHz, the dissipation of each network between its real neighbours, mu of each stage between its own input and output networks, and the detector's swing at C6 for a -35 dBm tone. On the extracted core it lies within 0.1 dB of the sparam bench in S21(180), droop and S11 at slow_cold, where the rows are tightest (10.16 against 10.11 dB, 2.84 against 2.80 dB).
 
 `make density` evaluates the values in the netlists and writes build/chain/summary.md and the networks' loss at slow_hot, which the density sweep then uses for its lossy cascade. `make networks` searches the values (Powell from the values in the netlists) and writes its result to build/chain/values.json; `python3 density/chain.py --search --apply` writes them back into blocks/nutgbandamp.spice and the XCc lines with their comments. `--evolve SPAN` runs a differential evolution within SPAN (natural log of each value) around the start before Powell, because Powell alone stays in the basin where it starts. Both targets stay outside CI. The search minimises a cost over all four corners: droop over 2.4 dB below the peak of the whole sweep, S11 over -9.5 dB, mu under 1.17, a stage with its networks under mu = 1.08 at fast_cold, a network losing more than 0.8 dB at 205 GHz or the input network more than 0.5 dB at 180 GHz, and S21(180) under 12.5 dB at tt, slow_cold and fast_cold, while it rewards S21(180) at slow_hot, the detector's rise at every corner and a low NF at tt.
 
-The kept values come from three searches in a row on the extracted core with the default weights: Powell from the merged design's values, then two evolutions with a span of 0.35 (50 generations, each followed by Powell), the second with the 13.5 fF detector cap of section 4. Powell from the merged values ended at S21(180) of 9.49 dB and a droop of 3.12 dB at slow_cold, and the first evolution moved that to 9.50 and 3.14 dB, so the detector's load was the remaining lever (section 6).
+The kept values come from five searches in a row on the extracted core, each from the result of the one before: Powell from the merged design's values with the default weights, two evolutions with a span of 0.35 (50 generations) with the default weights, the second with the 14 fF detector cap of section 4, an evolution with a span of 0.2 (`--weights '{"droop": 2.3, "s21": 13.5, "gain_hot": 0.5}'`) and an evolution with a span of 0.25 that holds the droop at 2.7 dB, asks for 10.6 dB of S21(180), releases the loss terms and drops the detector and slow_hot terms (`--weights '{"droop": 2.7, "s21": 10.6, "mu": 1.12, "stage": 30, "loss_205": 5, "loss_in": 5, "nf_tt": 0.1, "rise": 0, "gain_hot": 0.3}'`). Every evolution ran 40 or 50 generations and was followed by Powell. Powell from the merged values ended at S21(180) of 9.49 dB and a droop of 3.12 dB at slow_cold, and the first evolution moved that to 9.50 and 3.14 dB, so the detector's load was the lever that opened the rows (section 6). The last search traded 0.1 dB of input-network loss at 180 GHz for 0.1 dB of droop and 0.1 dB of S21 at slow_cold.
 
 ### 3.2 Values
 
-The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value. XCc3 grew from 15.2 um to 20.1 um on a side, over the 16.6 um that fits beside the npn row, so the drawn core's north edge rises (20,900 um2 against 18,993 um2), and `signoff run signoff/ncore.toml` passes DRC, LVS, its row and its fault with the new caps.
+The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value. XCc2 and XCc3 are 20.0 um and 19.3 um on a side, over the 16.6 um that fits beside the npn row, so the drawn core's north edge rises (20,750 um2 against 18,993 um2 in the merged design), and `signoff run signoff/ncore.toml` passes DRC, LVS, its row and its fault with the new caps.
 
 | network | collector or port coil | series line L, Z0 | base-side coil | coupling cap |
 |---|---|---|---|---|
-| input | 301.9 pH (RFIN to VSS) | 1.0 pH, 100 ohm | 18.2 pH (to VSS) | 134 fF (XCc1) |
-| 1 to 2 | 301.3 pH | 13.1 pH, 100 ohm | 12.8 pH | 621 fF (XCc2) |
-| 2 to 3 | 303.3 pH | 18.4 pH, 67 ohm | 47.7 pH | 609 fF (XCc3) |
-| 3 to 4 | 35.4 pH | 26.9 pH, 52 ohm | 304.7 pH | 615 fF (XCc) |
-| 4 to 5 | 284.4 pH | 11.7 pH, 33 ohm | 12.5 pH | 615 fF (XCc) |
-| 5 to 6 | 310.0 pH | 37.8 pH, 64 ohm | 302.0 pH | 615 fF (XCc) |
-| output | 33.9 pH (C6) | 14.0 pH, 37 ohm | 50.9 pH (RFOUT to VSS) | 522 fF (XCOUT) |
+| input | 288.6 pH (RFIN to VSS) | 1.0 pH, 100 ohm | 19.1 pH (to VSS) | 95 fF (XCc1) |
+| 1 to 2 | 150.9 pH | 15.0 pH, 100 ohm | 14.1 pH | 603 fF (XCc2) |
+| 2 to 3 | 300.3 pH | 19.3 pH, 82 ohm | 41.0 pH | 562 fF (XCc3) |
+| 3 to 4 | 35.1 pH | 26.4 pH, 55 ohm | 301.9 pH | 603 fF (XCc) |
+| 4 to 5 | 300.5 pH | 13.4 pH, 31 ohm | 10.7 pH | 603 fF (XCc) |
+| 5 to 6 | 301.2 pH | 40.5 pH, 80 ohm | 300.1 pH | 603 fF (XCc) |
+| output | 38.0 pH (C6) | 8.4 pH, 37 ohm | 53.7 pH (RFOUT to VSS) | 603 fF (XCOUT) |
 
 The next table gives each network's dissipation at 180 and 205 GHz from the same cascade (`python3 density/chain.py`, extracted core).
 
@@ -174,9 +174,9 @@ The next table gives each network's dissipation at 180 and 205 GHz from the same
 | slow_hot | 0.86 / 0.71 dB | 1.01 / 0.77 dB | 0.83 / 0.80 dB | 0.84 / 0.80 dB | 1.63 / 1.11 dB | 0.79 / 0.74 dB | 1.06 / 0.84 dB |
 | fast_cold | 1.01 / 1.04 dB | 1.47 / 1.07 dB | 1.54 / 1.33 dB | 1.32 / 0.99 dB | 2.14 / 1.09 dB | 1.35 / 1.18 dB | 1.06 / 0.84 dB |
 
-The loss targets are still not met. The input network loses 0.86 to 1.01 dB at 180 GHz against 0.5 dB, and network 4 to 5 loses up to 1.11 dB at 205 GHz against 0.8 dB. The stages give about 11 dB more gain at 40 GHz than at 180 GHz, and the droop row measures against the peak of the whole sweep, so some network must cut the low band. Network 4 to 5 does it with a 12.5 pH base-side coil, and every search that removed that coil either broke the droop row or moved the loss elsewhere. On the extracted core every corner's response falls by 2.1 to 2.9 dB from 180 to 205 GHz, and the droop row is set at 205 GHz at every corner.
+The loss targets are still not met. The input network loses 1.06 to 1.33 dB at 180 GHz against 0.5 dB, and network 4 to 5 loses up to 1.35 dB at 205 GHz against 0.8 dB. The stages give about 11 dB more gain at 40 GHz than at 180 GHz, and the droop row measures against the peak of the whole sweep, so some network must cut the low band. Network 4 to 5 does it with a 10.7 pH base-side coil, and every search that removed that coil either broke the droop row or moved the loss elsewhere. On the extracted core the response falls by 1.5 to 2.7 dB from 180 to 205 GHz, and the droop row is set at 205 GHz at tt, slow_cold and slow_hot and at 150 GHz at fast_cold.
 
-Each stage between its own input and output networks is unconditionally stable at tt, slow_cold and slow_hot (least mu 1.07). At fast_cold stage 3 between networks 2 to 3 and 3 to 4 reaches mu = 0.95, so it is not stable alone against every passive termination there. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
+Each stage between its own input and output networks is unconditionally stable at every corner (least mu 1.064 at tt, slow_cold and slow_hot, and 1.003 for stage 3 at fast_cold), so the stage-alone stability that the merged networks missed at fast_cold (0.95) now holds. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
 
 ## 4. Detector
 
@@ -216,28 +216,28 @@ Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sig
 
 ## 5. Results at every corner
 
-The table lists the figures of the whole macro with ncore extracted (capacitance only) and irefdist, gstage, det, smux and wcmp as schematics. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER` from the project root, one run of a bench at a time (the tone runs at slow_cold and fast_cold in a copy of the project at the same commit, so that three could run side by side). The tone bench starts its 180 GHz tone at 0.8 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers five of the detector's slowest time constants. At tt it took 4 min 52 s of wall time on a shared machine. The coarser step reads low: in the first cut a run at 0.1 ps gave 0.39 dB more tone gain and 9 % more rise than one at 0.2 ps.
+The table lists the figures of the whole macro with ncore extracted (capacitance only) and irefdist, gstage, det, smux and wcmp as schematics. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER` from the project root, one run of a bench at a time (the tone runs at slow_cold and fast_cold in a copy of the project at the same commit, so that three could run side by side). The tone bench starts its 180 GHz tone at 0.8 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers five of the detector's slowest time constants. At tt it took 4 min 50 s to 5 min 20 s of wall time on a shared machine. The coarser step reads low: in the first cut a run at 0.1 ps gave 0.39 dB more tone gain and 9 % more rise than one at 0.2 ps.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 180 GHz | 10 dB min | 15.96 dB | 10.02 dB | -0.07 dB (unmet) | 31.56 dB | sparam |
-| S21 droop, 150 to 205 GHz | 3 dB max | 2.41 dB | 2.94 dB | 2.71 dB | 2.00 dB | sparam |
-| S21 droop, 140 to 220 GHz | 3 dB max (stretch) | 5.35 dB | 5.95 dB | 5.25 dB | 5.25 dB | sparam |
-| S11, worst from 150 to 205 GHz | -7 dB max | -9.90 dB | -8.97 dB | -9.50 dB | -11.12 dB | sparam |
-| mu, least from 1 to 300 GHz | 1.05 min | 1.147 | 1.141 | 1.140 | 1.156 | sparam |
-| NF at 180 GHz, a .noise estimate | 10 dB max at slow_hot, 8 dB at tt (stretch) | 9.46 dB | | 16.04 dB (unmet) | | noise |
-| tone gain at 180 GHz | 10 dB min at tt | 15.48 dB | 9.42 dB | -0.67 dB | 30.95 dB | tone |
-| detector rise at -35 dBm | 10 mV min | 103.1 mV | 26.7 mV | 1.55 mV (unmet) | 820.3 mV | tone |
-| ring-down after a kick | -20 dB max | -145.9 dB | -147.0 dB | -127.7 dB | -163.6 dB | kick |
+| S21 at 180 GHz | 10 dB min | 16.06 dB | 10.11 dB | 0.01 dB (unmet) | 31.61 dB | sparam |
+| S21 droop, 150 to 205 GHz | 3 dB max | 2.16 dB | 2.80 dB | 2.51 dB | 2.72 dB | sparam |
+| S21 droop, 140 to 220 GHz | 3 dB max (stretch) | 5.21 dB | 5.93 dB | 5.12 dB | 5.10 dB | sparam |
+| S11, worst from 150 to 205 GHz | -7 dB max | -11.02 dB | -10.70 dB | -9.74 dB | -11.31 dB | sparam |
+| mu, least from 1 to 300 GHz | 1.05 min | 1.148 | 1.143 | 1.143 | 1.156 | sparam |
+| NF at 180 GHz, a .noise estimate | 10 dB max at slow_hot, 8 dB at tt (stretch) | 9.52 dB | | 16.11 dB (unmet) | | noise |
+| tone gain at 180 GHz | 10 dB min at tt | 15.62 dB | 9.52 dB | -0.56 dB | 31.04 dB | tone |
+| detector rise at -35 dBm | 10 mV min | 92.3 mV | 23.6 mV | 1.38 mV (unmet) | 817.1 mV | tone |
+| ring-down after a kick | -20 dB max | -144.9 dB | -145.9 dB | -126.5 dB | -163.0 dB | kick |
 
-Every row but S21 and NF at slow_hot and the detector's rise at slow_hot now holds at every corner on the extracted core. S21 at 180 GHz at slow_cold holds with 0.02 dB to spare and the droop there with 0.06 dB, so neither has margin for a further load on the chain. Of the design targets, S11 of -9 dB is met at tt, slow_hot and fast_cold and missed at slow_cold by 0.03 dB, mu of 1.15 only at fast_cold, a droop of 2.5 dB at tt and fast_cold, and 12 dB of S21 at tt and fast_cold. The NF stretch of 8 dB at tt is not met.
+Every row but S21 and NF at slow_hot and the detector's rise at slow_hot now holds at every corner on the extracted core. S21 at 180 GHz at slow_cold holds with 0.11 dB to spare and the droop there with 0.20 dB, so neither has much margin for a further load on the chain. Of the design targets, S11 of -9 dB is met at every corner, mu of 1.15 only at fast_cold, a droop of 2.5 dB only at tt (2.51 dB at slow_hot), and 12 dB of S21 at tt and fast_cold. The NF stretch of 8 dB at tt is not met.
 
 ## 6. Reach at slow_hot
 
-S21 and NF at 180 GHz at slow_hot stay unmet, and so does the detector's rise at slow_hot, because all three follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. On the extracted core the response falls by 1.9 to 2.8 dB from 180 to 205 GHz at every corner, and the droop row is set at 205 GHz. At 205 GHz six stages hold 4.9 dB at slow_hot and 14.8 dB at slow_cold before seven networks lose 5.5 to 6 dB and the detector loads C6. The sparam bench gives -0.07 dB at slow_hot and 10.02 dB at slow_cold.
+S21 and NF at 180 GHz at slow_hot stay unmet, and so does the detector's rise at slow_hot, because all three follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. On the extracted core the response falls by 1.5 to 2.7 dB from 180 to 205 GHz, and the droop row is set at 205 GHz except at fast_cold. At 205 GHz six stages hold 4.9 dB at slow_hot and 14.8 dB at slow_cold before seven networks lose 5.5 to 6 dB and the detector loads C6. The sparam bench gives 0.01 dB at slow_hot and 10.11 dB at slow_cold.
 
-The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once and lossless networks, the cascade of section 1 gives 9.91 dB at slow_hot. With the networks' own loss it gives 12.95 dB (section 1), and the whole chain gives 16.04 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
+The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once and lossless networks, the cascade of section 1 gives 9.91 dB at slow_hot. With the networks' own loss it gives 13.26 dB (section 1), and the whole chain gives 16.11 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
 
-The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.8 mV in the network cascade and the rise would be about 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.55 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
+The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.4 to 6.8 mV in the network cascade and the rise would be about 3.5 to 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.38 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
 
 Three attempts with other levers are recorded in the design failures, section 5. None brought S21 at slow_hot to 10 dB or NF to 10 dB. The best S21 at slow_hot, 2.6 dB, came with a droop of 8 dB, and the best NF, 14.2 dB, with the same networks.
