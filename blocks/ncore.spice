@@ -7,8 +7,8 @@
 *-------------------------------------------------------------------------------
 * stage 1
 *-------------------------------------------------------------------------------
-* coupling cap, 120 fF: Q-10 feed resistance 0.74 ohm
-XCc1     B1       base1    cap_cmim w=8.9u l=8.9u
+* coupling cap, 95 fF: Q-10 feed resistance 0.93 ohm
+XCc1     B1       base1    cap_cmim w=7.9u l=7.9u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ11     C1       base1    E1       VSS      npn13G2 Nx=2
@@ -119,8 +119,8 @@ XMk2     IB2      EN2      VCC      VCC      sg13_lv_pmos w=0.15u l=10u ng=1
 *-------------------------------------------------------------------------------
 * stage 3
 *-------------------------------------------------------------------------------
-* coupling cap, 349 fF: Q-10 feed resistance 0.25 ohm
-XCc3     B3       base3    cap_cmim w=15.2u l=15.2u
+* coupling cap, 562 fF: Q-10 feed resistance 0.16 ohm
+XCc3     B3       base3    cap_cmim w=19.3u l=19.3u
 
 * amplifier, four Nx = 2 instances: 8 stripes, 0.5 mA/Nx at 4.0 mA
 XQ31     C3       base3    E3       VSS      npn13G2 Nx=2
