@@ -62,40 +62,11 @@ def test_hot_attenuator_is_noisier_than_its_loss(tmp_path):
     assert nf - NF_290K_DB > 0.6
 
 
-def test_ngspice_inoise_holds_the_source_resistor(tmp_path):
-    """A 6 dB pi attenuator in ngspice at 85 C, load made noiseless, gives the hot-attenuator NF."""
-    deck = tmp_path / "attenuator.sp"
-    deck.write_text("""attenuator noise
-.options temp=85
-V1 src 0 dc 0 ac 1
-RS src rfin 50
-R1 rfin 0 150
-R2 rfin rfout 37.5
-R3 rfout 0 150
-RL rfout 0 50 noisy=0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-noise v(rfout) V1 lin 3 170e9 190e9
-setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum
-.endc
-.end
-""")
-    simulation = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                                capture_output=True, text=True, timeout=60)
-    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
-    assert nf_printed(run_post(tmp_path, 85)) == pytest.approx(NF_85C_DB, abs=1e-4)
-
-
-LOSSLESS_DECK = """lossless network noise
+NOISE_DECK = """network noise
 .options temp={temp}
 V1 src 0 dc 0 ac 1
 RS src rfin 50
-L1 rfin mid 40p
-C1 mid 0 15f
-L2 mid rfout 25p
+{network}
 RL rfout 0 50 noisy=0
 .control
 set num_threads=1
@@ -107,36 +78,41 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end
 """
+LOSSLESS = "L1 rfin mid 40p\nC1 mid 0 15f\nL2 mid rfout 25p"
+PAD_6DB = "R1 rfin 0 150\nR2 rfin rfout 37.5\nR3 rfout 0 150"
 
 
-def run_ngspice(folder, text):
+def run_ngspice(folder, temp_c, network):
     deck = folder / "noise.sp"
-    deck.write_text(text)
+    deck.write_text(NOISE_DECK.format(temp=temp_c, network=network))
     simulation = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 capture_output=True, text=True, timeout=60)
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 
 
+def test_ngspice_inoise_holds_the_source_resistor(tmp_path):
+    """A 6 dB pi attenuator in ngspice at 85 C, load made noiseless, gives the hot-attenuator NF."""
+    run_ngspice(tmp_path, 85, PAD_6DB)
+    assert nf_printed(run_post(tmp_path, 85)) == pytest.approx(NF_85C_DB, abs=1e-4)
+
+
 @pytest.mark.parametrize("temp_c", [-20, 27, 85])
 def test_ngspice_lossless_network_gives_unity(tmp_path, temp_c):
     """Only the source makes noise, so F = 1 exactly at every temperature."""
-    run_ngspice(tmp_path, LOSSLESS_DECK.format(temp=temp_c))
+    run_ngspice(tmp_path, temp_c, LOSSLESS)
     assert nf_printed(run_post(tmp_path, temp_c)) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_ngspice_cold_attenuator(tmp_path):
     """A 6 dB pad at -20 C adds (L - 1) 253.15 / 290 to F."""
-    deck = LOSSLESS_DECK.format(temp=-20).replace(
-        "L1 rfin mid 40p\nC1 mid 0 15f\nL2 mid rfout 25p",
-        "R1 rfin 0 150\nR2 rfin rfout 37.5\nR3 rfout 0 150")
-    run_ngspice(tmp_path, deck)
+    run_ngspice(tmp_path, -20, PAD_6DB)
     expected = 10 * np.log10(1 + 3 * 253.15 / 290)
     assert nf_printed(run_post(tmp_path, -20)) == pytest.approx(expected, abs=1e-4)
 
 
 def test_source_at_another_temperature_fails(tmp_path):
     """A lossless network run at -20 C and read as if at 85 C gives F below 1, which is refused."""
-    run_ngspice(tmp_path, LOSSLESS_DECK.format(temp=-20))
+    run_ngspice(tmp_path, -20, LOSSLESS)
     result = run_post(tmp_path, 85)
     assert result.returncode != 0 and result.stdout == ""
     assert "below 1 at 85 C" in result.stderr

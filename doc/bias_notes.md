@@ -37,24 +37,7 @@ Wire-load estimates are placed as capacitors on IREF (40 fF), the bus (200 fF) a
 
 ## 2. Detector (det)
 
-The detector is two separate npn13G2 Nx=1 instances at 0.1 mA each, with no DC degeneration. Their bases hang from the collector of a replica of four separate Nx=1 instances that IBD biases at 0.4 mA, so the replica sets the detector current at 0.2 mA and drives the base from a low baseband impedance. The replica's own base feed has half the resistance of the detector's (rppd 1 um by 4 um against 0.5 um by 4 um) and twice the base current, so the two drops match. A 150 fF cap_cmim decouples the replica node. The input couples from IN through a cap_cmim of 3 um by 3 um (13.5 fF).
-
-The collector is fed from VCC through five rsil units in series (the DTAP tap) and a PMOS diode (30 um by 0.18 um). A matched PMOS folds the same current into a VSS-referenced rsil load (0.5 um by 165 um, about 2.3 kohm) with a 24 fF cap_cmim filter, so DET rises with input power. The tap carries the detector and fold currents together, 0.4 mA, which gives the stages' nominal drop V_N across five units. DTAP carries a 40 fF wire-load estimate for its run to the mux. While DEN is low, a PMOS ties the collector to DTAP so that the fold is off, and a long PMOS keeps about 0.5 uA in the replica, which holds the npn13G2 self-heating network away from its zero-current stall.
-
-The table lists the detector's figures from scratch runs of det alone on the schematic at tt, with IBD from an ideal 0.4 mA source and IN driven by a 180 GHz tone from 50 ohm.
-
-| figure | value | run |
-|---|---|---|
-| quiescent DET | 460 mV | operating point of det alone |
-| detector collector, VBE | 0.572 V, 0.790 V | operating point of det alone |
-| DET rise at -25 dBm available at IN | 24.2 mV | 1.5 ns transient, 0.1 ps step, averages over 1.3 to 1.5 ns |
-| rise over 1.0 to 1.2 ns against 1.3 to 1.5 ns | 24.13 mV against 24.21 mV | same transient |
-| DET ripple at -25 dBm | 4.2 mV peak to peak | same transient |
-| slowest time constant | about 0.18 ns | decay of the settling steps in 100 ps windows of the same transient |
-| input admittance at 180 GHz | 1.9 mS and about 5.6 fF | .ac of det alone |
-| tap drop, 40 mismatch seeds | 65.3 mV mean, 9.2 % sigma | operating point of det alone, hbt, mos and res mismatch libraries |
-
-Five time constants take about 0.9 ns, so the tone bench needs at least 9,000 steps of 0.1 ps before its windows. The detector costs 0.8 mA from VCC (replica 0.4 mA, detector 0.2 mA, fold 0.2 mA). The collector sits 0.22 V below the base at tt, and at slow_cold both VBE and the PMOS source-gate voltage grow, so the base-collector junction must be checked there.
+The detector is described in the RF design notes, section 4. For the bias path it is two npn13G2 Nx=1 instances at 0.1 mA each with no DC degeneration, whose bases hang from a replica of four Nx=1 instances that IBD (0.4 mA) biases. The collector is fed from VCC through five rsil units in series, the DTAP tap, and a PMOS diode whose first copy carries the same current, so DTAP carries 0.4 mA and gives the stages' nominal drop V_N across five units. A second copy on a tap of its own feeds the subtracting fold into DET, so the tap current and its spread are those that the window was set for. DTAP carries a 40 fF wire-load estimate for its run to the mux. While DEN is low, a PMOS ties the collector to DTAP so that the fold is off, and a long PMOS keeps about 0.5 uA in the replica, which holds the npn13G2 self-heating network away from its zero-current stall.
 
 ## 3. Sense mux (smux)
 

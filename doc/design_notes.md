@@ -241,3 +241,31 @@ The noise figure follows from the same gain. With every stage at its NFmin and i
 The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.4 to 6.8 mV in the network cascade and the rise would be about 3.5 to 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.38 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
 
 Three attempts with other levers are recorded in the design failures, section 5. None brought S21 at slow_hot to 10 dB or NF to 10 dB. The best S21 at slow_hot, 2.6 dB, came with a droop of 8 dB, and the best NF, 14.2 dB, with the same networks.
+
+## 7. Crossed corners
+
+The four locked corners move process, supply, temperature and the res, cap and hbt models together. Seven crossings of the specification's ranges were run once outside CI with `make crossed`, which runs `signoff sim crossed/crossed.toml BENCH --corner CORNER --samples 0` for each bench with the extracted ncore and every other block as a schematic. The table lists the crossings.
+
+| corner | MOS | res, cap, hbt | supply | temperature |
+|---|---|---|---|---|
+| slow_cold_high | ss | wcs, wcs, wcs | 1.32 V | -20 C |
+| fast_hot_low | ff | bcs, bcs, bcs | 1.08 V | 85 C |
+| hbt_slow_res_fast | ss | bcs, bcs, wcs | 1.08 V | 85 C |
+| hbt_fast_res_slow | ff | wcs, wcs, bcs | 1.32 V | -20 C |
+| hbt_slow_res_slow_cap_fast | tt | wcs, bcs, wcs | 1.08 V | -20 C |
+| mos_sf_cold | sf | typical | 1.08 V | -20 C |
+| mos_fs_hot | fs | typical | 1.08 V | 85 C |
+
+The bias, power and selftest benches were run with the present mirrors and the detector before its subtracting fold (the DTAP current is the same in both), and the sparam, noise and kick benches with the present networks and detector. The tone bench was not run at the crossed corners, and selftest only at four of them. The table lists the results.
+
+| corner | noise stages | gain stages | bias_corners | DC power | flags | S21(180) | droop | S11 | mu | NF(180) | kick |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 1.12 | 1.03 | 26.3 % | 49.0 mW | 7 | 11.67 dB | 2.72 dB | -10.56 dB | 1.143 | 10.20 dB | -145.1 dB |
+| fast_hot_low | 0.89 | 1.02 | 22.9 % | 36.7 mW | 7 | 19.27 dB | 1.92 dB | -9.82 dB | 1.155 | 9.41 dB | -147.3 dB |
+| hbt_slow_res_fast | 0.78 | 0.74 | 12.1 % | 29.8 mW | 7 | -2.81 dB | 1.32 dB | -8.41 dB | 1.156 | 17.74 dB | -140.9 dB |
+| hbt_fast_res_slow | 1.47 | 1.64 | -21.1 % | 68.8 mW | not run | 35.80 dB | 3.53 dB | -8.83 dB | 1.143 | 5.97 dB | -145.8 dB |
+| hbt_slow_res_slow_cap_fast | 1.04 | 0.95 | 29.3 % | 37.0 mW | not run | 9.93 dB | 2.36 dB | -9.75 dB | 1.157 | 10.75 dB | -147.3 dB |
+| mos_sf_cold | 1.00 | 1.01 | 33.1 % | 37.8 mW | 7 | 20.13 dB | 2.44 dB | -11.64 dB | 1.149 | 8.10 dB | -153.5 dB |
+| mos_fs_hot | 0.95 | 1.01 | 32.3 % | 37.3 mW | not run | 9.60 dB | 2.00 dB | -10.18 dB | 1.148 | 12.03 dB | -135.5 dB |
+
+The stage columns give the least stage current over nominal of each group, and bias_corners the least window margin of the seven self-test states. The mirrors fail where the resistor and bipolar corners cross. A replica at 1/m density drops about 0.1 V (gain stage) across its rhigh and rsil, which follow the resistor corner, while the stage's own emitter resistance follows the hbt corner, so with hbt bcs against res wcs every stage runs 1.47 to 1.64 times its nominal current and the window rejects it, and with hbt wcs against res bcs they run at 0.74 to 0.78. The first cut's mirrors, with less degeneration, ran at 1.09 and 1.31 and at 0.94 and 0.81 at the same two crossings (the same bench on the first cut), but held the gain stages at only 0.77 of nominal at the locked slow_cold corner. The case stays listed in `signoff/pending` as crossed_res_hbt. S21 at 180 GHz falls under 10 dB at three crossings: hbt_slow_res_fast (-2.81 dB, the slow_hot limit of the device with the stages at three quarters of their current), hbt_slow_res_slow_cap_fast (9.93 dB) and mos_fs_hot (9.60 dB, typical bipolars at 85 C and 1.08 V), and the droop reaches 3.53 dB at hbt_fast_res_slow. These are outside the locked corners, which are the specification's, and are recorded here rather than gated.

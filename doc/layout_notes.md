@@ -24,7 +24,7 @@ The device list of a stage sits at the top of the script (the `kinds` table, the
 
 ## 2. Floorplan
 
-The cell is 238.6 um wide and 79.6 um tall (18,993 um2, the figure ncore.area_um2 of `signoff run signoff/ncore.toml`). Three slices of 80 um sit side by side, stage 1 to the west. In each slice the npn row runs along the north edge at the east end, with the coupling cap to its west, so the RF ports of every stage lie on the north edge, which faces the lines. The collector port sits at the east end of its slice, next to the following stage's base port.
+The cell is 250.0 um wide and 83.0 um tall (20,750 um2, the figure ncore.area_um2 of `signoff run signoff/ncore.toml` with the coupling caps of 7.9, 20.0 and 19.3 um on a side). Three slices of 80 um sit side by side, stage 1 to the west. In each slice the npn row runs along the north edge at the east end, with the coupling cap to its west, so the RF ports of every stage lie on the north edge, which faces the lines. The collector port sits at the east end of its slice, next to the following stage's base port.
 
 The table lists the rows of one slice from north to south.
 
@@ -53,7 +53,7 @@ The table lists the result of `signoff run signoff/ncore.toml` on the drawn core
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS | match |
-| wiring capacitance | 421 fF in total (ncore.wiring_fF) |
+| wiring capacitance | 431.5 fF in total (ncore.wiring_fF) |
 | stage_current, tt | 0.985 |
 | stage_current, slow_cold | 1.064 |
 | stage_current, slow_hot | 0.976 |
@@ -70,12 +70,12 @@ The table lists the capacitance on the RF nets, the sum of every extracted capac
 
 | net | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|
-| B (outer plate) | 1.8 fF | 3.3 fF | 3.3 fF |
-| base | 12.1 fF | 15.1 fF | 15.0 fF |
-| C | 9.5 fF | 9.5 fF | 9.4 fF |
-| E | 13.9 fF | 13.9 fF | 13.9 fF |
+| B (outer plate) | 1.8 fF | 4.1 fF | 4.3 fF |
+| base | 12.6 fF | 17.2 fF | 17.1 fF |
+| C | 9.8 fF | 9.8 fF | 9.7 fF |
+| E | 14.2 fF | 14.2 fF | 14.1 fF |
 
-Of the 12.1 fF on base1, 6.3 fF goes to VSS, 2.1 fF to E1, 1.2 fF to IB1 and 0.9 fF to C1. Of the 9.5 fF on C1, 4.4 fF goes to VSS and 3.4 fF to E1. The base and collector runs must reach four amplifier instances spread over 51 um of interleaved row, and their fringe capacitance is the largest single part. The 3.0 fF more on the bases of stages 2 and 3 matches the larger Metal5 bottom plate of their 400 fF coupling caps.
+The table is for the coupling caps of 7.9, 20.0 and 19.3 um on a side. With the earlier caps of 8.1, 16.2 and 16.2 um the bases carried 12.1, 15.1 and 15.0 fF, and the paragraph below breaks down that extraction. Of the 12.1 fF on base1, 6.3 fF goes to VSS, 2.1 fF to E1, 1.2 fF to IB1 and 0.9 fF to C1. Of the 9.5 fF on C1, 4.4 fF goes to VSS and 3.4 fF to E1. The base and collector runs must reach four amplifier instances spread over 51 um of interleaved row, and their fringe capacitance is the largest single part. The larger bases of stages 2 and 3 follow the larger Metal5 bottom plates of their coupling caps.
 
 ## 6. Macro on the extracted core
 
@@ -101,4 +101,4 @@ The table compares the macro's figures with ncore extracted and with ncore as a 
 | tone gain at 180 GHz, -35 dBm | tt | 16.32 dB | 15.19 dB | at least 10 dB |
 | detector rise at -35 dBm | tt | 32.83 mV | 25.49 mV | at least 10 mV |
 
-The extracted core costs 1.1 to 1.2 dB of S21 at 180 GHz and 0.9 to 1.2 dB of NF and moves the input match, because the networks were tuned with the 3 fF estimates. At fast_cold the S11 and droop rows are missed on the extracted core and met on the schematic. The networks are to be retuned against the extracted netlist, and the base and collector figures of section 5 are the loads to tune for. The tone run at tt took 10.1 min on the extracted core against 7.2 min on the schematic.
+The table was taken with the networks that had been tuned with the 3 fF estimates. The extracted core then cost 1.1 to 1.2 dB of S21 at 180 GHz and 0.9 to 1.2 dB of NF and moved the input match, so that the S11 and droop rows were missed at fast_cold on the extracted core and met on the schematic. The networks were then searched again on the extracted core, and the figures of the present design are in the RF design notes, section 5. The tone run at tt took 10.1 min on the extracted core against 7.2 min on the schematic with the tone bench of that time.
