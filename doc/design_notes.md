@@ -149,11 +149,11 @@ density/chain.py holds the element values of all seven networks. It runs one two
 
 `make density` evaluates the values in the netlists and writes build/chain/summary.md and the networks' loss at slow_hot, which the density sweep then uses for its lossy cascade. `make networks` searches the values (Powell from the values in the netlists) and writes its result to build/chain/values.json; `python3 density/chain.py --search --apply` writes them back into blocks/nutgbandamp.spice and the XCc lines with their comments. `--evolve SPAN` runs a differential evolution within SPAN (natural log of each value) around the start before Powell, because Powell alone stays in the basin where it starts. Both targets stay outside CI. The search minimises a cost over all four corners: droop over 2.4 dB below the peak of the whole sweep, S11 over -9.5 dB, mu under 1.17, a stage with its networks under mu = 1.08 at fast_cold, a network losing more than 0.8 dB at 205 GHz or the input network more than 0.5 dB at 180 GHz, and S21(180) under 12.5 dB at tt, slow_cold and fast_cold, while it rewards S21(180) at slow_hot, the detector's rise at every corner and a low NF at tt.
 
-The kept values come from five searches in a row on the extracted core, each from the result of the one before: Powell from the merged design's values with the default weights, two evolutions with a span of 0.35 (50 generations) with the default weights, the second with the 14 fF detector cap of section 4, an evolution with a span of 0.2 (`--weights '{"droop": 2.3, "s21": 13.5, "gain_hot": 0.5}'`) and an evolution with a span of 0.25 that holds the droop at 2.7 dB, asks for 10.6 dB of S21(180), releases the loss terms and drops the detector and slow_hot terms (`--weights '{"droop": 2.7, "s21": 10.6, "mu": 1.12, "stage": 30, "loss_205": 5, "loss_in": 5, "nf_tt": 0.1, "rise": 0, "gain_hot": 0.3}'`). Every evolution ran 40 or 50 generations and was followed by Powell. Powell from the merged values ended at S21(180) of 9.49 dB and a droop of 3.12 dB at slow_cold, and the first evolution moved that to 9.50 and 3.14 dB, so the detector's load was the lever that opened the rows (section 6). The last search traded 0.1 dB of input-network loss at 180 GHz for 0.1 dB of droop and 0.1 dB of S21 at slow_cold.
+The kept values come from five searches in a row on the extracted core, each from the result of the one before: Powell from the previous design's values with the default weights, two evolutions with a span of 0.35 (50 generations) with the default weights, the second with the 14 fF detector cap of section 4, an evolution with a span of 0.2 (`--weights '{"droop": 2.3, "s21": 13.5, "gain_hot": 0.5}'`) and an evolution with a span of 0.25 that holds the droop at 2.7 dB, asks for 10.6 dB of S21(180), releases the loss terms and drops the detector and slow_hot terms (`--weights '{"droop": 2.7, "s21": 10.6, "mu": 1.12, "stage": 30, "loss_205": 5, "loss_in": 5, "nf_tt": 0.1, "rise": 0, "gain_hot": 0.3}'`). Every evolution ran 40 or 50 generations and was followed by Powell. Powell from the previous values ended at S21(180) of 9.49 dB and a droop of 3.12 dB at slow_cold, and the first evolution moved that to 9.50 and 3.14 dB, so the detector's load was the lever that opened the rows (section 6). The last search traded 0.1 dB of input-network loss at 180 GHz for 0.1 dB of droop and 0.1 dB of S21 at slow_cold.
 
 ### 3.2 Values
 
-The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value. XCc2 and XCc3 are 20.0 um and 19.3 um on a side, over the 16.6 um that fits beside the npn row, so the drawn core's north edge rises (20,750 um2 against 18,993 um2 in the merged design), and `signoff run signoff/ncore.toml` passes DRC, LVS, its row and its fault with the new caps.
+The table lists the element values in blocks/nutgbandamp.spice and in the XCc lines of ncore and gstage. The gain stages share one gstage cell, so their coupling caps are one value. XCc2 and XCc3 are 20.0 um and 19.3 um on a side, over the 16.6 um that fits beside the npn row, so the drawn core's north edge rises (20,750 um2 against 18,993 um2 in the previous design), and `signoff run signoff/ncore.toml` passes DRC, LVS, its row and its fault with the new caps.
 
 | network | collector or port coil | series line L, Z0 | base-side coil | coupling cap |
 |---|---|---|---|---|
@@ -176,7 +176,7 @@ The next table gives each network's dissipation at 180 and 205 GHz from the same
 
 The loss targets are still not met. The input network loses 1.06 to 1.33 dB at 180 GHz against 0.5 dB, and network 4 to 5 loses up to 1.35 dB at 205 GHz against 0.8 dB. The stages give about 11 dB more gain at 40 GHz than at 180 GHz, and the droop row measures against the peak of the whole sweep, so some network must cut the low band. Network 4 to 5 does it with a 10.7 pH base-side coil, and every search that removed that coil either broke the droop row or moved the loss elsewhere. On the extracted core the response falls by 1.5 to 2.7 dB from 180 to 205 GHz, and the droop row is set at 205 GHz at tt, slow_cold and slow_hot and at 150 GHz at fast_cold.
 
-Each stage between its own input and output networks is unconditionally stable at every corner (least mu 1.064 at tt, slow_cold and slow_hot, and 1.003 for stage 3 at fast_cold), so the stage-alone stability that the merged networks missed at fast_cold (0.95) now holds. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
+Each stage between its own input and output networks is unconditionally stable at every corner (least mu 1.064 at tt, slow_cold and slow_hot, and 1.003 for stage 3 at fast_cold), so the stage-alone stability that the previous networks missed at fast_cold (0.95) now holds. The whole chain holds mu of 1.14 or more, and the kick bench rings down at every corner (section 5).
 
 ## 4. Detector
 
@@ -199,20 +199,20 @@ The table gives the detector alone on the schematic (scratch deck, IBD from an i
 | slow_hot | 0.231 V | 0.664 V | 3.78 mV | 0.53 ns | 0.251 V, 73.2 mV | 0.084 to 0.354 V |
 | fast_cold | 0.309 V | 0.660 V | 9.74 mV | 0.43 ns | 0.328 V, 70.4 mV | 0.165 to 0.429 V |
 
-With the merged design's 97 fF coupling cap the same detector rises 8.44 mV for 10 mV at IN at slow_hot (14.89 mV at tt, 14.99 mV at slow_cold, 23.35 mV at fast_cold), against 3.82 mV for the first cut's fold. The 14 fF cap kept for the gain rows (section 6) takes it back to 3.78 mV.
+With the previous design's 97 fF coupling cap the same detector rises 8.44 mV for 10 mV at IN at slow_hot (14.89 mV at tt, 14.99 mV at slow_cold, 23.35 mV at fast_cold), against 3.82 mV for the first cut's fold. The 14 fF cap kept for the gain rows (section 6) takes it back to 3.78 mV.
 
 The no-input value spreads because the detector's two instances and the three dummies each carry their own area draw: the HBT library alone gives 94 mV of one sigma in a higher-gain trial where the MOS library alone gives 8 mV. The spread and the rise grow together with the fold gain and the load, so their ratio is set by the junction swing and the instance count alone (section 6). DET stays between 0 V and the cascode's saturation edge (0.5 V or more at every corner) in every sample, so the fold stays saturated.
 
-DTAP carries the detector and first-copy currents, 0.4 mA through five rsil units, the same current per unit as a stage sense resistor. The table compares its drop, from the dtap_ratio figure of the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, extracted core), with the merged design's detector in the same bench.
+DTAP carries the detector and first-copy currents, 0.4 mA through five rsil units, the same current per unit as a stage sense resistor. The table compares its drop, from the dtap_ratio figure of the bias bench (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, extracted core), with the previous design's detector in the same bench.
 
-| corner | DTAP drop, this detector | DTAP drop, merged design | window margin, this detector |
+| corner | DTAP drop, this detector | DTAP drop, previous detector | window margin, this detector |
 |---|---|---|---|
 | tt | 65.17 mV | 65.23 mV | 34.20 % |
 | slow_cold | 57.59 mV | 57.64 mV | 28.37 % |
 | slow_hot | 81.90 mV | 82.07 mV | 32.34 % |
 | fast_cold | 51.77 mV | 51.78 mV | 34.25 % |
 
-Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sigma) at tt, as it does with the merged design's detector in the same deck. With the 20 fixed-seed samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, extracted core) the DTAP drop spreads from 55.23 to 73.66 mV, 65.40 mV mean and 4.66 mV one sigma, against 54.94 to 73.13 mV, 65.43 mV and 4.69 mV with the merged design's detector in the same bench. The row's worst sample is DTAP in both runs, 17.35 % and 18.63 % of V_N (sample 10). The added devices change the draws that each seed gives to the other instances, so the two runs' samples do not pair.
+Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sigma) at tt, as it does with the previous design's detector in the same deck. With the 20 fixed-seed samples of the bias_window row (`signoff sim signoff/nutgbandamp.toml bias --corner tt`, extracted core) the DTAP drop spreads from 55.23 to 73.66 mV, 65.40 mV mean and 4.66 mV one sigma, against 54.94 to 73.13 mV, 65.43 mV and 4.69 mV with the previous design's detector in the same bench. The row's worst sample is DTAP in both runs, 17.35 % and 18.63 % of V_N (sample 10). The added devices change the draws that each seed gives to the other instances, so the two runs' samples do not pair.
 
 ## 5. Results at every corner
 

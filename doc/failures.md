@@ -58,7 +58,7 @@ Each entry names the failure as it was met, its cause and the fix. Every figure 
 | The detector's rise at slow_hot did not grow with its load: 3.8 mV with 2.9 kohm and 3.9 mV with 3.4 kohm, 10 mV tone at its input (scratch deck of det alone, schematic). | The fold passes about 73 % of the detector's current change to DET, read from the DTAP drop in the same run; a longer fold device (0.5 um) settled slower and gave no more. | Not resolved; the load is held at 2.9 kohm and the conversion is taken as measured. |
 | `make` ran the tone at tt for 7.5 minutes. | 50,000 steps of 0.1 ps, sized for a detector time constant of 0.5 ns with a 2.5 ns quiet start. | 0.2 ps steps (27.8 points a cycle) over 3.6 ns, the tone from 1 ns, 18,000 points and 3 min 20 s; the gain reads 0.39 dB under a 0.1 ps run. |
 | S21 at 180 GHz stays near 8.8 dB at slow_cold in every network search (`make networks`, cascade, schematic). | Under the droop row the stages' tilt from 150 to 205 GHz differs by 4.3 dB between slow_hot and fast_cold, so S21(180) at slow_cold follows the available gain at 205 GHz (14.8 dB) less seven networks of 0.6 to 1.2 dB each and the detector's load at C6. | Not resolved; the project's row s21_180_reach is missed at slow_cold (RF design notes, section 6). |
-| Powell from the merged networks on the extracted core ended at S21(180) of 9.49 dB with a droop of 3.12 dB at slow_cold, and an evolution within a span of 0.35 around it at 9.50 and 3.14 dB (network cascade, extracted core). | The drawn core's 12 to 15 fF on the bases and 9.5 fF on the collectors pull the response down above 190 GHz at every corner, so the droop row is set at 205 GHz, and the detector's junctions took a quarter of the output power at C6. | The detector couples through 14 fF instead of 97 fF and the networks were searched again: 10.11 dB and 2.80 dB on the sparam bench at slow_cold. |
+| Powell from the previous networks on the extracted core ended at S21(180) of 9.49 dB with a droop of 3.12 dB at slow_cold, and an evolution within a span of 0.35 around it at 9.50 and 3.14 dB (network cascade, extracted core). | The drawn core's 12 to 15 fF on the bases and 9.5 fF on the collectors pull the response down above 190 GHz at every corner, so the droop row is set at 205 GHz, and the detector's junctions took a quarter of the output power at C6. | The detector couples through 14 fF instead of 97 fF and the networks were searched again: 10.11 dB and 2.80 dB on the sparam bench at slow_cold. |
 | Removing the real part of the detector's input admittance in the cascade raised S21(180) by 1.2 dB at every corner (network cascade, extracted core). | The 97 fF coupling cap put 5.3 mS of junction conductance on C6 at slow_hot, a quarter of the power that reached RFOUT. | The 14 fF cap leaves 2.3 mS. |
 | The first cut's fold passed 70 % of the detector's current change to DET at slow_hot, the 73 % loss left open before (current probes in a scratch deck of det alone, schematic). | The 30 um by 0.18 um fold PMOS has 13 kohm of output resistance at 0.18 mA against the 2.9 kohm load, and its 0.41 V source-drain voltage against the diode's 0.59 V sets its current 6.5 % low. | A cascode into the load; the fold copy into the cascode still passes 73 to 88 % of its change, for the same reason at its own node. |
 | A 60 pH series coil that resonates the detector's junctions raised its rise 3.6 times for a 10 mV tone from 1 ohm at slow_hot, but in the network cascade S21 fell by 3.6 dB at every corner and the rise at slow_hot went only from 1.2 to 2.0 mV (scratch deck and cascade, extracted core). | At resonance the detector's input falls to about 43 ohm, so it takes most of the power at C6; the rise follows the power that the junctions absorb. | Not kept. |
