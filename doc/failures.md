@@ -90,3 +90,13 @@ The specification's rows s21_180 and nf_180 stay unmet at slow_hot. The stages' 
 1. Networks optimised for slow_hot gain with the droop relaxed. The search's droop limit was raised from 2.4 dB to 8 dB at every corner and the weight on S21(180) at slow_hot tripled, with every other term and the stages unchanged. At slow_hot S21(180) rose to 2.59 dB and NF fell to 14.18 dB, with a droop of 8.05 dB there and 8.0 to 8.1 dB at the other corners (S21(180) 19.33 dB at tt, 11.70 dB at slow_cold, 36.16 dB at fast_cold, mu at least 1.16). Without the droop row the networks can favour 150 to 180 GHz, and slow_hot still stays 7.4 dB short of 10 dB, because each stage holds only 1.2 to 2.7 dB of MAG at 180 GHz and seven networks of Q 10 to 15 lose most of it.
 2. Noise stages at the density of least noise measure. Stages 1 to 3 ran at 1.1 mA/Nx (8.8 mA each, 440 irefdist units per branch instead of 200), near the least M_min of section 1, and the networks were searched again with the droop held. The specification places the noise stages at the NFmin density and the stage currents stay in the kept design, so this stays a measured alternative. At slow_hot S21(180) rose to 1.78 dB and NF fell to 14.40 dB with a droop of 2.88 dB. At tt S21(180) is 18.74 dB, NF 8.60 dB and the DC power 61.1 mW, over the specification's 50 mW. The noise stages then hold 2.3 dB of MAG each instead of 1.2 dB, but their NFmin rises by 0.6 dB and the later stages still add their noise, so NF stays 4.4 dB over the row.
 3. A reactive embedding in the gain stages. A 150 pH coil (Q 12) in series with a 12 um cap_cmim joins the B and C pins of each gain stage and neutralises part of its base-collector capacitance. At 180 GHz and slow_hot it raises a gain stage's MAG from 2.9 to 3.8 dB (stage runs with the embedding, cascade tool), while K falls below 1 at 150 GHz at tt, slow_cold and fast_cold (0.53, 0.81 and 0.22). The networks were searched again with the droop held. At slow_hot S21(180) is -0.54 dB and NF 16.32 dB, no better than the kept design. At slow_cold S21(180) rose to 9.86 dB, but the droop at fast_cold reached 3.18 dB, over the specification's 3 dB, and mu at fast_cold fell to 1.11. The embedding raises a gain stage's MAG at 150 GHz by more than at 180 GHz (3.4 dB against 0.9 dB at slow_hot), which the droop row then takes back, so the kept design has no embedding. A milder 200 pH coil, searched the same way on 2.5 GHz steps, held the droop in the cascade but gave only 9.47 dB at slow_cold and -0.66 dB at slow_hot there, so it was not run on the benches.
+
+## 6. Detector rise at slow_hot: recorded attempts
+
+The specification's row det_rise stays unmet at slow_hot, where the chain gives about 0 dB at 180 GHz and the last collector (C6) swings about 6.5 mV for the -35 dBm tone. Each attempt below is taken from the rows of section 3, which name their runs. The kept design gives 1.38 mV at slow_hot (`signoff sim signoff/nutgbandamp.toml tone --corner slow_hot`, extracted core).
+
+1. More swing at the junctions. The detector moved from RFOUT behind 13.5 fF to C6 behind 97 fF with an rppd load, which took the rise at slow_hot from 0.65 mV to 1.18 mV in the chain (schematic). The 97 fF put 5.3 mS of junction conductance on C6 and took a quarter of the output power, 1.2 dB of S21 at every corner, which left S21(180) at slow_cold under 10 dB, so the coupling went back to 14 fF.
+2. Quiescent subtraction. Folding only the detector's current above that of matched dummy instances lets the load grow past the drop of the whole quiescent current. A fold of three detector currents less five dummies rose 14.1 mV for 10 mV at its input at slow_hot (det alone, schematic), but DET's no-input value spread by 109 mV (one sigma) over 20 mismatch samples and one sample left the fold out of saturation. The kept fold (twice the detector current less 1.5 times its quiescent current, behind a cascode) rises 8.44 mV for 10 mV at its input behind 97 fF and 3.78 mV behind 14 fF, 1.38 mV in the chain. The rise and the spread grow together, so their ratio is set by the junction swing and the instance count.
+3. A resonated input. A 60 pH series coil that resonates the junctions raised the detector's own rise 3.6 times for a 10 mV tone at slow_hot, but its input fell to about 43 ohm and took most of the power at C6, so S21 fell by 3.6 dB at every corner and the rise at slow_hot in the cascade went only from 1.2 to 2.0 mV (extracted core).
+
+A rise of 10 mV at slow_hot needs about 11 mV at C6, S21(180) near +4 dB there, which the droop row does not leave with these stages (RF design notes, section 6).
