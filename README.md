@@ -9,10 +9,10 @@ Every block is a hand-written SPICE subcircuit on the kit's npn13G2, rppd, rsil,
 The signal path runs along the top and the test path underneath.
 
 ```
- RFIN -[in]-C-Q1-[12]-C-Q2-[23]-C-Q3-[34]-C-Q4-[45]-C-Q5-[56]-C-Q6-[out]-+- RFOUT
-            |  |      |  |      |  |      |  |      |  |      |  |       |
-            B1 VCC1   B2 VCC2   B3 VCC3   B4 VCC4   B5 VCC5   B6 VCC6    det -- DET
-            \________ ncore ________/     \_______ gstage x3 _______/     |
+ RFIN -[in]-C-Q1-[12]-C-Q2-[23]-C-Q3-[34]-C-Q4-[45]-C-Q5-[56]-C-Q6-+-[out]- RFOUT
+            |  |      |  |      |  |      |  |      |  |      |  |  |
+            B1 VCC1   B2 VCC2   B3 VCC3   B4 VCC4   B5 VCC5   B6 VCC6 det -- DET
+            \________ ncore ________/     \_______ gstage x3 _______/ |
  IREF -- irefdist -- IB1..IB6, IBD, IBT     VCC1..VCC6, DTAP -- smux -- wcmp -- INLO, INHI
                                             seq (TCK, TRST_N, TEST, PD) -- EN, DEN, SEL, CEN, FLAG, DONE
 ```
