@@ -1,0 +1,81 @@
+// -----------------------------------------------------------------------------
+// teststate.sv  self-test states of the macro, real-number model
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module nutgbandamp_teststate (
+  input  logic       pd,
+  input  logic [5:0] en,
+  input  logic       den,
+  input  logic [6:0] sel,
+  input  logic       cen,
+  output logic       inlo,
+  output logic       inhi
+);
+
+  // corner figures, tt plain run of the bias bench
+  real v_n_mv       = 64.4;   // drop of one rsil unit at 2 mA
+  real lo_ratio     = 0.66;   // trip points over V_N, comparator offset included
+  real hi_ratio     = 1.39;
+  real t_decide_ns  = 57.0;   // latest comparator decision after a step begins
+
+  // knobs a bench can move
+  real ic_ratio [0:5] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0};
+  real dtap_ratio     = 1.0;
+  real ladder_ratio   = 1.0;
+  logic [1:0] stuck_lo = 2'b00;   // 2'b10 stuck low, 2'b11 stuck high
+  logic [1:0] stuck_hi = 2'b00;
+
+  real drop_mv [0:6];
+  real sense_mv;
+  int  selected;
+  logic lo_now, hi_now;
+
+  // rail drops
+  always @* begin
+    for (int k = 0; k < 6; k++)
+      drop_mv[k] = (en[k] && !pd) ? v_n_mv * ic_ratio[k] : 0.0;
+    drop_mv[6] = (den && !pd) ? v_n_mv * dtap_ratio : 0.0;
+  end
+
+  // sense node
+  // Two selected rails are shorted through their switches and read near
+  // their mean. With none selected the node floats, so the outputs are X.
+  always @* begin
+    sense_mv = 0.0;
+    selected = 0;
+    for (int k = 0; k < 7; k++)
+      if (sel[k]) begin
+        sense_mv += drop_mv[k];
+        selected++;
+      end
+    if (selected > 0)
+      sense_mv = sense_mv / selected;
+  end
+
+  // window comparator
+  always @* begin
+    if (!cen) begin
+      lo_now = 1'b0;
+      hi_now = 1'b0;
+    end else if (selected == 0 || pd) begin
+      lo_now = 1'bx;
+      hi_now = 1'bx;
+    end else begin
+      lo_now = sense_mv > lo_ratio * ladder_ratio * v_n_mv;
+      hi_now = sense_mv < hi_ratio * ladder_ratio * v_n_mv;
+    end
+  end
+
+  // The decision lags a step by the settling of the branch, the rail and the
+  // comparator. CEN falling clears the outputs at once, as the NOR does.
+  logic lo_late, hi_late;
+
+  always @(lo_now) lo_late <= #(t_decide_ns) lo_now;
+  always @(hi_now) hi_late <= #(t_decide_ns) hi_now;
+
+  assign inlo = stuck_lo[1] ? stuck_lo[0] : (cen & lo_late);
+  assign inhi = stuck_hi[1] ? stuck_hi[0] : (cen & hi_late);
+
+endmodule
