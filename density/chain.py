@@ -17,27 +17,17 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from density.kit import CORNERS, PDK_ROOT, SIGNOFF_CORNERS, SPICEINIT, corner_libs  # noqa: E402
 from nutmeas import noisecorr  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 OUT = ROOT / "build" / "chain"
 TOP = ROOT / "blocks" / "nutgbandamp.spice"
 NCORE = ROOT / "blocks" / "ncore.spice"
 NCORE_EXTRACTED = ROOT / "build" / "extracted" / "ncore.spice"
 GSTAGE = ROOT / "blocks" / "gstage.spice"
 
-CORNERS = {
-    "tt":        {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ",
-                  "temp": 27, "vdd": 1.2, "carea": 1.0},
-    "slow_cold": {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs",
-                  "temp": -20, "vdd": 1.08, "carea": 1.1},
-    "slow_hot":  {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs",
-                  "temp": 85, "vdd": 1.08, "carea": 1.1},
-    "fast_cold": {"process": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs",
-                  "temp": -20, "vdd": 1.32, "carea": 0.9},
-}
+# cmim area per um2 over nominal at each corner
+CAP_AREA = {"tt": 1.0, "slow_cold": 1.1, "slow_hot": 1.1, "fast_cold": 0.9}
 
 # 5 GHz steps keep the extraction short; the sparam bench checks every GHz
 FREQUENCIES = np.linspace(5e9, 300e9, 60)
@@ -181,12 +171,7 @@ def block_without_coupling_caps(path):
 def extraction_deck(corner, port):
     """Deck with the ports of one stage (1 to 6) or of the detector (0)."""
     settings = CORNERS[corner]
-    libs = "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}",
-    ])
+    libs = corner_libs(corner)
     ports = []
     for k in range(1, 7):
         base = " portnum 1 z0 50" if k == port else ""
@@ -413,7 +398,7 @@ def rail_impedance(stage, carea):
 
 def build(values, data, corner):
     settings = CORNERS[corner]
-    carea = settings["carea"]
+    carea = CAP_AREA[corner]
     chain = Cascade(settings["temp"] + 273.15)
     stages = data["stages"]
     caps = ["XCc1", "XCc2", "XCc3", "XCc", "XCc", "XCc"]
@@ -529,7 +514,7 @@ def hinge(value, limit):
 def cost(vector, data, weights):
     values = unpack(vector)
     total = 0.0
-    for corner in CORNERS:
+    for corner in SIGNOFF_CORNERS:
         # the bare noise stage is near K = 1 only at fast_cold
         result = figures(values, data[corner], corner, corner == "fast_cold")
         total += 30 * hinge(result["droop"], weights.get(f"droop_{corner}", weights["droop"]))
@@ -559,7 +544,7 @@ def report(values, data):
     loss_lines = ["| corner | " + " | ".join(f"net {k}" for k in range(7)) + " |",
                   "|" + "---|" * 8]
     results = {}
-    for corner in CORNERS:
+    for corner in SIGNOFF_CORNERS:
         r = figures(values, data[corner], corner)
         results[corner] = r
         lines.append(f"| {corner} | {r['s21_180']:.2f} | {r['droop']:.2f} "
@@ -598,7 +583,7 @@ def main():
     arguments = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
-    data = extract_all(list(CORNERS), arguments.schematic)
+    data = extract_all(list(SIGNOFF_CORNERS), arguments.schematic)
 
     values = read_values()
     if arguments.start:

@@ -15,30 +15,15 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from density.kit import CORNERS, PDK_ROOT, SIGNOFF_CORNERS, SPICEINIT, corner_libs  # noqa: E402
 from nutmeas import noisecorr, twoport  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 OUT = ROOT / "build" / "density"
 NETWORK_LOSS = ROOT / "build" / "chain" / "network_loss.csv"
 
 #-------------------------------------------------------------------------------
 # corners, geometries and points
 #-------------------------------------------------------------------------------
-CORNERS = {
-    "tt":        {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ",
-                  "temp": 27, "vdd": 1.2},
-    "tt_85":     {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ",
-                  "temp": 85, "vdd": 1.2},
-    "slow_cold": {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs",
-                  "temp": -20, "vdd": 1.08},
-    "slow_hot":  {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs",
-                  "temp": 85, "vdd": 1.08},
-    "fast_cold": {"process": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs",
-                  "temp": -20, "vdd": 1.32},
-}
-SIGNOFF_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
 # (instances, Nx), each instance a separate npn13G2
 GEOMETRIES = {
@@ -73,12 +58,7 @@ VCE_BELOW_SUPPLY = 0.07
 def build_deck(corner, geometry):
     instances, nx = GEOMETRIES[geometry]
     settings = CORNERS[corner]
-    libs = "\n".join([
-        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}",
-    ])
+    libs = corner_libs(corner)
     devices = "\n".join(
         f"XQ{k + 1:<6d} c     b      e      0  npn13G2 Nx={nx}"
         for k in range(instances))
