@@ -91,5 +91,67 @@ build/crossed/%.log: build/rtl/seq_cosim.vvp build/layout/ncore.gds crossed/cros
 	-$(SIGNOFF) sim crossed/crossed.toml $(word 1,$(subst ., ,$*)) \
 	  --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
 
+#-------------------------------------------------------------------------------
+# datasheet: plots, tables and Touchstone files
+#-------------------------------------------------------------------------------
+
+# Run without -j: runs of one bench must not overlap, and the tone sweep takes
+# two cores itself.
+DATASHEET_VALUES  ?= build/signoff/nutgbandamp/spec/values.csv
+DATASHEET_SIM     := build/datasheet/sim
+DATASHEET_CORNERS := tt slow_cold slow_hot fast_cold
+DATASHEET_NOISE   := tt slow_hot
+DATASHEET_RUNS    := $(foreach corner,$(DATASHEET_CORNERS),sparam_$(corner)) \
+                     $(foreach corner,$(DATASHEET_NOISE),noise_$(corner)) power_tt
+DATASHEET_OWN_VALUES = $(foreach run,$(DATASHEET_RUNS),$(DATASHEET_SIM)/$(run)/spec/values.csv)
+# EMFs behind 50 ohm for -45, -40, -35, -30 and -25 dBm available; 11.25 mV is
+# the tone bench's own
+DATASHEET_VTONE   := 0.0035566,0.0063246,0.01125,0.02,0.035566
+DATASHEET_INPUTS  := $(wildcard blocks/*.spice benches/*.sp benches/post_*.py nutmeas/*.py) \
+                     build/layout/ncore.gds $(CONFIG) signoff/nutgbandamp.limits.toml
+DATASHEET_PLOTS   := doc/datasheet_sparam.png doc/datasheet_noise.png doc/datasheet_detector.png
+DATASHEET_S2P     := $(foreach corner,$(DATASHEET_CORNERS),build/datasheet/nutgbandamp_$(corner).s2p)
+
+datasheet_bench  = $(firstword $(subst _, ,$(1)))
+datasheet_corner = $(patsubst $(call datasheet_bench,$(1))_%,%,$(1))
+
+.PHONY: datasheet
+
+datasheet: $(DATASHEET_PLOTS) $(DATASHEET_S2P) $(DATASHEET_SIM)/power_tt/command.txt
+	$(PYTHON) datasheet/tables.py --out doc/datasheet_tables.rst $(DATASHEET_VALUES)
+
+# A bench that misses a row still exits non-zero, so the run's own files are
+# checked instead, and the readers below refuse anything missing or garbled.
+$(DATASHEET_SIM)/%/command.txt: $(DATASHEET_INPUTS)
+	@mkdir -p $(DATASHEET_SIM)
+	-$(SIGNOFF) sim $(CONFIG) $(call datasheet_bench,$*) --corner $(call datasheet_corner,$*) \
+	  --samples 0 -j 1 --out $(DATASHEET_SIM)/$* > $(DATASHEET_SIM)/$*.log 2>&1
+	@grep -E "^(row |$(call datasheet_bench,$*) )" $(DATASHEET_SIM)/$*.log || true
+	@test -s $(DATASHEET_SIM)/$*/spec/values.csv || { tail -20 $(DATASHEET_SIM)/$*.log; exit 1; }
+	echo "signoff sim $(CONFIG) $(call datasheet_bench,$*) --corner $(call datasheet_corner,$*) --samples 0" > $@
+
+$(DATASHEET_SIM)/tone_sweep/command.txt: $(DATASHEET_INPUTS)
+	@mkdir -p $(DATASHEET_SIM)
+	-$(SIGNOFF) sim $(CONFIG) tone --corner tt --samples 0 --at vtone=$(DATASHEET_VTONE) \
+	  -j 2 --out $(DATASHEET_SIM)/tone_sweep > $(DATASHEET_SIM)/tone_sweep.log 2>&1
+	@grep -E "^(row |tone )" $(DATASHEET_SIM)/tone_sweep.log || true
+	@test -s $(DATASHEET_SIM)/tone_sweep/spec/values.csv || { tail -20 $(DATASHEET_SIM)/tone_sweep.log; exit 1; }
+	echo "signoff sim $(CONFIG) tone --corner tt --samples 0 --at vtone=$(DATASHEET_VTONE)" > $@
+
+doc/datasheet_sparam.png: $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET_SIM)/sparam_$(corner)/command.txt) datasheet/plots.py
+	$(PYTHON) datasheet/plots.py sparam --out $@ \
+	  $(foreach corner,$(DATASHEET_CORNERS),--run $(corner)=$(DATASHEET_SIM)/sparam_$(corner)/spec/sparam/$(corner))
+
+doc/datasheet_noise.png: $(foreach corner,$(DATASHEET_NOISE),$(DATASHEET_SIM)/noise_$(corner)/command.txt) datasheet/plots.py
+	$(PYTHON) datasheet/plots.py noise --out $@ \
+	  $(foreach corner,$(DATASHEET_NOISE),--run $(corner)=$(DATASHEET_SIM)/noise_$(corner)/spec/noise/$(corner))
+
+doc/datasheet_detector.png: $(DATASHEET_SIM)/tone_sweep/command.txt datasheet/plots.py
+	$(PYTHON) datasheet/plots.py detector $(DATASHEET_SIM)/tone_sweep/spec/values.csv \
+	  --amplitudes $(DATASHEET_VTONE) --out $@
+
+build/datasheet/nutgbandamp_%.s2p: $(DATASHEET_SIM)/sparam_%/command.txt datasheet/touchstone.py
+	$(PYTHON) datasheet/touchstone.py $(DATASHEET_SIM)/sparam_$* $* $@
+
 clean:
 	rm -rf build

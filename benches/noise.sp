@@ -37,5 +37,10 @@ set wr_vecnames
 noise v(rfout) vsrc lin 3 179e9 181e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* band sweep for the datasheet; nf_180_db is read from noise.dat alone
+noise v(rfout) vsrc lin 81 100e9 260e9
+setplot noise3
+wrdata noise_band.dat inoise_spectrum onoise_spectrum
 .endc
 .end

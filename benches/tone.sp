@@ -18,7 +18,9 @@ IREF_SINK iref   0      DC 50u
 * 11.25 mV EMF behind 50 ohm is -35 dBm available. The detector's slowest time
 * constant is at most 0.56 ns (slow_hot), so the tone runs 2.8 ns, five of
 * them, after a 0.8 ns quiet start.
-VSRC      src    0      dc 0 sin(0 11.25m 180e9 0.8n)
+* The datasheet's detector sweep moves the EMF with --at vtone=VOLTS.
+.param vtone = 11.25m
+VSRC      src    0      dc 0 sin(0 {vtone} 180e9 0.8n)
 RSRC      src    rfin   50
 RLOAD     rfout  0      50
 
