@@ -143,6 +143,7 @@ def plot_detector(points, out):
     top.grid(True, which="both", linewidth=0.4)
     top.legend(fontsize=8)
     bottom.plot(power, gain, "o-", linewidth=1.2)
+    bottom.set_ylim(np.floor(gain.min()) - 1, np.ceil(gain.max()) + 1)
     bottom.set_ylabel("tone gain (dB)")
     bottom.set_xlabel("available input power at 180 GHz (dBm)")
     bottom.grid(True, linewidth=0.4)

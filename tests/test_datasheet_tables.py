@@ -181,3 +181,26 @@ def test_command_line_writes_tables(tmp_path):
                              "--out", str(out), TRANSCRIBED], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "Table 4.1" in out.read_text()
+
+
+def test_whole_run_of_project(tmp_path):
+    """Every row of the macro's configuration at its corners, mismatch rows as samples."""
+    project = load_config(os.path.join(ROOT, "signoff", "nutgbandamp.toml"))
+    lines = []
+    for row in project.rows.values():
+        for corner in row.corners:
+            value = 5.0 if row.minimum is None else row.minimum + 1
+            if row.samples:
+                lines += [f"{row.name},{corner} sample {n},{value + n},{row.unit},schematic" for n in (3, 1, 2)]
+            else:
+                lines.append(f"{row.name},{corner},{value},{row.unit},schematic")
+    path = sim_folder(tmp_path / "build" / "signoff", "nutgbandamp", lines, command=None)
+    report = tmp_path / "build" / "signoff" / "nutgbandamp" / "report.json"
+    report.write_text(json.dumps({"name": "nutgbandamp", "verdict": "OPEN", "not_run": []}))
+
+    cells = table(project, {}, path)
+    assert cells[("bias_window", "tt")].value == 2.0
+    assert cells[("bias_window", "tt")].samples == 3
+    assert ("nf_180", "tt") not in cells
+    text = render(project, {}, cells, "python3 datasheet/tables.py case")
+    assert "signoff run signoff/nutgbandamp.toml, verdict SIGNOFF OPEN" in text
