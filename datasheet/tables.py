@@ -5,6 +5,7 @@
 import argparse
 import csv
 import fnmatch
+import hashlib
 import json
 import math
 import os
@@ -221,7 +222,24 @@ def run_command(path):
     command = f"signoff run signoff/{name}.toml, verdict SIGNOFF {verdict}"
     if not_run:
         command += f", checks not run: {', '.join(map(str, not_run))}"
+    changed = changed_inputs(data.get("inputs") or {})
+    if changed:
+        command += f", inputs changed since: {', '.join(changed)}"
     return command
+
+
+def changed_inputs(inputs, root=ROOT):
+    """Inputs of a run whose files now differ from the ones that it read."""
+    changed = []
+    for name, digest in sorted(inputs.items()):
+        path = os.path.join(root, name)
+        if not os.path.isfile(path):
+            changed.append(name)
+            continue
+        with open(path, "rb") as handle:
+            if hashlib.sha256(handle.read()).hexdigest() != digest:
+                changed.append(name)
+    return changed
 
 
 def netlist_source(path, netlist, bench):

@@ -69,12 +69,13 @@ Table 2.1. The control pins are CMOS levels between VSS and VCC.
    RFIN         RF in      50 ohm, DC return to VSS by a coil    RF input, 140 to 220 GHz
    RFOUT        RF out     50 ohm, AC-coupled                    RF output
    DET          out        0 V to about 0.5 V from VSS           detector output, rising with input power
-   IREF         in         50 uA sunk from the pin               bias reference; the pin sits 0.13 V (slow_cold) to 0.57 V
-                                                                 (fast_cold) above VSS, so the sink must comply down to 0.13 V
+   IREF         in         50 uA sunk from the pin, which sits   bias reference, whose sink must comply down to 0.13 V
+                           0.13 V (slow_cold) to 0.57 V
+                           (fast_cold) above VSS
    PD           in         CMOS, high active                     power-down of every stage, the detector and the test path
    EN1 to EN6   in         CMOS, high active                     stage enables
    DEN          in         CMOS, high active                     detector enable
-   SEL1 to      in         CMOS, one-hot                         sense mux select: SEL1 to SEL6 pick VCC1 to VCC6, SEL7 picks
+   SEL1 to      in         CMOS, one-hot                         sense mux select, SEL1 to SEL6 for VCC1 to VCC6 and SEL7 for
    SEL7                                                          the detector tap DTAP
    CEN          in         CMOS, high active                     comparator and threshold ladder enable
    INLO         out        CMOS, low while CEN is low            high when the sense drop lies above the low threshold
@@ -198,9 +199,8 @@ bias_window and bias_corners).
 
 In the self-test bench (``signoff sim signoff/nutgbandamp.toml selftest
 --corner CORNER``, schematic, Bias, detector and self-test path: design notes,
-section 7), TEST
-rises at 400 ns and DONE at 3.29 us with TCK at 25 MHz, and the latest
-comparator decision came 145 ns after its step began (gain stages at
+section 7), TEST rises at 400 ns and DONE at 3.29 us with TCK at 25 MHz. The
+latest comparator decision came 145 ns after its step began (gain stages at
 slow_cold), which left 175 ns before the synchroniser sampled it.
 
 
@@ -313,15 +313,15 @@ The variables in Table 5.2 can be set from a bench by hierarchical reference.
 
 .. table:: Table 5.2. Variables of the test states
 
-   ============  ========================================================
+   ============  =============================================================
    Variable      Effect
-   ============  ========================================================
+   ============  =============================================================
    ic_ratio[k]   current of stage k + 1 over its nominal (0 for a dead stage)
    dtap_ratio    detector tap drop over V_N
    ladder_ratio  ladder current over its nominal (0 for a missing ladder)
    stuck_lo      2'b10 holds INLO low, 2'b11 holds it high
    stuck_hi      2'b10 holds INHI low, 2'b11 holds it high
-   ============  ========================================================
+   ============  =============================================================
 
 To run the model with the sequencer, both are compiled with Icarus
 (``iverilog -g2012 model/teststate.sv model/nutgbandamp_model.sv rtl/seq.sv``
@@ -334,10 +334,10 @@ as a complex amplitude in real arithmetic. Each block is a two-port, its ABCD
 matrix and noise correlation matrix at 180 GHz, taken from a run of that block
 alone at the corner, and the model cascades them as the chain does, so that
 S21 and NF follow. The detector is its measured no-input DET, its conversion
-per unit of RFOUT power and its slowest time constant. The model bench runs
-the block runs, the model in Icarus and the whole chain's .ac at 180 GHz at the
-same corner, and its figure is the row model_s21 of Table 4.2, which stands on
-the pending list until the bench exists.
+per unit of RFOUT power and its slowest time constant. The model bench will
+run the block runs, the model in Icarus and the whole chain's .ac at 180 GHz
+at the same corner, and its figure is the row model_s21 of Table 4.2, which
+stands on the pending list until the bench exists.
 
 
 6. Layout
@@ -345,11 +345,12 @@ the pending list until the bench exists.
 
 The noise core ncore is the drawn part of the macro, placed by one Magic Tcl
 script from the kit's device cells (``make layout``). The cell is 250.0 um
-wide and 83.0 um tall (20,750 um2). Three slices of 80 um hold stages 1 to 3
+wide and 83.0 um tall, 20,750 um2 by the figure ncore.area_um2 of ``signoff
+run signoff/ncore.toml``. Three slices of 80 um hold stages 1 to 3
 side by side, stage 1 to the west, and each stage's amplifier and replica
 instances are interleaved common-centroid. The rest of the macro (gstage, det,
 irefdist, smux, wcmp and the lines and coils) is not drawn. The picture below
-shows the conductors only.
+is made by ``make doc/ncore_layout.png`` and shows the conductors only.
 
 .. figure:: ncore_layout.png
 

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_datasheet_tables.py  datasheet tables from sign-off values
 #-------------------------------------------------------------------------------
+import hashlib
 import json
 import os
 import subprocess
@@ -204,3 +205,14 @@ def test_whole_run_of_project(tmp_path):
     assert ("nf_180", "tt") not in cells
     text = render(project, {}, cells, "python3 datasheet/tables.py case")
     assert "signoff run signoff/nutgbandamp.toml, verdict SIGNOFF OPEN" in text
+
+
+def test_whole_run_names_changed_inputs(tmp_path, config):
+    path = sim_folder(tmp_path / "build" / "signoff", "amp", ["gain,tt,16.1,dB,schematic"], command=None)
+    report = tmp_path / "build" / "signoff" / "amp" / "report.json"
+    inputs = {"tests/cases/datasheet_config.toml": "0" * 64, "tests/cases/no_such_file": "0" * 64}
+    with open(PENDING, "rb") as handle:
+        inputs["tests/cases/datasheet_pending"] = hashlib.sha256(handle.read()).hexdigest()
+    report.write_text(json.dumps({"name": "amp", "verdict": "OPEN", "not_run": [], "inputs": inputs}))
+    run = read_values(path, config)[0].run
+    assert run.endswith("inputs changed since: tests/cases/datasheet_config.toml, tests/cases/no_such_file")
