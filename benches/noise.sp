@@ -38,7 +38,7 @@ noise v(rfout) vsrc lin 3 179e9 181e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 
-* band sweep for the datasheet; nf_180_db is read from noise.dat alone
+* Band sweep for the datasheet plot. nf_180_db reads noise.dat alone.
 noise v(rfout) vsrc lin 81 100e9 260e9
 setplot noise3
 wrdata noise_band.dat inoise_spectrum onoise_spectrum
