@@ -1,0 +1,286 @@
+#-------------------------------------------------------------------------------
+# model.py  model bench: block runs, Icarus model, whole chain
+#-------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nutmeas import MeasurementError, run_post  # noqa: E402
+from nutmeas.chainmodel import (block_line, detector_line, shunt_block, sp_ports,  # noqa: E402
+                                twoport_block)
+from nutmeas.detector import conversion_per_watt, settling, tone_amplitude  # noqa: E402
+from nutmeas.noiseparams import noise_factor_from_inoise  # noqa: E402
+from nutmeas.sparam import load_network  # noqa: E402
+from nutmeas.sweep import index_at  # noqa: E402
+from nutmeas.twoport import db20  # noqa: E402
+from nutmeas.wrdata import environment_number, need, read_table  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+TOP = ROOT / "blocks" / "nutgbandamp.spice"
+MODEL_SOURCES = [ROOT / "model" / "teststate.sv", ROOT / "model" / "nutgbandamp_model.sv",
+                 DECKS / "model_tb.sv"]
+FREQUENCY = 180e9
+TONE_START = 0.1e-9
+R_SOURCE = 50.0
+
+SIMULATORS = 2
+
+#-------------------------------------------------------------------------------
+# networks of the top level
+#-------------------------------------------------------------------------------
+# section title in the top level, then the nodes that the network must join
+NETWORKS = [
+    ("input network",      ["RFIN", "B1"]),
+    ("interstage 1 to 2",  ["C1", "B2", "VCC1"]),
+    ("interstage 2 to 3",  ["C2", "B3", "VCC2"]),
+    ("interstage 3 to 4",  ["C3", "B4", "VCC3"]),
+    ("interstage 4 to 5",  ["C4", "B5", "VCC4"]),
+    ("interstage 5 to 6",  ["C5", "B6", "VCC5"]),
+    ("output network",     ["C6", "RFOUT", "VCC6"]),
+]
+NETWORK_PORTS = ("RFIN B1 C1 B2 C2 B3 C3 B4 C4 B5 C5 B6 C6 RFOUT "
+                 "VCC1 VCC2 VCC3 VCC4 VCC5 VCC6 VSS")
+RULE = re.compile(r"^\*-{20,}\s*$")
+
+# network runs: name, input node and output node in network.sp
+NETWORK_RUNS = [("net_input", "rfin", "b1"), ("net_12", "c1", "b2"), ("net_23", "c2", "b3"),
+                ("net_34", "c3", "b4"), ("net_45", "c4", "b5"), ("net_56", "c5", "b6"),
+                ("net_output", "c6", "rfout")]
+
+# deck, the run's name and what it writes; the longest run first, so that it
+# overlaps the others
+RUNS = ([("det_tone", "det_tone", ["det_tone.dat"]),
+         ("ncore", "ncore", ["ncore.dat"]),
+         ("gstage", "gstage", ["gstage.dat"]),
+         ("det_sp", "det_sp", ["det_sp.dat"])]
+        + [("network", name, [f"{name}.dat"]) for name, _, _ in NETWORK_RUNS]
+        + [("chain_ac", "chain_ac", ["chain_sp1.dat", "chain_sp2.dat"]),
+           ("chain_noise", "chain_noise", ["chain_noise.dat"])])
+
+# block, run, ports of that run (input, output); the detector is a shunt at C6
+CHAIN = [
+    ("input",    "net_input",  (1, 2)),
+    ("stage1",   "ncore",      (1, 2)),
+    ("net12",    "net_12",     (1, 2)),
+    ("stage2",   "ncore",      (3, 4)),
+    ("net23",    "net_23",     (1, 2)),
+    ("stage3",   "ncore",      (5, 6)),
+    ("net34",    "net_34",     (1, 2)),
+    ("stage4",   "gstage",     (1, 2)),
+    ("net45",    "net_45",     (1, 2)),
+    ("stage5",   "gstage",     (3, 4)),
+    ("net56",    "net_56",     (1, 2)),
+    ("stage6",   "gstage",     (5, 6)),
+    ("detector", "det_sp",     (1,)),
+    ("output",   "net_output", (1, 2)),
+]
+
+
+def network_sections(text):
+    """Element lines under each ruled section title of the top level."""
+    lines = text.splitlines()
+    sections = {}
+    title = None
+    index = 0
+    while index < len(lines):
+        if (RULE.match(lines[index]) and index + 2 < len(lines)
+                and lines[index + 1].startswith("*") and RULE.match(lines[index + 2])):
+            title = lines[index + 1][1:].strip()
+            sections.setdefault(title, [])
+            index += 3
+            continue
+        line = lines[index].rstrip()
+        if line.startswith("+") and sections.get(title):
+            sections[title][-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*") and title is not None:
+            sections[title].append(line)
+        index += 1
+    return sections
+
+
+def network_subcircuit(text):
+    """The seven networks of the top level, line for line, as one subcircuit."""
+    sections = network_sections(text)
+    body = []
+    for title, nodes in NETWORKS:
+        lines = sections.get(title)
+        if not lines:
+            raise MeasurementError(f"{TOP}: no elements under the section '{title}'")
+        used = {token.upper() for line in lines for token in line.split()[1:]}
+        missing = [node for node in nodes if node not in used]
+        if missing:
+            raise MeasurementError(f"{TOP}: section '{title}' does not reach {', '.join(missing)}")
+        body += [f"* {title}"] + lines
+    return "\n".join([
+        "* networks of blocks/nutgbandamp.spice, copied line for line by benches/model.py",
+        f".subckt chain_networks {NETWORK_PORTS}", *body, ".ends chain_networks", ""])
+
+
+#-------------------------------------------------------------------------------
+# simulation runs
+#-------------------------------------------------------------------------------
+
+def write_deck(deck, name, folder, replacements):
+    text = (DECKS / f"{deck}.sp").read_text()
+    for token, value in replacements.items():
+        text = text.replace(token, value)
+    if "@" in text:
+        raise MeasurementError(f"{deck}.sp keeps a placeholder after substitution")
+    (folder / f"{name}.sp").write_text(text)
+
+
+def run_spice(folder, name, outputs):
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small",
+                   "singular matrix"):
+        if marker in text:
+            raise MeasurementError(f"{name}: ngspice reports '{marker}', see {name}.log")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise MeasurementError(f"{name}: wrote no {output}, see {name}.log")
+
+
+def run_all(folder):
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        jobs = [pool.submit(run_spice, folder, name, outputs) for _, name, outputs in RUNS]
+        for job in jobs:
+            job.result()
+
+
+#-------------------------------------------------------------------------------
+# model parameters
+#-------------------------------------------------------------------------------
+
+def detector_parameters(folder, admittance):
+    path = folder / "det_tone.dat"
+    columns = read_table(path, min_rows=3)
+    time = need(path, columns, "time", complex_valued=False)
+    tone = need(path, columns, "v(in)", complex_valued=False)
+    detector = need(path, columns, "v(det)", complex_valued=False)
+    quiet, rise, tau = settling(time, detector, FREQUENCY, TONE_START)
+    amplitude = tone_amplitude(time, tone, FREQUENCY, TONE_START)
+    conversion = conversion_per_watt(rise, amplitude, admittance)
+    return quiet, rise, tau, amplitude, conversion
+
+
+def write_parameters(folder):
+    lines = []
+    detector_admittance = None
+    for index, (name, run, ports) in enumerate(CHAIN):
+        y, cy = sp_ports(folder / f"{run}.dat", list(ports), FREQUENCY)
+        if len(ports) == 1:
+            detector_admittance = y[0, 0]
+            abcd, ca = shunt_block(y[0, 0], cy[0, 0])
+        else:
+            abcd, ca = twoport_block(y, cy)
+        lines.append(block_line(index, name, abcd, ca))
+    quiet, rise, tau, amplitude, conversion = detector_parameters(folder, detector_admittance)
+    lines.append(detector_line(quiet, conversion, tau * 1e9))
+    (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+    return {"det_alone_quiet_v": quiet, "det_alone_rise_mv": 1e3 * rise,
+            "det_alone_tone_mv": 1e3 * amplitude, "det_tau_ns": 1e9 * tau}
+
+
+#-------------------------------------------------------------------------------
+# model in Icarus
+#-------------------------------------------------------------------------------
+MODEL_FIGURES = ["model_s21_180_db", "model_nf_180_db", "model_det_node_mv",
+                 "model_det_quiet_v", "model_det_rise_mv"]
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_model(folder):
+    program = folder / "model.vvp"
+    program.unlink(missing_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program)]
+                              + [str(source) for source in MODEL_SOURCES],
+                              capture_output=True, text=True)
+    (folder / "model_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not program.is_file():
+        raise MeasurementError("iverilog failed on the model, see model_compile.log")
+
+    ran = subprocess.run(["vvp", "-n", str(program),
+                          f"+model_parameters={folder / 'model_parameters.txt'}"],
+                         cwd=folder, capture_output=True, text=True)
+    (folder / "model_run.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasurementError(f"the model run exited with {ran.returncode}, see model_run.log")
+
+    figures = {}
+    for line in ran.stdout.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"model_run.log: {line!r} is not a number") from None
+    if figures.get("model_parameters_read") != len(CHAIN) + 1:
+        raise MeasurementError("the model did not read every block and the detector")
+    for name in MODEL_FIGURES:
+        if name not in figures or not np.isfinite(figures[name]):
+            raise MeasurementError(f"the model printed no finite {name}, see model_run.log")
+    return {name: figures[name] for name in MODEL_FIGURES}
+
+
+#-------------------------------------------------------------------------------
+# whole chain
+#-------------------------------------------------------------------------------
+
+def chain_figures(folder):
+    network = load_network(str(folder / "chain_sp1.dat"), str(folder / "chain_sp2.dat"))
+    s21 = db20(network.s[index_at(network.f, FREQUENCY), 1, 0])
+
+    path = folder / "chain_noise.dat"
+    columns = read_table(path)
+    frequency = need(path, columns, "frequency", complex_valued=False)
+    inoise = need(path, columns, "inoise_spectrum", complex_valued=False)
+    factor = noise_factor_from_inoise(inoise[index_at(frequency, FREQUENCY)],
+                                      environment_number("SIGNOFF_TEMP"), R_SOURCE)
+    return {"chain_s21_180_db": float(s21), "chain_nf_180_db": float(10 * np.log10(factor))}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder.is_dir() and header and netlist):
+        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    (folder / "networks.spice").write_text(network_subcircuit(TOP.read_text()))
+    replacements = {"@HEADER@": header, "@NETLIST@": netlist,
+                    "@NETWORKS@": str(folder / "networks.spice")}
+    nodes = {name: (first, second) for name, first, second in NETWORK_RUNS}
+    for deck, name, _ in RUNS:
+        extra = {}
+        if name in nodes:
+            extra = {"@INPUT@": nodes[name][0], "@OUTPUT@": nodes[name][1], "@NAME@": name}
+        write_deck(deck, name, folder, {**replacements, **extra})
+    run_all(folder)
+
+    figures = write_parameters(folder)
+    figures.update(run_model(folder))
+    figures.update(chain_figures(folder))
+    figures["s21_error_db"] = abs(figures["model_s21_180_db"] - figures["chain_s21_180_db"])
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    run_post("model", main)
