@@ -146,9 +146,10 @@ def run_spice(folder, name, outputs):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small",
-                   "singular matrix"):
-        if marker in text:
+    # A singular matrix on the way to an operating point is routine under gmin
+    # stepping. The transient fallback is not, because it can settle elsewhere.
+    for marker in ("error", "simulation interrupted", "timestep too small", "transient op"):
+        if marker in text.lower():
             raise MeasurementError(f"{name}: ngspice reports '{marker}', see {name}.log")
     for output in outputs:
         if not (folder / output).is_file():
