@@ -1,6 +1,6 @@
 # RF chain: design notes
 
-The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm ports. Stages 1 to 3 (ncore) run at 4.0 mA and stages 4 to 6 (gstage, used three times) at 6.0 mA. Each stage is AC-coupled at its base through a cap_cmim, fed from its own replica mirror through one rppd unit, and draws its collector current through an rsil sense resistor into a decoupled local rail. Stagger-tuned lumped networks from blocks/passives.spice join the stages in the top level (blocks/nutgbandamp.spice), and the square-law detector hangs on the last collector. Every figure below comes from ngspice on the kit's models. Sections 1 and 2 are on the schematic; sections 3 to 6 are on the extracted ncore where they say so, with the other blocks as schematics. No figure is from the model.
+The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm ports. Stages 1 to 3 (ncore) run at 4.0 mA and stages 4 to 6 (gstage, used three times) at 6.0 mA. Each stage is AC-coupled at its base through a cap_cmim, fed from its own replica mirror through one rppd unit, and draws its collector current through an rsil sense resistor into a decoupled local rail. Stagger-tuned lumped networks from blocks/passives.spice join the stages in the top level (blocks/nutgbandamp.spice), and the square-law detector hangs on the last collector. Every figure below comes from ngspice on the kit's models. Sections 1 and 2 are on the schematic; sections 3 to 6 are on the extracted ncore where they say so, with the other blocks as schematics. Only section 8 holds figures from the model, and it marks them.
 
 
 ## 1. Current-density sweep
@@ -269,3 +269,52 @@ The bias, power and selftest benches were run with the present mirrors and the d
 | mos_fs_hot | 0.95 | 1.01 | 32.3 % | 37.3 mW | not run | 9.60 dB | 2.00 dB | -10.18 dB | 1.148 | 12.03 dB | -135.5 dB |
 
 The stage columns give the least stage current over nominal of each group, and bias_corners the least window margin of the seven self-test states. The mirrors fail where the resistor and bipolar corners cross. A replica at 1/m density drops about 0.1 V (gain stage) across its rhigh and rsil, which follow the resistor corner, while the stage's own emitter resistance follows the hbt corner, so with hbt bcs against res wcs every stage runs 1.47 to 1.64 times its nominal current and the window rejects it, and with hbt wcs against res bcs they run at 0.74 to 0.78. The first cut's mirrors, with less degeneration, ran at 1.09 and 1.31 and at 0.94 and 0.81 at the same two crossings (the same bench on the first cut), but held the gain stages at only 0.77 of nominal at the locked slow_cold corner. The case stays listed in `signoff/pending` as crossed_res_hbt. S21 at 180 GHz falls under 10 dB at three crossings: hbt_slow_res_fast (-2.81 dB, the slow_hot limit of the device with the stages at three quarters of their current), hbt_slow_res_slow_cap_fast (9.93 dB) and mos_fs_hot (9.60 dB, typical bipolars at 85 C and 1.08 V), and the droop reaches 3.53 dB at hbt_fast_res_slow. These are outside the locked corners, which are the specification's, and are recorded here rather than gated.
+
+## 8. Model
+
+The real-number model (model/nutgbandamp_model.sv) holds the chain at 180 GHz as fourteen two-ports in chain order: the input network, the six stages, the five interstage networks, the detector as a shunt admittance at C6 and the output network. Each block is its ABCD matrix and the correlation matrix of its input-referred noise voltage and current, at the block's own temperature, both taken at the corner from a run of that block alone. The signal is a complex amplitude held as two reals. The self-test states come from model/teststate.sv, which the model instantiates.
+
+### 8.1 Parameters
+
+The model bench (`[[bench]] model`, a command bench running benches/model.py) simulates every block at the corner through the header and cell netlist that signoff gives it, so ncore is its extracted layout and gstage, det and irefdist are their schematics. Every block run has its own deck in benches/model/. The table lists the runs.
+
+| run | block and ports | bias and loads |
+|---|---|---|
+| ncore | stages 1 to 3 with their emitter returns, base plate and collector of each as six ports of one `sp` | irefdist branches 1 to 3 from a 50 uA IREF sink; each collector fed through its own network of the top level behind a 1 H choke, so it sits at its DC voltage in the chain |
+| gstage | three gstage instances (stages 4 to 6) with their emitter returns, six ports | irefdist branches 4 to 6; collectors fed as in ncore, so stage 6 differs from stages 4 and 5 by its collector coil |
+| det_sp | det input (IN) as one port | irefdist detector branch, DEN high, 100 fF on DET as in the chain's benches |
+| det_tone | det alone, a 10 mV tone at 180 GHz from 1 ohm on IN from 0.1 to 2.5 ns in 0.2 ps steps | as det_sp |
+| net_input to net_output | each network of blocks/nutgbandamp.spice as a two-port, one run each | the rails VCC1 to VCC6 on AC ground |
+| chain_ac | the whole macro, each port driven in turn, 179 to 181 GHz | as in the sparam bench |
+| chain_noise | the whole macro, .noise from 50 ohm into 50 ohm | as in the noise bench |
+
+Every `sp` run starts with `op` and writes Y and the short-circuit noise correlation Cy at 180 GHz in one pass (`sp lin 1 180e9 180e9 1`). The networks are copied line for line from their sections of the top level into one subcircuit, which the bench writes into its run folder, so a change in the top level reaches the model. Off branches of irefdist are held by 1 Mohm. nutmeas.chainmodel turns each stage's Y and Cy into its ABCD matrix and chain correlation, and the detector's input admittance and noise current into a shunt block. nutmeas.detector fits one exponential to the second half of the det_tone run in windows of 18 cycles, which gives the settled rise and the slowest time constant, and divides the rise by the power that the detector's input admittance takes at that tone. The bench writes the table model_parameters.txt in its run folder, and the model reads it at time 0 from `+model_parameters=FILE`. A table that cannot be read in full stops the model. Without the plusarg every block is a noiseless thru, which is what the sequencer's testbench uses.
+
+### 8.2 Cascade and figures
+
+The model multiplies the ABCD matrices in chain order and refers each block's noise to the input through the product of the blocks before it, N = N + T C_k T^H, then T = T A_k. S21 between 50 ohm ports is 2 / (A + B/50 + 50 C + D). The noise factor is 1 + (c_vv + 50^2 c_ii + 100 Re c_vi) / (4 k T0 50) with T0 = 290 K and ngspice's own Boltzmann constant, 1.38064852e-23 J/K. The detector's node C6 is found from the source EMF (11.25 mV for -35 dBm available from 50 ohm) with the detector and output network into 50 ohm as its load. The rise is the detector's conversion times the power that its shunt block takes there. DET follows its target with the fitted time constant, and the testbench (benches/model/model_tb.sv) reads it 2.8 ns after the tone starts, as long as the tone bench's tone lasts. The model gives the tone to the detector only while every stage is enabled and PD is low, and holds DET at VSS while the detector is off.
+
+### 8.3 Results
+
+The table gives the model's figures beside the whole chain's from the same run of `signoff sim signoff/nutgbandamp.toml model --corner CORNER --samples 0`. Figures marked model come from the Icarus run of the model with parameters from block runs of the extracted ncore and the other blocks as schematics. Figures marked chain come from the whole macro in ngspice, extracted ncore with the other blocks as schematics. The detector's own figures come from det alone on its schematic.
+
+| figure | source | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| S21 at 180 GHz | model | 16.80 dB | 10.80 dB | 0.71 dB | 32.46 dB |
+| S21 at 180 GHz | chain | 16.06 dB | 10.11 dB | 0.01 dB | 31.61 dB |
+| s21_error_db, at most 1.5 dB | model against chain | 0.74 dB | 0.70 dB | 0.70 dB | 0.86 dB |
+| NF at 180 GHz, referred to 290 K | model | 9.38 dB | 10.37 dB | 15.58 dB | 6.34 dB |
+| NF at 180 GHz, a .noise estimate | chain | 9.52 dB | 10.61 dB | 16.11 dB | 6.38 dB |
+| C6 amplitude for -35 dBm | model | 43.5 mV | 21.9 mV | 6.85 mV | 263.7 mV |
+| detector rise for -35 dBm | model | 124.4 mV | 32.6 mV | 1.81 mV | 6970 mV |
+| detector rise for 10 mV on IN | det alone | 6.49 mV | 6.74 mV | 3.82 mV | 9.91 mV |
+| quiescent DET | det alone | 0.275 V | 0.182 V | 0.232 V | 0.317 V |
+| slowest time constant | det alone | 0.46 ns | 0.51 ns | 0.52 ns | 0.41 ns |
+
+The model reads 0.70 to 0.86 dB above the chain at every corner and its noise figure 0.04 to 0.53 dB below. The blocks are cascaded with their rails on AC ground and without the coupling that the stages share through their rails and the extracted core, and the offset was not traced further. The detector's conversion is a small-signal square law taken at 10 mV on IN. At slow_hot, where C6 swings 6.9 mV, the model gives 1.81 mV against 1.38 mV from the tone bench (section 5). At tt and fast_cold C6 swings 44 mV and 264 mV, far beyond the square law, and the model's rise (124 mV and 6.97 V) is no estimate of the detector there. The tone bench gives 92.3 mV and 817 mV at those corners.
+
+The bench took 52.5 s of wall time at tt, 49.5 s at slow_cold, 53.5 s at slow_hot and 58.4 s at fast_cold with two ngspice processes on a shared machine. The det_tone transient takes most of it.
+
+### 8.4 Planted fault
+
+The planted fault fault_circuit_model draws the gain stage's coupling cap 2.0 um square instead of 20.0 um, a dropped digit. The row s21_180_reach catches it: `signoff sim signoff/nutgbandamp.toml sparam --corner tt --samples 0` in a patched copy gives S21(180) of -19.18 dB against 16.06 dB. The model follows, because its gain-stage two-ports come from the same block. In the same copy the model bench at tt gives a model S21 of -18.29 dB, a chain S21 of -19.18 dB (s21_error_db 0.90 dB) and a model detector rise of 0.039 mV.

@@ -100,3 +100,16 @@ The specification's row det_rise stays unmet at slow_hot, where the chain gives 
 3. A resonated input. A 60 pH series coil that resonates the junctions raised the detector's own rise 3.6 times for a 10 mV tone at slow_hot, but its input fell to about 43 ohm and took most of the power at C6, so S21 fell by 3.6 dB at every corner and the rise at slow_hot in the cascade went only from 1.2 to 2.0 mV (extracted core).
 
 A rise of 10 mV at slow_hot needs about 11 mV at C6, S21(180) near +4 dB there, which the droop row does not leave with these stages (RF design notes, section 6).
+
+## 7. Model and its bench
+
+Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model --corner CORNER --samples 0`, or from its decks run alone in a scratch folder, on the extracted ncore with the other blocks as schematics. None is a figure of the model.
+
+| failure | cause | fix |
+|---|---|---|
+| The network run did not finish in 12 minutes at tt. | ngspice's `sp` slows steeply with the number of ports: the seven networks as fourteen ports of one run took 0.7 s with 8 ports, 4 s with 9 and over 20 s with 10. | Each network has a run of its own with two ports, under 1 s each. The stage runs keep six ports. |
+| The whole-chain decks stopped with "unknown subckt smux". | The bench's cell list named only the RF blocks, so the cell netlist held no smux or wcmp. | The bench lists smux and wcmp as well. |
+| The bench refused the detector run at slow_hot. | It failed on any "singular matrix" in the log, and ngspice prints one before gmin stepping finds the operating point. | The bench fails on errors, a stopped run, "timestep too small" and the transient fallback of the operating point, not on gmin stepping. |
+| One exponential over the whole detector settling gave a time constant of 0.65 ns and a residue of 2 % of the rise at tt, against 0.46 ns read from the log-slope of the tail. | The fold adds a faster pole, so the rise starts slowly and then follows the slowest pole. | The fit takes the second half of the tone only, 0.46 ns and a residue of 0.002 % of the rise, and it agrees within 0.2 % of the rise with a run 0.6 ns longer. |
+| The detector run took 67 s at tt with 3 ns of tone. | 15,500 points of 0.2 ps. | The tone lasts 2.4 ns, five time constants at tt, and the tail fit gives the settled rise, about 50 s. |
+| Icarus Verilog 13 refused the model's first draft. | It takes neither a replicated assignment pattern nor the assignment of a whole real array. | The defaults and copies are loops over the elements. |
