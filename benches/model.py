@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from nutmeas import MeasurementError, run_post  # noqa: E402
 from nutmeas.chainmodel import (block_line, detector_line, shunt_block, sp_ports,  # noqa: E402
-                                twoport_block)
+                                terminate_last_port, twoport_block)
 from nutmeas.detector import conversion_per_watt, settling, tone_amplitude  # noqa: E402
 from nutmeas.noiseparams import noise_factor_from_inoise  # noqa: E402
 from nutmeas.sparam import load_network  # noqa: E402
@@ -50,37 +50,42 @@ NETWORK_PORTS = ("RFIN B1 C1 B2 C2 B3 C3 B4 C4 B5 C5 B6 C6 RFOUT "
                  "VCC1 VCC2 VCC3 VCC4 VCC5 VCC6 VSS")
 RULE = re.compile(r"^\*-{20,}\s*$")
 
-# network runs: name, input node and output node in network.sp
-NETWORK_RUNS = [("net_input", "rfin", "b1"), ("net_12", "c1", "b2"), ("net_23", "c2", "b3"),
-                ("net_34", "c3", "b4"), ("net_45", "c4", "b5"), ("net_56", "c5", "b6"),
-                ("net_output", "c6", "rfout")]
+# network runs: name, input node, output node and rail (1 to 6, none for the
+# input network, whose coils return to VSS)
+NETWORK_RUNS = [("net_input", "rfin", "b1", None), ("net_12", "c1", "b2", 1),
+                ("net_23", "c2", "b3", 2), ("net_34", "c3", "b4", 3), ("net_45", "c4", "b5", 4),
+                ("net_56", "c5", "b6", 5), ("net_output", "c6", "rfout", 6)]
 
 # deck, the run's name and what it writes; the longest run first, so that it
 # overlaps the others
 RUNS = ([("det_tone", "det_tone", ["det_tone.dat"]),
          ("ncore", "ncore", ["ncore.dat"]),
          ("gstage", "gstage", ["gstage.dat"]),
+         ("ncore_rail", "ncore_rail", ["ncore_rail.dat"]),
+         ("gstage_rail", "gstage_rail", ["gstage_rail.dat"]),
          ("det_sp", "det_sp", ["det_sp.dat"])]
-        + [("network", name, [f"{name}.dat"]) for name, _, _ in NETWORK_RUNS]
+        + [("network", name, [f"{name}.dat"]) for name, _, _, _ in NETWORK_RUNS]
         + [("chain_ac", "chain_ac", ["chain_sp1.dat", "chain_sp2.dat"]),
            ("chain_noise", "chain_noise", ["chain_noise.dat"])])
 
-# block, run, ports of that run (input, output); the detector is a shunt at C6
+# block, run, ports of that run (input, output, and the rail where the
+# network has one), and the run and port of the rail's stage block; the
+# detector is a shunt at C6
 CHAIN = [
-    ("input",    "net_input",  (1, 2)),
-    ("stage1",   "ncore",      (1, 2)),
-    ("net12",    "net_12",     (1, 2)),
-    ("stage2",   "ncore",      (3, 4)),
-    ("net23",    "net_23",     (1, 2)),
-    ("stage3",   "ncore",      (5, 6)),
-    ("net34",    "net_34",     (1, 2)),
-    ("stage4",   "gstage",     (1, 2)),
-    ("net45",    "net_45",     (1, 2)),
-    ("stage5",   "gstage",     (3, 4)),
-    ("net56",    "net_56",     (1, 2)),
-    ("stage6",   "gstage",     (5, 6)),
-    ("detector", "det_sp",     (1,)),
-    ("output",   "net_output", (1, 2)),
+    ("input",    "net_input",  (1, 2),    None),
+    ("stage1",   "ncore",      (1, 2),    None),
+    ("net12",    "net_12",     (1, 2, 3), ("ncore_rail", 1)),
+    ("stage2",   "ncore",      (3, 4),    None),
+    ("net23",    "net_23",     (1, 2, 3), ("ncore_rail", 2)),
+    ("stage3",   "ncore",      (5, 6),    None),
+    ("net34",    "net_34",     (1, 2, 3), ("ncore_rail", 3)),
+    ("stage4",   "gstage",     (1, 2),    None),
+    ("net45",    "net_45",     (1, 2, 3), ("gstage_rail", 1)),
+    ("stage5",   "gstage",     (3, 4),    None),
+    ("net56",    "net_56",     (1, 2, 3), ("gstage_rail", 2)),
+    ("stage6",   "gstage",     (5, 6),    None),
+    ("detector", "det_sp",     (1,),      None),
+    ("output",   "net_output", (1, 2, 3), ("gstage_rail", 3)),
 ]
 
 
@@ -137,6 +142,19 @@ def write_deck(deck, name, folder, replacements):
     (folder / f"{name}.sp").write_text(text)
 
 
+def network_replacements(name, first, second, rail):
+    """Ports and rails of one network's run of network.sp."""
+    ports = [1, 2] if rail is None else [1, 2, 3]
+    vectors = [f"{kind}_{i}_{j}" for kind in ("Y", "Cy") for i in ports for j in ports]
+    rails = ["0"] * 6
+    port = "* no rail: the input network returns to VSS"
+    if rail is not None:
+        rails[rail - 1] = f"vcc{rail}"
+        port = f"VP3       vcc{rail}   0    dc 0 ac 0 portnum 3 z0 50"
+    return {"@INPUT@": first, "@OUTPUT@": second, "@NAME@": name, "@RAILS@": " ".join(rails),
+            "@RAILPORT@": port, "@VECTORS@": " ".join(vectors)}
+
+
 def run_spice(folder, name, outputs):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
@@ -182,8 +200,12 @@ def detector_parameters(folder, admittance):
 def write_parameters(folder):
     lines = []
     detector_admittance = None
-    for index, (name, run, ports) in enumerate(CHAIN):
+    for index, (name, run, ports, rail) in enumerate(CHAIN):
         y, cy = sp_ports(folder / f"{run}.dat", list(ports), FREQUENCY)
+        if rail is not None:
+            rail_run, rail_port = rail
+            y_rail, cy_rail = sp_ports(folder / f"{rail_run}.dat", [rail_port], FREQUENCY)
+            y, cy = terminate_last_port(y, cy, y_rail[0, 0], cy_rail[0, 0])
         if len(ports) == 1:
             detector_admittance = y[0, 0]
             abcd, ca = shunt_block(y[0, 0], cy[0, 0])
@@ -265,11 +287,9 @@ def main():
     (folder / "networks.spice").write_text(network_subcircuit(TOP.read_text()))
     replacements = {"@HEADER@": header, "@NETLIST@": netlist,
                     "@NETWORKS@": str(folder / "networks.spice")}
-    nodes = {name: (first, second) for name, first, second in NETWORK_RUNS}
+    networks = {run[0]: run for run in NETWORK_RUNS}
     for deck, name, _ in RUNS:
-        extra = {}
-        if name in nodes:
-            extra = {"@INPUT@": nodes[name][0], "@OUTPUT@": nodes[name][1], "@NAME@": name}
+        extra = network_replacements(*networks[name]) if name in networks else {}
         write_deck(deck, name, folder, {**replacements, **extra})
     run_all(folder)
 

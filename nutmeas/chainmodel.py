@@ -57,6 +57,32 @@ def twoport_block(y, cy):
     return noisecorr.chain_from_y(y), noisecorr.chain_correlation(y, cy)
 
 
+def terminate_last_port(y, cy, y_load, cy_load):
+    """Y and Cy of an n-port whose last port is closed by a one-port.
+
+    The one-port's noise current adds to the last port's, and the port's node
+    is then eliminated: Y' = Yaa - Yab Yba / (Ybb + YL), and the noise
+    currents of the other ports take -Yab / (Ybb + YL) of the last one's.
+    """
+    y = np.asarray(y, dtype=complex)
+    cy = np.asarray(cy, dtype=complex)
+    if y.ndim != 2 or y.shape[0] != y.shape[1] or y.shape[0] < 2 or cy.shape != y.shape:
+        raise MeasurementError(f"Y {y.shape} and Cy {cy.shape} are not one square n-port")
+    require_finite("terminate_last_port", y, cy, y_load, cy_load)
+    y_load = complex(y_load)
+    cy_load = complex(cy_load)
+    if y_load.real < 0 or cy_load.real < 0 or abs(cy_load.imag) > HERMITIAN_TOLERANCE * abs(cy_load):
+        raise MeasurementError(f"the load {y_load:.4g} S with noise {cy_load:.4g} is not passive")
+    closed = y[-1, -1] + y_load
+    if closed == 0:
+        raise MeasurementError("the closed port has no admittance to ground")
+    transfer = np.hstack([np.eye(y.shape[0] - 1), -y[:-1, -1:] / closed])
+    noise = cy.copy()
+    noise[-1, -1] += cy_load.real
+    reduced = y[:-1, :-1] - np.outer(y[:-1, -1], y[-1, :-1]) / closed
+    return reduced, transfer @ noise @ transfer.conj().T
+
+
 def shunt_block(y, cy):
     """A one-port of admittance y across the line, with its noise current cy."""
     require_finite("shunt_block", y, cy)

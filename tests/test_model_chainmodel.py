@@ -8,7 +8,7 @@ import pytest
 
 from nutmeas import MeasurementError
 from nutmeas.chainmodel import (block_line, detector_line, shunt_block, sp_ports,
-                                twoport_block)
+                                terminate_last_port, twoport_block)
 from nutmeas.noisecorr import BOLTZMANN_NGSPICE, T0
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model")
@@ -41,6 +41,38 @@ def test_l_section_in_both_port_orders():
     # from a 50 ohm source at 290 K: F = 1 + 20/50 + 5 mS (50 + 20)^2 / 50
     excess = ca[0, 0].real + 2500 * ca[1, 1].real + 100 * ca[0, 1].real
     assert 1 + excess / (4 * KT0 * 50) == pytest.approx(1 + 0.4 + 5e-3 * 70 ** 2 / 50, rel=1e-6)
+
+
+def test_rail_closed_by_a_resistor():
+    """Two 10 ohm arms meet at port 3, which 50 ohm at 290 K closes.
+
+    By hand Y11 = 0.1 - 0.01 / 0.22 and Y12 = -0.01 / 0.22, and a passive
+    network at one temperature keeps Cy = 2kT (Y + Y^H).
+    """
+    g = 0.1
+    y = np.array([[g, 0, -g], [0, g, -g], [-g, -g, 2 * g]], dtype=complex)
+    reduced, noise = terminate_last_port(y, 2 * KT0 * (y + y.conj().T), 0.02, 4 * KT0 * 0.02)
+    assert reduced == pytest.approx(np.array([[g - 0.01 / 0.22, -0.01 / 0.22],
+                                              [-0.01 / 0.22, g - 0.01 / 0.22]]), rel=1e-12)
+    assert noise == pytest.approx(2 * KT0 * (reduced + reduced.conj().T), rel=1e-9)
+
+
+def test_rail_load_noise_counts():
+    """A noiseless load leaves only the arms' noise, so Cy falls below 2kT (Y + Y^H)."""
+    g = 0.1
+    y = np.array([[g, 0, -g], [0, g, -g], [-g, -g, 2 * g]], dtype=complex)
+    reduced, noise = terminate_last_port(y, 2 * KT0 * (y + y.conj().T), 0.02, 0.0)
+    assert noise[0, 0].real < 0.99 * 4 * KT0 * reduced[0, 0].real
+
+
+def test_active_rail_load_refused():
+    with pytest.raises(MeasurementError, match="not passive"):
+        terminate_last_port(np.eye(2), np.eye(2), -0.01, 0.0)
+
+
+def test_rail_of_a_one_port_refused():
+    with pytest.raises(MeasurementError):
+        terminate_last_port(np.eye(1), np.eye(1), 0.01, 0.0)
 
 
 def test_shunt_block():
