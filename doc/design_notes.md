@@ -282,13 +282,14 @@ The model bench (`[[bench]] model`, a command bench running benches/model.py) si
 |---|---|---|
 | ncore | stages 1 to 3 with their emitter returns, base plate and collector of each as six ports of one `sp` | irefdist branches 1 to 3 from a 50 uA IREF sink; each collector fed through its own network of the top level behind a 1 H choke, so it sits at its DC voltage in the chain |
 | gstage | three gstage instances (stages 4 to 6) with their emitter returns, six ports | irefdist branches 4 to 6; collectors fed as in ncore, so stage 6 differs from stages 4 and 5 by its collector coil |
+| ncore_rail, gstage_rail | the local rails VCC1 to VCC6 as three ports of each block, behind 1 F | biased as above, collectors fed from their rails through 1 H, bases and collectors on 50 ohm |
 | det_sp | det input (IN) as one port | irefdist detector branch, DEN high, 100 fF on DET as in the chain's benches |
 | det_tone | det alone, a 10 mV tone at 180 GHz from 1 ohm on IN from 0.1 to 2.5 ns in 0.2 ps steps | as det_sp |
-| net_input to net_output | each network of blocks/nutgbandamp.spice as a two-port, one run each | the rails VCC1 to VCC6 on AC ground |
+| net_input to net_output | each network of blocks/nutgbandamp.spice alone, its input, output and rail as three ports (the input network has no rail) | the other rails on VSS |
 | chain_ac | the whole macro, each port driven in turn, 179 to 181 GHz | as in the sparam bench |
 | chain_noise | the whole macro, .noise from 50 ohm into 50 ohm | as in the noise bench |
 
-Every `sp` run starts with `op` and writes Y and the short-circuit noise correlation Cy at 180 GHz in one pass (`sp lin 1 180e9 180e9 1`). The networks are copied line for line from their sections of the top level into one subcircuit, which the bench writes into its run folder, so a change in the top level reaches the model. Off branches of irefdist are held by 1 Mohm. nutmeas.chainmodel turns each stage's Y and Cy into its ABCD matrix and chain correlation, and the detector's input admittance and noise current into a shunt block. nutmeas.detector fits one exponential to the second half of the det_tone run in windows of 18 cycles, which gives the settled rise and the slowest time constant, and divides the rise by the power that the detector's input admittance takes at that tone. The bench writes the table model_parameters.txt in its run folder, and the model reads it at time 0 from `+model_parameters=FILE`. A table that cannot be read in full stops the model. Without the plusarg every block is a noiseless thru, which is what the sequencer's testbench uses.
+Every `sp` run starts with `op` and writes Y and the short-circuit noise correlation Cy at 180 GHz in one pass (`sp lin 1 180e9 180e9 1`). The networks are copied line for line from their sections of the top level into one subcircuit, which the bench writes into its run folder, so a change in the top level reaches the model. Off branches of irefdist are held by 1 Mohm. Each network's collector and base coils return to the rail of the stage before it, so nutmeas.chainmodel closes the network's rail port with that rail's admittance and noise current from the stage block's rail run, and turns the remaining two-port into its ABCD matrix and chain correlation. The stages are converted the same way, and the detector's input admittance and noise current become a shunt block. nutmeas.detector fits one exponential to the second half of the det_tone run in windows of 18 cycles, which gives the settled rise and the slowest time constant, and divides the rise by the power that the detector's input admittance takes at that tone. The bench writes the table model_parameters.txt in its run folder, and the model reads it at time 0 from `+model_parameters=FILE`. A table that cannot be read in full stops the model. Without the plusarg every block is a noiseless thru, which is what the sequencer's testbench uses.
 
 ### 8.2 Cascade and figures
 
@@ -300,21 +301,21 @@ The table gives the model's figures beside the whole chain's from the same run o
 
 | figure | source | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| S21 at 180 GHz | model | 16.80 dB | 10.80 dB | 0.71 dB | 32.46 dB |
+| S21 at 180 GHz | model | 16.12 dB | 10.17 dB | 0.08 dB | 31.66 dB |
 | S21 at 180 GHz | chain | 16.06 dB | 10.11 dB | 0.01 dB | 31.61 dB |
-| s21_error_db, at most 1.5 dB | model against chain | 0.74 dB | 0.70 dB | 0.70 dB | 0.86 dB |
-| NF at 180 GHz, referred to 290 K | model | 9.38 dB | 10.37 dB | 15.58 dB | 6.34 dB |
+| s21_error_db, at most 1.5 dB | model against chain | 0.058 dB | 0.060 dB | 0.067 dB | 0.057 dB |
+| NF at 180 GHz, referred to 290 K | model | 9.48 dB | 10.54 dB | 15.91 dB | 6.36 dB |
 | NF at 180 GHz, a .noise estimate | chain | 9.52 dB | 10.61 dB | 16.11 dB | 6.38 dB |
-| C6 amplitude for -35 dBm | model | 43.5 mV | 21.9 mV | 6.85 mV | 263.7 mV |
-| detector rise for -35 dBm | model | 124.4 mV | 32.6 mV | 1.81 mV | 6970 mV |
+| C6 amplitude for -35 dBm | model | 40.3 mV | 20.3 mV | 6.37 mV | 240.4 mV |
+| detector rise for -35 dBm | model | 106.4 mV | 28.1 mV | 1.57 mV | 5797 mV |
 | detector rise for 10 mV on IN | det alone | 6.49 mV | 6.74 mV | 3.82 mV | 9.91 mV |
 | quiescent DET | det alone | 0.275 V | 0.182 V | 0.232 V | 0.317 V |
 | slowest time constant | det alone | 0.46 ns | 0.51 ns | 0.52 ns | 0.41 ns |
 
-The model reads 0.70 to 0.86 dB above the chain at every corner and its noise figure 0.04 to 0.53 dB below. The blocks are cascaded with their rails on AC ground and without the coupling that the stages share through their rails and the extracted core, and the offset was not traced further. The detector's conversion is a small-signal square law taken at 10 mV on IN. At slow_hot, where C6 swings 6.9 mV, the model gives 1.81 mV against 1.38 mV from the tone bench (section 5). At tt and fast_cold C6 swings 44 mV and 264 mV, far beyond the square law, and the model's rise (124 mV and 6.97 V) is no estimate of the detector there. The tone bench gives 92.3 mV and 817 mV at those corners.
+The model's S21 lies 0.06 to 0.07 dB above the chain's at every corner and its noise figure 0.02 to 0.20 dB below. The detector's conversion is a small-signal square law taken at 10 mV on IN. At slow_hot, where C6 swings 6.4 mV, the model gives 1.57 mV against 1.38 mV from the tone bench (section 5). The tone bench's 0.2 ps steps read low, by 9 % of the rise in the first cut (section 5). At tt and fast_cold C6 swings 40 mV and 240 mV, far beyond the square law, and the model's rise (106 mV and 5.8 V) is no estimate of the detector there. The tone bench gives 92.3 mV and 817 mV at those corners.
 
-The bench took 52.5 s of wall time at tt, 49.5 s at slow_cold, 53.5 s at slow_hot and 58.4 s at fast_cold with two ngspice processes on a shared machine. The det_tone transient takes most of it.
+The bench took 55.2 s of wall time at tt, 54.4 s at slow_cold, 56.3 s at slow_hot and 52.2 s at fast_cold with two ngspice processes on a shared machine. The det_tone transient takes most of it.
 
 ### 8.4 Planted fault
 
-The planted fault fault_circuit_model draws the gain stage's coupling cap 2.0 um square instead of 20.0 um, a dropped digit. The row s21_180_reach catches it: `signoff sim signoff/nutgbandamp.toml sparam --corner tt --samples 0` in a patched copy gives S21(180) of -19.18 dB against 16.06 dB. The model follows, because its gain-stage two-ports come from the same block. In the same copy the model bench at tt gives a model S21 of -18.29 dB, a chain S21 of -19.18 dB (s21_error_db 0.90 dB) and a model detector rise of 0.039 mV.
+The planted fault fault_circuit_model draws the gain stage's coupling cap 2.0 um square instead of 20.0 um, a dropped digit. The row s21_180_reach catches it: `signoff sim signoff/nutgbandamp.toml sparam --corner tt --samples 0` in a patched copy gives S21(180) of -19.18 dB against 16.06 dB. The model follows, because its gain-stage two-ports come from the same block. In the same copy the model bench at tt gives a model S21 of -19.05 dB, a chain S21 of -19.18 dB (s21_error_db 0.13 dB) and a model detector rise of 0.032 mV.
