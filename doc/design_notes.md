@@ -312,7 +312,7 @@ The table gives the model's figures beside the whole chain's from the same run o
 | quiescent DET | det alone | 0.275 V | 0.182 V | 0.232 V | 0.317 V |
 | slowest time constant | det alone | 0.46 ns | 0.51 ns | 0.52 ns | 0.41 ns |
 
-The model's S21 lies 0.06 to 0.07 dB above the chain's at every corner and its noise figure 0.02 to 0.20 dB below. The detector's conversion is a small-signal square law taken at 10 mV on IN. At slow_hot, where C6 swings 6.4 mV, the model gives 1.57 mV against 1.38 mV from the tone bench (section 5). The tone bench's 0.2 ps steps read low, by 9 % of the rise in the first cut (section 5). At tt and fast_cold C6 swings 40 mV and 240 mV, far beyond the square law, and the model's rise (106 mV and 5.8 V) is no estimate of the detector there. The tone bench gives 92.3 mV and 817 mV at those corners.
+The model's S21 lies 0.06 to 0.07 dB above the chain's at every corner and its noise figure 0.02 to 0.20 dB below. The detector's conversion is a small-signal square law taken at 10 mV on IN. At slow_hot, where C6 swings 6.4 mV, the model gives 1.57 mV against 1.38 mV from the tone bench (section 5). At tt and fast_cold C6 swings 40 mV and 240 mV, far beyond the square law, and the model's rise (106 mV and 5.8 V) is no estimate of the detector there. The tone bench gives 92.3 mV and 817 mV at those corners.
 
 The bench took 55.2 s of wall time at tt, 54.4 s at slow_cold, 56.3 s at slow_hot and 52.2 s at fast_cold with two ngspice processes on a shared machine. The det_tone transient takes most of it.
 
