@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# model.py  model bench: block runs, Icarus model, whole chain
+# model.py  block runs, Icarus model and whole chain at 180 GHz
 #-------------------------------------------------------------------------------
 import os
 import re
