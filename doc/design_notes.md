@@ -280,8 +280,8 @@ The model bench (`[[bench]] model`, a command bench running benches/model.py) si
 
 | run | block and ports | bias and loads |
 |---|---|---|
-| ncore | stages 1 to 3 with their emitter returns, base plate and collector of each as six ports of one `sp` | irefdist branches 1 to 3 from a 50 uA IREF sink; each collector fed through its own network of the top level behind a 1 H choke, so it sits at its DC voltage in the chain |
-| gstage | three gstage instances (stages 4 to 6) with their emitter returns, six ports | irefdist branches 4 to 6; collectors fed as in ncore, so stage 6 differs from stages 4 and 5 by its collector coil |
+| ncore | stages 1 to 3 with their emitter returns, base plate and collector of each as six ports of one `sp` | irefdist branches 1 to 3 from a 50 uA IREF sink, and each collector fed through its own network of the top level behind a 1 H choke, so it sits at its DC voltage in the chain |
+| gstage | three gstage instances (stages 4 to 6) with their emitter returns, six ports | irefdist branches 4 to 6 and collectors fed as in ncore, so stage 6 differs from stages 4 and 5 by its collector coil |
 | ncore_rail, gstage_rail | the local rails VCC1 to VCC6 as three ports of each block, behind 1 F | biased as above, collectors fed from their rails through 1 H, bases and collectors on 50 ohm |
 | det_sp | det input (IN) as one port | irefdist detector branch, DEN high, 100 fF on DET as in the chain's benches |
 | det_tone | det alone, a 10 mV tone at 180 GHz from 1 ohm on IN from 0.1 to 2.5 ns in 0.2 ps steps | as det_sp |
@@ -289,7 +289,7 @@ The model bench (`[[bench]] model`, a command bench running benches/model.py) si
 | chain_ac | the whole macro, each port driven in turn, 179 to 181 GHz | as in the sparam bench |
 | chain_noise | the whole macro, .noise from 50 ohm into 50 ohm | as in the noise bench |
 
-Every `sp` run starts with `op` and writes Y and the short-circuit noise correlation Cy at 180 GHz in one pass (`sp lin 1 180e9 180e9 1`). The networks are copied line for line from their sections of the top level into one subcircuit, which the bench writes into its run folder, so a change in the top level reaches the model. Off branches of irefdist are held by 1 Mohm. Each network's collector and base coils return to the rail of the stage before it, so nutmeas.chainmodel closes the network's rail port with that rail's admittance and noise current from the stage block's rail run, and turns the remaining two-port into its ABCD matrix and chain correlation. The stages are converted the same way, and the detector's input admittance and noise current become a shunt block. nutmeas.detector fits one exponential to the second half of the det_tone run in windows of 18 cycles, which gives the settled rise and the slowest time constant, and divides the rise by the power that the detector's input admittance takes at that tone. The bench writes the table model_parameters.txt in its run folder, and the model reads it at time 0 from `+model_parameters=FILE`. A table that cannot be read in full stops the model. Without the plusarg every block is a noiseless thru, which is what the sequencer's testbench uses.
+Every `sp` run starts with `op` and writes Y and the short-circuit noise correlation Cy at 180 GHz in one pass (`sp lin 1 180e9 180e9 1`). The networks are copied line for line from their sections of the top level into one subcircuit, which the bench writes into its run folder, so a change in the top level reaches the model. Off branches of irefdist are held by 1 Mohm. Each network's collector and base coils return to the rail of the stage before it, so nutmeas.chainmodel closes the network's rail port with that rail's admittance and noise current from the stage block's rail run, and turns the remaining two-port into its ABCD matrix and chain correlation. The stages are converted the same way, and the detector's input admittance and noise current become a shunt block. nutmeas.detector fits one exponential to the second half of the det_tone run in windows of 18 cycles, which gives the settled rise and the slowest time constant, and divides the rise by the power that the detector's input admittance takes at that tone. The bench writes the table model_parameters.txt in its run folder, and the model reads it at time 0 from `+model_parameters=FILE`. A table that cannot be read in full stops the model. Without the plusarg every block is a noiseless thru, so a testbench that connects only the self-test ports runs without a table.
 
 ### 8.2 Cascade and figures
 
