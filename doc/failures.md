@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`. Not every row names which of the two. No figure here is from a model, and only the rows that say so (section 3) and section 4 are from the extracted core.
+Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`. Not every row names which of the two. No figure here is from a model except the marked ones of section 7, and only the rows that say so (section 3) and section 4 are from the extracted core.
 
 ## 1. Bias distribution and self-test path
 
@@ -103,7 +103,7 @@ A rise of 10 mV at slow_hot needs about 11 mV at C6, S21(180) near +4 dB there, 
 
 ## 7. Model and its bench
 
-Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model --corner CORNER --samples 0`, or from its decks run alone in a scratch folder, on the extracted ncore with the other blocks as schematics. None is a figure of the model.
+Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model --corner CORNER --samples 0`, or from its decks run alone in a scratch folder, on the extracted ncore with the other blocks as schematics. Figures of the model are marked as such.
 
 | failure | cause | fix |
 |---|---|---|
@@ -112,5 +112,5 @@ Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model
 | The bench refused the detector run at slow_hot. | It failed on any "singular matrix" in the log, and ngspice prints one before gmin stepping finds the operating point. | The bench fails on errors, a stopped run, "timestep too small" and the transient fallback of the operating point, not on gmin stepping. |
 | One exponential over the whole detector settling gave a time constant of 0.65 ns and a residue of 2 % of the rise at tt, against 0.46 ns read from the log-slope of the tail. | The fold adds a faster pole, so the rise starts slowly and then follows the slowest pole. | The fit takes the second half of the tone only, 0.46 ns and a residue of 0.002 % of the rise, and it agrees within 0.2 % of the rise with a run 0.6 ns longer. |
 | The detector run took 67 s at tt with 3 ns of tone. | 15,500 points of 0.2 ps. | The tone lasts 2.4 ns, five time constants at tt, and the tail fit gives the settled rise, about 50 s. |
-| The model's S21 read 0.70 to 0.86 dB above the chain's at the four corners, and its NF 0.04 to 0.53 dB below. | Each network ran with its rail on AC ground, while in the chain the rail sits on its stage's 1.36 pF decoupling and sense resistors, an impedance that both coils of the network share. A scratch cascade at tt with each rail closed by those elements gave 16.12 dB against the chain's 16.06 dB. | Each network's rail is its third port, closed by the rail admittance from a run of its stage block, now 0.06 to 0.07 dB. |
+| The model's S21 (model) read 0.70 to 0.86 dB above the chain's at the four corners, and its NF (model) 0.04 to 0.53 dB below. | Each network ran with its rail on AC ground, while in the chain the rail sits on its stage's 1.36 pF decoupling and sense resistors, an impedance that both coils of the network share. A scratch cascade of the same block runs at tt, with each rail closed by those elements, gave 16.12 dB (model arithmetic in Python) against the chain's 16.06 dB. | Each network's rail is its third port, closed by the rail admittance from a run of its stage block, now 0.06 to 0.07 dB. |
 | Icarus Verilog 13 refused the model's first draft. | It takes neither a replicated assignment pattern nor the assignment of a whole real array. | The defaults and copies are loops over the elements. |
