@@ -119,22 +119,22 @@ CDONE done   0  1p
 set num_threads=1
 save flag1 flag2 flag3 flag4 flag5 flag6 flag7 done vdd tck inlo inhi
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7
-tran 1n 3.45u
+tran 1n 4.01u
 
 * flags after DONE
 let missing = 0
 let vfin = -999
-meas tran vfin find v(vdd) at=3.4u
+meas tran vfin find v(vdd) at=3.96u
 let half = 0.5*vfin
 let done_v = -999
-meas tran done_v find v(done) at=3.4u
+meas tran done_v find v(done) at=3.96u
 if done_v eq -999
   let missing = missing + 1
 end
 let passes = 0
 foreach k 1 2 3 4 5 6 7
   let flag_v = -999
-  meas tran flag_v find v(flag$k) at=3.4u
+  meas tran flag_v find v(flag$k) at=3.96u
   if flag_v eq -999
     let missing = missing + 1
   end
@@ -171,6 +171,31 @@ foreach k 1 2 3 4 5 6 7
     echo step_ns_$k = $&step_ns
     echo decision_ns_$k = $&dec_ns
     echo latch_slack_ns_$k = $&slack_ns
+    if slack_ns lt least_slack
+      let least_slack = slack_ns
+    end
+  end
+end
+
+* Zero-drop check after step 7: VCC1 is selected with every stage off, so
+* INLO must fall before the first synchroniser flop samples it.
+let t_zero = -999
+meas tran t_zero when v(sel7)=$&half fall=1
+let t_end = -999
+meas tran t_end when v(done)=$&half rise=1
+if t_zero eq -999 or t_end eq -999
+  let missing = missing + 1
+else
+  let t_sample = t_end - 80.5n
+  let t_fall = -999
+  meas tran t_fall when v(inlo)=$&half fall=1 from=$&t_zero to=$&t_sample
+  if t_fall eq -999
+    let missing = missing + 1
+  else
+    let dec_ns = 1e9*(t_fall - t_zero)
+    let slack_ns = 1e9*(t_sample - t_fall)
+    echo zero_decision_ns = $&dec_ns
+    echo zero_latch_slack_ns = $&slack_ns
     if slack_ns lt least_slack
       let least_slack = slack_ns
     end

@@ -27,6 +27,11 @@ module nutgbandamp_teststate (
   logic [1:0] stuck_lo = 2'b00;   // 2'b10 stuck low, 2'b11 stuck high
   logic [1:0] stuck_hi = 2'b00;
 
+  // A stuck decision sits ahead of the output gating, so CEN low still
+  // forces that output low, unlike a stuck output pin.
+  logic [1:0] stuck_lo_decision = 2'b00;
+  logic [1:0] stuck_hi_decision = 2'b00;
+
   real drop_mv [0:6];
   real sense_mv;
   int  selected;
@@ -66,6 +71,10 @@ module nutgbandamp_teststate (
       lo_now = sense_mv > lo_ratio * ladder_ratio * v_n_mv;
       hi_now = sense_mv < hi_ratio * ladder_ratio * v_n_mv;
     end
+    if (cen && stuck_lo_decision[1])
+      lo_now = stuck_lo_decision[0];
+    if (cen && stuck_hi_decision[1])
+      hi_now = stuck_hi_decision[0];
   end
 
   // The decision lags a step by the settling of the branch, the rail and the

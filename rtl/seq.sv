@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module seq #(
-  parameter int SETTLE = 10
+  parameter int SETTLE = 10,
+  parameter int QUIET  = 4
 ) (
   input  logic       tck,
   input  logic       trst_n,
@@ -30,9 +31,19 @@ module seq #(
     FINISHED = 2'd2
   } state_t;
 
+  // Step 0 reads both outputs with CEN low, where the gating forces them low,
+  // and step 8 reads them with every stage off and VCC1 selected, where the
+  // drop is zero, so INLO must be low and INHI high. Either check failing
+  // clears every flag, because a stuck output would otherwise give false
+  // passes. VCC1 is read last because stage 1 has been off since step 2.
+  localparam logic [3:0] CHECK_OFF  = 4'd0;
+  localparam logic [3:0] DETECTOR   = 4'd7;
+  localparam logic [3:0] CHECK_ZERO = 4'd8;
+
   state_t     state;
-  logic [2:0] step;
+  logic [3:0] step;
   logic [3:0] count;
+  logic       outputs_quiet;
   logic [1:0] test_sync;
   logic [1:0] pd_sync;
   logic [1:0] lo_sync;
@@ -56,56 +67,70 @@ module seq #(
     end
   end
 
-  wire start = test_sync[1] & ~test_last;
-  wire abort = ~test_sync[1] | pd_sync[1];
-  wire pass  = lo_sync[1] & hi_sync[1];
+  wire start     = test_sync[1] & ~test_last;
+  wire abort     = ~test_sync[1] | pd_sync[1];
+  wire pass      = lo_sync[1] & hi_sync[1];
+  wire both_low  = ~lo_sync[1] & ~hi_sync[1];
+  wire zero_read = ~lo_sync[1] & hi_sync[1];
+  wire last      = (step == CHECK_OFF) ? (count == 4'(QUIET - 1))
+                                       : (count == 4'(SETTLE - 1));
 
   // step control
   always_ff @(posedge tck or negedge trst_n) begin
     if (!trst_n) begin
-      state <= NORMAL;
-      step  <= 3'd0;
-      count <= 4'd0;
-      flag  <= 7'd0;
-      done  <= 1'b0;
+      state         <= NORMAL;
+      step          <= CHECK_OFF;
+      count         <= 4'd0;
+      outputs_quiet <= 1'b0;
+      flag          <= 7'd0;
+      done          <= 1'b0;
     end else if (state == RUN) begin
       if (abort) begin
         state <= NORMAL;
         flag  <= 7'd0;
         done  <= 1'b0;
-      end else if (count == 4'(SETTLE - 1)) begin
-        flag[step] <= pass;
-        count      <= 4'd0;
-        if (step == 3'd6) begin
+      end else if (last) begin
+        count <= 4'd0;
+        step  <= step + 4'd1;
+        if (step == CHECK_OFF)
+          outputs_quiet <= both_low;
+        else if (step == CHECK_ZERO) begin
           state <= FINISHED;
           done  <= 1'b1;
-        end else begin
-          step <= step + 3'd1;
-        end
+          if (!(outputs_quiet && zero_read))
+            flag <= 7'd0;
+        end else
+          flag[step - 4'd1] <= pass & outputs_quiet;
       end else begin
         count <= count + 4'd1;
       end
     end else if (start) begin
-      state <= RUN;
-      step  <= 3'd0;
-      count <= 4'd0;
-      flag  <= 7'd0;
-      done  <= 1'b0;
+      state         <= RUN;
+      step          <= CHECK_OFF;
+      count         <= 4'd0;
+      outputs_quiet <= 1'b0;
+      flag          <= 7'd0;
+      done          <= 1'b0;
     end
   end
 
   // block controls
   always_comb begin
-    if (state == RUN) begin
-      en  = (step < 3'd6) ? 6'(1 << step) : 6'd0;
-      den = (step == 3'd6);
-      sel = 7'(1 << step);
+    en  = 6'h3f;
+    den = 1'b1;
+    sel = 7'd0;
+    cen = 1'b0;
+    if (state == RUN && step != CHECK_OFF) begin
       cen = 1'b1;
-    end else begin
-      en  = 6'h3f;
-      den = 1'b1;
-      sel = 7'd0;
-      cen = 1'b0;
+      if (step == CHECK_ZERO) begin
+        en  = 6'd0;
+        den = 1'b0;
+        sel = 7'd1;
+      end else begin
+        en  = (step < DETECTOR) ? 6'(1 << (step - 4'd1)) : 6'd0;
+        den = (step == DETECTOR);
+        sel = 7'(1 << (step - 4'd1));
+      end
     end
   end
 
