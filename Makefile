@@ -8,7 +8,7 @@ CONFIG  := signoff/nutgbandamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all build layout tone test pytest signoff density networks crossed clean
+.PHONY: all build layout tone test pytest signoff seq_flow density networks crossed clean
 
 #-------------------------------------------------------------------------------
 # main job at tt
@@ -60,6 +60,10 @@ signoff: build layout
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# stock OpenROAD flow of the sequencer, in build/seq_flow
+seq_flow:
+	flow/seq_flow.sh
 
 #-------------------------------------------------------------------------------
 # design sweeps outside CI

@@ -100,3 +100,15 @@ The specification's row det_rise stays unmet at slow_hot, where the chain gives 
 3. A resonated input. A 60 pH series coil that resonates the junctions raised the detector's own rise 3.6 times for a 10 mV tone at slow_hot, but its input fell to about 43 ohm and took most of the power at C6, so S21 fell by 3.6 dB at every corner and the rise at slow_hot in the cascade went only from 1.2 to 2.0 mV (extracted core).
 
 A rise of 10 mV at slow_hot needs about 11 mV at C6, S21(180) near +4 dB there, which the droop row does not leave with these stages (RF design notes, section 6).
+
+## 7. Sequencer coverage and flow
+
+Every row comes from the Icarus benches on the model or from the flow on the routed sequencer, as named.
+
+| failure | cause | fix |
+|---|---|---|
+| An INLO or INHI output stuck high gave all seven flags and DONE (seq_bench on the first sequencer, failures = 2). | A flag needed both outputs high, and no step read them in a state whose answer was known. | Step 0 reads both outputs with CEN low, where the gating forces them low, and a high output there keeps every flag clear. |
+| An INLO decision stuck high behind intact gating gave a clean pass (seq_decision, after step 0 was added). | CEN low forces a stuck decision's output low as well, so step 0 cannot see it. | Step 8 reads VCC1 with every stage off, where INLO must be low and INHI high, and clears every flag otherwise. |
+| An INHI decision stuck high behind intact gating still gives a clean pass (seq_decision, failures = 1). | Only a sense drop above the high threshold shows it, and CEN switches the ladder and the comparators together while every rail carries only its own current. | None in the sequencer. An analog change is needed (a ladder enable apart from CEN, or a test current into SNS), and the row stands pending. |
+| The flow's KLayout DRC reported 15 markers on the routed sequencer (first run of flow/seq_flow.sh). | Every marker was a global density or 800 um window coverage rule, which applies to a filled chip and not to a 128 um block. | The DRC runs again with densityRules=false, and the density markers are printed apart. |
+| The first flow script found no antenna count in drt_antennas.log. | The router writes that report only with violations in it. | The count is read from the router's log (ANT-0001 and ANT-0002). |
