@@ -53,11 +53,10 @@ module seq_tb;
   // or the wrong current.
   always @(negedge tck) begin
     if (trst_n && cen === 1'b1) begin
-      if ($countones(sel) > 1 || $countones(en) + den > 1) begin
+      if ($countones(sel) != 1 || $countones(en) + den > 1) begin
         protocol++;
         $display("protocol: sel %b en %b den %b at %0t ns", sel, en, den, $time);
-      end else if ($countones(sel) == 1 && $countones(en) + den == 1
-                   && sel !== {den, en}) begin
+      end else if ($countones(en) + den == 1 && sel !== {den, en}) begin
         protocol++;
         $display("protocol: sel %b reads another block than en %b den %b at %0t ns",
                  sel, en, den, $time);

@@ -31,7 +31,7 @@ Each step holds its controls for a fixed count of TCK cycles and latches its res
 
 Step 0 relies on the output gating of the comparator, which forces both outputs low while CEN is low, so a high output there is stuck. Four cycles cover the synchroniser, because CEN has been low since the run began. Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
 
-A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 84 cycles of steps, about 3.45 us at 25 MHz and 87 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 3.851 us, against 3.291 us before steps 0 and 8 were added. The sequencer holds 29 flip-flops and 246 cells after the flow (section 5).
+A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 84 cycles of steps, about 3.45 us at 25 MHz and 87 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 3.851 us, against 3.291 us before steps 0 and 8 were added. The sequencer holds 29 flip-flops among 276 cells after the flow (section 5).
 
 ## 2. Bench around the model
 
@@ -98,7 +98,7 @@ The table lists the settings.
 | TCK period | 40 ns (25 MHz), 0.25 ns uncertainty |
 | derate | 0.95 early, 1.05 late (set_timing_derate) |
 | input and output delay | 20 % of the period, sg13g2_buf_1 drive, 20 fF load |
-| HOLD_SLACK_MARGIN | 0.1 ns |
+| HOLD_SLACK_MARGIN | 0.25 ns |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.60 |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um |
 | MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
@@ -108,7 +108,7 @@ The table lists the settings.
 
 The inputs are timed against TCK although TEST, PD, INLO and INHI pass through synchronisers and TRST_N is asynchronous. The deck's density rules (global density and coverage per 800 um window) apply to a whole chip after its fill. The script therefore runs the KLayout DRC twice, as installed and with densityRules=false, counts the second and prints the difference as density_markers.
 
-The table lists the figures of the routed sequencer (`signoff sim signoff/nutgbandamp.toml seq_flow`, 186 s of wall time).
+The table lists the figures of the routed sequencer (`signoff sim signoff/nutgbandamp.toml seq_flow`, 200 s of wall time).
 
 | figure | value |
 |---|---|
@@ -118,13 +118,13 @@ The table lists the figures of the routed sequencer (`signoff sim signoff/nutgba
 | density markers (chip-level rules on a 128 um block) | 15 |
 | max slew, capacitance and fanout violations | 0 |
 | violations | 0 |
-| worst setup slack (slow corner) | 29.194 ns |
-| worst hold slack (fast corner) | 0.088 ns |
-| worst_slack_ns | 0.088 ns |
-| cells, of which flip-flops | 246, 29 |
-| cell area, die area | 3,707 um2, 16,483 um2 |
+| worst setup slack (slow corner) | 28.931 ns |
+| worst hold slack (fast corner) | 0.250 ns |
+| worst_slack_ns | 0.250 ns |
+| cells, of which flip-flops and repair buffers | 276, 29, 107 |
+| cell area, die area | 4,197 um2, 16,483 um2 |
 
-The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF gave 29.19 ns setup and 0.58 ns hold at the slow corner, and 30.72 ns setup and 0.09 ns hold at the fast corner. The least hold slack is on a synchroniser and step register at the fast corner.
+The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF gave 28.93 ns setup and 0.97 ns hold at the slow corner, and 30.62 ns setup and 0.25 ns hold at the fast corner. The least hold slack is at a flag register's input at the fast corner. With a hold margin of 0.1 ns the same flow left 0.088 ns, so the margin was raised to 0.25 ns.
 
 ## 6. Self-test of the whole macro
 
