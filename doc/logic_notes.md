@@ -85,7 +85,7 @@ The reset test (tb/seq_reset_tb.sv) drives rtl/seq.sv alone. It checks every out
 
 ## 5. Flow
 
-flow/seq_flow.sh runs the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/seq.sv in its own folder, $SIGNOFF_DIR/seq_flow or build/seq_flow, with at most two threads. It runs `make all` and the flow's KLayout DRC, and then flow/seq_figures.py reads the flow's own reports. The flow's `make lvs` fails as installed, so the script leaves it out and the routed sequencer has no LVS. A missing report, an unparsed line or a failed step stops the script with an error.
+flow/seq_flow.sh runs the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/seq.sv in its own folder, $SIGNOFF_DIR/seq_flow or build/seq_flow, with at most two threads. It runs `make all` and the flow's KLayout DRC, and then flow/seq_figures.py reads the flow's own reports. The flow's `make lvs` fails as installed, so the script leaves it out and the routed sequencer has no LVS. A missing report, an unparsed line or a failed step stops the script with an error. The reader's short tests (tests/test_seq_figures.py) feed it reports with known counts, setup and hold misses in both orders, and missing or garbled files.
 
 The table lists the settings.
 
