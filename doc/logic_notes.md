@@ -31,6 +31,19 @@ Each step holds its controls for a fixed count of TCK cycles and latches its res
 
 Step 0 relies on the output gating of the comparator, which forces both outputs low while CEN is low, so a high output there is stuck. Four cycles cover the synchroniser, because CEN has been low since the run began. Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
 
+The table lists the registers, all cleared by TRST_N.
+
+| register | bits | content |
+|---|---|---|
+| state | 2 | NORMAL, RUN or FINISHED |
+| step | 4 | step 0 to 8 |
+| count | 4 | TCK cycles within the step |
+| outputs_quiet | 1 | result of step 0 |
+| test_sync, pd_sync, lo_sync, hi_sync | 2 each | two-flop synchronisers |
+| test_last | 1 | synchronised TEST one cycle earlier, for the edge detector |
+| flag | 7 | pass flags |
+| done | 1 | run finished |
+
 A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 84 cycles of steps, about 3.45 us at 25 MHz and 87 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 3.851 us, against 3.291 us before steps 0 and 8 were added. The sequencer holds 29 flip-flops among 276 cells after the flow (section 5).
 
 ## 2. Bench around the model
