@@ -141,17 +141,17 @@ The slack figures are the flow's finish metrics (6_report.json), which take the 
 
 ## 6. Self-test of the whole macro
 
-Steps 0 and 8 lengthen the self-test deck, which now runs to 4.01 us and reads the flags at 3.96 us. It prints the decision time of the step 8 read, the fall of INLO after the select moves from DTAP to VCC1, and its slack to the sampling edge. The table lists the run at tt (`signoff sim signoff/nutgbandamp.toml selftest --corner tt`, schematic blocks with the extracted ncore).
+Steps 0 and 8 lengthen the self-test deck, which now runs to 4.01 us and reads the flags at 3.96 us. It prints the decision time of the step 8 read, the fall of INLO after the select moves from DTAP to VCC1, and its slack to the sampling edge. The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore).
 
-| figure | value |
-|---|---|
-| flags_pass | 7 |
-| latest decision, steps 1 to 7 | 57.9 ns |
-| step 8 decision | 16.5 ns |
-| least latch slack | 261.6 ns |
-| run time | 8.9 min |
+| figure | tt | slow_cold |
+|---|---|---|
+| flags_pass | 7 | 7 |
+| latest decision, steps 1 to 7 | 57.9 ns | 145.0 ns |
+| step 8 decision | 16.5 ns | 18.0 ns |
+| least latch slack | 261.6 ns | 174.5 ns |
+| run time | 8.9 min | 9.1 min |
 
-The other three corners were not run after the change.
+Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run after the change.
 
 ## 7. Planted fault
 
