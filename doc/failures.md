@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`. Not every row names which of the two. No figure here is from a model except the marked ones of section 7, and only the rows that say so (section 3) and section 4 are from the extracted core.
+Each entry names the failure as it was met, its cause and the fix. Every figure is from the schematic at tt unless stated, taken either from scratch decks of one block or from `signoff sim signoff/nutgbandamp.toml BENCH --corner tt`. Not every row names which of the two. Figures from the model are marked as such (section 7), section 8 is from the Icarus benches on the model and the flow on the routed sequencer, and only the rows that say so (section 3) and section 4 are from the extracted core.
 
 ## 1. Bias distribution and self-test path
 
@@ -114,3 +114,15 @@ Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model
 | The detector run took 67 s at tt with 3 ns of tone. | 15,500 points of 0.2 ps. | The tone lasts 2.4 ns, five time constants at tt, and the tail fit gives the settled rise, about 50 s. |
 | The model's S21 (model) read 0.70 to 0.86 dB above the chain's at the four corners, and its NF (model) 0.04 to 0.53 dB below. | Each network ran with its rail on AC ground, while in the chain the rail sits on its stage's 1.36 pF decoupling and sense resistors, an impedance that both coils of the network share. A scratch cascade of the same block runs at tt, with each rail closed by those elements, gave 16.12 dB (model arithmetic in Python) against the chain's 16.06 dB. | Each network's rail is its third port, closed by the rail admittance from a run of its stage block, now 0.06 to 0.07 dB. |
 | Icarus Verilog 13 refused the model's first draft. | It takes neither a replicated assignment pattern nor the assignment of a whole real array. | The defaults and copies are loops over the elements. |
+
+## 8. Sequencer coverage and flow
+
+Every row comes from the Icarus benches on the model or from the flow on the routed sequencer, as named.
+
+| failure | cause | fix |
+|---|---|---|
+| An INLO or INHI output stuck high gave all seven flags and DONE (seq_bench on the first sequencer, failures = 2). | A flag needed both outputs high, and no step read them in a state whose answer was known. | Step 0 reads both outputs with CEN low, where the gating forces them low, and a high output there keeps every flag clear. |
+| An INLO decision stuck high behind intact gating gave a clean pass (seq_decision, after step 0 was added). | CEN low forces a stuck decision's output low as well, so step 0 cannot see it. | Step 8 reads VCC1 with every stage off, where INLO must be low and INHI high, and clears every flag otherwise. |
+| An INHI decision stuck high behind intact gating still gives a clean pass (seq_decision, failures = 1). | Only a sense drop above the high threshold shows it, and CEN switches the ladder and the comparators together while every rail carries only its own current. | None in the sequencer. An analog change is needed (a ladder enable apart from CEN, or a test current into SNS), and the row stands pending. |
+| The flow's KLayout DRC reported 15 markers on the routed sequencer (first run of flow/seq_flow.sh). | Every marker was a global density or 800 um window coverage rule, which applies to a filled chip and not to a 128 um block. | The DRC runs again with densityRules=false, and the density markers are printed apart. |
+| The first flow script found no antenna count in drt_antennas.log. | The router writes that report only with violations in it. | The count is read from the router's log (ANT-0001 and ANT-0002). |
