@@ -2,7 +2,7 @@
 
 NutGbandAmp is a broadband G-band low-noise amplifier hard macro for 140 to 220 GHz receivers on IHP SG13G2. Six single-ended common-emitter npn13G2 stages are AC-coupled through cap_cmim and biased by their own replica mirrors. Stages 1 to 3 run at the current density of least NFmin and stages 4 to 6 at the density of peak Gmax, and stagger-tuned interstage networks set the band. A square-law detector on the last collector gives a DC level that rises with input power, and a DC self-test lets a production tester check every stage and the detector without sub-THz instruments.
 
-Every block is a hand-written SPICE subcircuit on the kit's npn13G2, rppd, rsil, rhigh, cap_cmim and sg13_lv MOS models. The noise core (ncore, stages 1 to 3 with their mirrors) is drawn by a Magic Tcl script from the kit's device cells, and its extracted netlist (capacitance only) replaces its schematic in every bench of the macro. The lines and coils are lumped models with a stated Q and sit outside the blocks. The self-test sequencer is synthesisable SystemVerilog.
+Every block is a hand-written SPICE subcircuit on the kit's npn13G2, rppd, rsil, rhigh, cap_cmim and sg13_lv MOS models. The noise core (ncore, stages 1 to 3 with their mirrors) is drawn by a Magic Tcl script from the kit's device cells, and its extracted netlist (capacitance only) replaces its schematic in every bench of the macro. The lines and coils are lumped models with a stated Q and sit outside the blocks. The self-test sequencer is synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the macro takes its parameters from runs of each block alone at the corner and is held against the transistors on S21 at 180 GHz. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -29,6 +29,7 @@ The table lists the blocks and their files.
 | wcmp | blocks/wcmp.spice | rsil threshold ladder and two continuous-time comparators |
 | seq | rtl/seq.sv | self-test sequencer, clocked by the tester |
 | top level | blocks/nutgbandamp.spice | the blocks joined by the passive models of blocks/passives.spice |
+| model | model/nutgbandamp_model.sv, model/teststate.sv | real-number model: the chain as two-ports at 180 GHz, the detector and the self-test states |
 
 ## 2. Results
 
@@ -56,7 +57,7 @@ S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter st
 
 ## 3. Use
 
-The project needs ngspice 45 with its XSPICE d_cosim module, Icarus Verilog 13, Magic and KLayout (for the layout of ncore), GNU make, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. `signoff` runs the benches at every corner of the specification, checks the drawn core's DRC and LVS, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with its XSPICE d_cosim module, Icarus Verilog 13, Magic and KLayout (for the layout of ncore), GNU make, Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME` (for the sequencer), Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`. `signoff` runs the benches at every corner of the specification, checks the drawn core's DRC and LVS, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The table lists the make targets.
 
@@ -68,8 +69,10 @@ The table lists the make targets.
 | `make density` | the current-density sweep and the stage-by-stage cascade of the design notes, section 1 |
 | `make networks` | the network search of the design notes, section 3 |
 | `make crossed` | every bench once at each crossed corner of crossed/crossed.toml (run without -j), recorded in the design notes, section 7 |
+| `make seq_flow` | the stock OpenROAD flow of the sequencer into build/seq_flow, as the seq_flow bench runs it |
+| `make datasheet` | the datasheet's plots, its tables from the last `signoff run` and the Touchstone file of each corner in build/datasheet (run without -j, about 17 minutes) |
 
-The last three are design runs outside the tests. `.ci/run` installs the Python packages and calls `make test`.
+The last five are design runs outside the tests. `.ci/run` installs the Python packages and calls `make test`.
 
 ## 4. Files
 
@@ -80,10 +83,14 @@ The table lists the folders.
 | blocks/ | the SPICE subcircuits, the passive models and the top level |
 | layout/ | the Magic Tcl script of ncore and its KLayout helpers |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks and their post scripts |
+| model/ | the real-number model of the macro |
+| tb/ | the sequencer's Icarus testbenches around the model and its reset test |
+| flow/ | the OpenROAD flow settings and script of the sequencer |
+| benches/ | ngspice decks and their post scripts, and the model bench with its block decks |
 | nutmeas/ | measurements: S-parameters, mu, noise parameters, noise figure, tone gain, detector rise, ring-down |
 | tests/ | pytest tests of the measurements; tests/cases holds their self-written inputs, tests/faults the planted faults |
 | density/ | the current-density sweep and the network tool |
+| datasheet/ | generators of the datasheet's tables, plots and Touchstone files |
 | crossed/ | the crossed-corner configuration |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
-| doc/ | design notes, bias and layout notes, design review, design failures and the layout picture |
+| doc/ | datasheet with its plots, design notes, bias, logic and layout notes, design review, design failures and the layout picture |
