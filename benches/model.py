@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from nutmeas import MeasurementError, run_post  # noqa: E402
 from nutmeas.chainmodel import (block_line, detector_line, shunt_block, sp_ports,  # noqa: E402
                                 terminate_last_port, twoport_block)
-from nutmeas.detector import conversion_per_watt, settling, tone_amplitude  # noqa: E402
+from nutmeas.detector import settling, tone_amplitude  # noqa: E402
 from nutmeas.noiseparams import noise_factor_from_inoise  # noqa: E402
 from nutmeas.sparam import load_network  # noqa: E402
 from nutmeas.sweep import index_at  # noqa: E402
@@ -29,6 +29,15 @@ MODEL_SOURCES = [ROOT / "model" / "teststate.sv", ROOT / "model" / "nutgbandamp_
                  DECKS / "model_tb.sv"]
 FREQUENCY = 180e9
 TONE_START = 0.1e-9
+SMALL_TONE = 10e-3
+
+# Five time constants of the small tone at tt. A large swing settles more
+# slowly (1.1 ns for 240 mV at fast_cold), so its run is longer.
+SMALL_STOP = 2.5e-9
+LARGE_STOP = 6.1e-9
+
+# quiet DET, rise, time constant and amplitude of a detector that no figure uses
+STAND_IN = (0.0, 1e-3, 1e-9, SMALL_TONE)
 R_SOURCE = 50.0
 
 SIMULATORS = 2
@@ -56,10 +65,9 @@ NETWORK_RUNS = [("net_input", "rfin", "b1", None), ("net_12", "c1", "b2", 1),
                 ("net_23", "c2", "b3", 2), ("net_34", "c3", "b4", 3), ("net_45", "c4", "b5", 4),
                 ("net_56", "c5", "b6", 5), ("net_output", "c6", "rfout", 6)]
 
-# deck, the run's name and what it writes; the longest run first, so that it
-# overlaps the others
-RUNS = ([("det_tone", "det_tone", ["det_tone.dat"]),
-         ("ncore", "ncore", ["ncore.dat"]),
+# deck, the run's name and what it writes; the detector's tone runs follow
+# these, once the model has given their amplitude
+RUNS = ([("ncore", "ncore", ["ncore.dat"]),
          ("gstage", "gstage", ["gstage.dat"]),
          ("ncore_rail", "ncore_rail", ["ncore_rail.dat"]),
          ("gstage_rail", "gstage_rail", ["gstage_rail.dat"]),
@@ -174,9 +182,9 @@ def run_spice(folder, name, outputs):
             raise MeasurementError(f"{name}: wrote no {output}, see {name}.log")
 
 
-def run_all(folder):
+def run_all(folder, runs):
     with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
-        jobs = [pool.submit(run_spice, folder, name, outputs) for _, name, outputs in RUNS]
+        jobs = [pool.submit(run_spice, folder, name, outputs) for name, outputs in runs]
         for job in jobs:
             job.result()
 
@@ -185,21 +193,20 @@ def run_all(folder):
 # model parameters
 #-------------------------------------------------------------------------------
 
-def detector_parameters(folder, admittance):
-    path = folder / "det_tone.dat"
+def detector_point(folder, name):
+    """Quiet DET, settled rise, time constant and tone amplitude of one det_tone run."""
+    path = folder / f"{name}.dat"
     columns = read_table(path, min_rows=3)
     time = need(path, columns, "time", complex_valued=False)
     tone = need(path, columns, "v(in)", complex_valued=False)
     detector = need(path, columns, "v(det)", complex_valued=False)
     quiet, rise, tau = settling(time, detector, FREQUENCY, TONE_START)
-    amplitude = tone_amplitude(time, tone, FREQUENCY, TONE_START)
-    conversion = conversion_per_watt(rise, amplitude, admittance)
-    return quiet, rise, tau, amplitude, conversion
+    return quiet, rise, tau, tone_amplitude(time, tone, FREQUENCY, TONE_START)
 
 
-def write_parameters(folder):
+def write_parameters(folder, points):
+    """The model's table: every block in chain order, then the detector's two points."""
     lines = []
-    detector_admittance = None
     for index, (name, run, ports, rail) in enumerate(CHAIN):
         y, cy = sp_ports(folder / f"{run}.dat", list(ports), FREQUENCY)
         if rail is not None:
@@ -207,16 +214,13 @@ def write_parameters(folder):
             y_rail, cy_rail = sp_ports(folder / f"{rail_run}.dat", [rail_port], FREQUENCY)
             y, cy = terminate_last_port(y, cy, y_rail[0, 0], cy_rail[0, 0])
         if len(ports) == 1:
-            detector_admittance = y[0, 0]
             abcd, ca = shunt_block(y[0, 0], cy[0, 0])
         else:
             abcd, ca = twoport_block(y, cy)
         lines.append(block_line(index, name, abcd, ca))
-    quiet, rise, tau, amplitude, conversion = detector_parameters(folder, detector_admittance)
-    lines.append(detector_line(quiet, conversion, tau * 1e9))
+    quiet, _, tau, _ = points[0]
+    lines.append(detector_line(quiet, tau * 1e9, [(point[3], point[1]) for point in points]))
     (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
-    return {"det_alone_quiet_v": quiet, "det_alone_rise_mv": 1e3 * rise,
-            "det_alone_tone_mv": 1e3 * amplitude, "det_tau_ns": 1e9 * tau}
 
 
 #-------------------------------------------------------------------------------
@@ -291,9 +295,25 @@ def main():
     for deck, name, _ in RUNS:
         extra = network_replacements(*networks[name]) if name in networks else {}
         write_deck(deck, name, folder, {**replacements, **extra})
-    run_all(folder)
+    run_all(folder, [(name, outputs) for _, name, outputs in RUNS])
 
-    figures = write_parameters(folder)
+    # The detector is taken at 10 mV on IN and again at the amplitude that the
+    # model's chain gives C6 for the -35 dBm tone, where the square law may no
+    # longer hold. C6 does not depend on the detector's law, so a first model
+    # run with a stand-in law gives that amplitude.
+    write_parameters(folder, [STAND_IN, STAND_IN])
+    large_amplitude = run_model(folder)["model_det_node_mv"] * 1e-3
+    tones = [("det_tone", SMALL_TONE, SMALL_STOP), ("det_tone_large", large_amplitude, LARGE_STOP)]
+    for name, amplitude, stop in tones:
+        write_deck("det_tone", name, folder, {**replacements, "@AMPLITUDE@": f"{amplitude:.6e}",
+                                              "@STOP@": f"{stop:.6e}", "@NAME@": name})
+    run_all(folder, [(name, [f"{name}.dat"]) for name, _, _ in tones])
+    small, large = (detector_point(folder, name) for name, _, _ in tones)
+    write_parameters(folder, [small, large])
+
+    figures = {"det_alone_quiet_v": small[0], "det_tau_ns": 1e9 * small[2],
+               "det_alone_tone_mv": 1e3 * small[3], "det_alone_rise_mv": 1e3 * small[1],
+               "det_alone_large_tone_mv": 1e3 * large[3], "det_alone_large_rise_mv": 1e3 * large[1]}
     figures.update(run_model(folder))
     figures.update(chain_figures(folder))
     figures["s21_error_db"] = abs(figures["model_s21_180_db"] - figures["chain_s21_180_db"])

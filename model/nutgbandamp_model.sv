@@ -47,10 +47,12 @@ module nutgbandamp_model (
   real c_re [0:BLOCKS-1], c_im [0:BLOCKS-1], d_re [0:BLOCKS-1], d_im [0:BLOCKS-1];
   real cvv [0:BLOCKS-1], cii [0:BLOCKS-1], cvi_re [0:BLOCKS-1], cvi_im [0:BLOCKS-1];
 
-  // detector, tt values of det alone
+  // detector, tt values of det alone: the settled rise of DET at two tone
+  // amplitudes on IN (C6)
   real det_quiet_v          = 0.275;
-  real det_conversion_v_w   = 0.0;     // DET rise per watt taken by the detector
   real det_tau_ns           = 0.45;
+  real det_point_v [0:1]    = '{10.0e-3, 40.0e-3};
+  real det_point_rise [0:1] = '{6.5e-3, 104.0e-3};
 
   // tone at RFIN, available power from 50 ohm
   real  tone_dbm = -35.0;
@@ -60,7 +62,6 @@ module nutgbandamp_model (
   real s21_re, s21_im, s21_db;
   real noise_factor, nf_db;
   real det_node_v;                     // C6 amplitude for the tone
-  real det_power_w;
   real det_rise_v;
   int  parameters_read = 0;
 
@@ -185,10 +186,28 @@ module nutgbandamp_model (
     emf_v = $sqrt(8.0 * Z0 * 1.0e-3 * $pow(10.0, tone_dbm / 10.0));
     det_node_v = emf_v / $sqrt(den_re * den_re + den_im * den_im);
 
-    // power into the detector's shunt admittance, its C entry
-    det_power_w = 0.5 * det_node_v * det_node_v * c_re[DETECTOR];
-    det_rise_v = det_conversion_v_w * det_power_w;
+    det_rise_v = det_law(det_node_v);
   endtask
+
+  // Square law below the lower point, and a power law through both points
+  // above it. Points closer than 5 % in amplitude give no exponent, so the
+  // square law holds throughout.
+  function automatic real det_law(input real amplitude);
+    real low_v, low_rise, high_v, high_rise, exponent;
+    if (det_point_v[0] <= det_point_v[1]) begin
+      low_v  = det_point_v[0];  low_rise  = det_point_rise[0];
+      high_v = det_point_v[1];  high_rise = det_point_rise[1];
+    end else begin
+      low_v  = det_point_v[1];  low_rise  = det_point_rise[1];
+      high_v = det_point_v[0];  high_rise = det_point_rise[0];
+    end
+    exponent = 2.0;
+    if (high_v > 1.05 * low_v)
+      exponent = $ln(high_rise / low_rise) / $ln(high_v / low_v);
+    if (amplitude <= low_v)
+      return low_rise * (amplitude / low_v) ** 2;
+    return low_rise * (amplitude / low_v) ** exponent;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // parameters from the model bench
@@ -221,8 +240,11 @@ module nutgbandamp_model (
       parameters_read++;
     end
 
-    count = $fscanf(fd, "%s %e %e %e", word, det_quiet_v, det_conversion_v_w, det_tau_ns);
-    if (count != 4 || word != "detector" || det_tau_ns <= 0.0)
+    count = $fscanf(fd, "%s %e %e %e %e %e %e", word, det_quiet_v, det_tau_ns,
+                    det_point_v[0], det_point_rise[0], det_point_v[1], det_point_rise[1]);
+    if (count != 7 || word != "detector" || det_tau_ns <= 0.0
+        || det_point_v[0] <= 0.0 || det_point_v[1] <= 0.0
+        || det_point_rise[0] <= 0.0 || det_point_rise[1] <= 0.0)
       $fatal(1, "model: %0s has no usable detector line", path);
     parameters_read++;
     $fclose(fd);

@@ -117,8 +117,16 @@ def block_line(index, name, abcd, ca):
     return f"block {index} {name} " + " ".join(f"{number:.12e}" for number in numbers)
 
 
-def detector_line(quiet_v, conversion_v_per_w, tau_ns):
-    require_finite("detector", quiet_v, conversion_v_per_w, tau_ns)
+def detector_line(quiet_v, tau_ns, points):
+    """The detector's line: quiet DET, time constant, then two (amplitude, rise) points at IN."""
+    points = [tuple(point) for point in points]
+    require_finite("detector", quiet_v, tau_ns, points)
     if tau_ns <= 0:
         raise MeasurementError(f"detector time constant {tau_ns:g} ns is not positive")
-    return f"detector {quiet_v:.12e} {conversion_v_per_w:.12e} {tau_ns:.12e}"
+    if len(points) != 2 or any(len(point) != 2 for point in points):
+        raise MeasurementError(f"the detector needs two (amplitude, rise) points, not {points}")
+    for amplitude, rise in points:
+        if amplitude <= 0 or rise <= 0:
+            raise MeasurementError(f"detector point ({amplitude:g} V, {rise:g} V) is not a rise")
+    numbers = [quiet_v, tau_ns] + [value for point in points for value in point]
+    return "detector " + " ".join(f"{number:.12e}" for number in numbers)

@@ -86,11 +86,3 @@ def tone_amplitude(time, values, f0, t_on):
         raise MeasurementError("the tone lasts fewer than 5 cycles")
     return abs(phasor(time, values, f0, time[-1] - span, time[-1]))
 
-
-def conversion_per_watt(rise, amplitude, admittance):
-    """Rise per watt taken by a one-port of the given admittance at that amplitude."""
-    require_finite("conversion_per_watt", rise, amplitude, admittance)
-    power = 0.5 * amplitude ** 2 * complex(admittance).real
-    if not power > 0:
-        raise MeasurementError(f"the detector takes {power:.4g} W, not a positive power")
-    return rise / power

@@ -91,8 +91,9 @@ def test_block_line_round_trip():
 
 
 def test_detector_line():
-    assert [float(field) for field in detector_line(0.27, 1.2e6, 0.45).split()[1:]] == \
-        pytest.approx([0.27, 1.2e6, 0.45])
+    fields = detector_line(0.27, 0.45, [(10e-3, 6.5e-3), (40e-3, 80e-3)]).split()
+    assert fields[0] == "detector"
+    assert [float(field) for field in fields[1:]] == pytest.approx([0.27, 0.45, 10e-3, 6.5e-3, 40e-3, 80e-3])
 
 
 #-------------------------------------------------------------------------------
@@ -144,4 +145,14 @@ def test_block_with_nan():
 
 def test_detector_without_time_constant():
     with pytest.raises(MeasurementError):
-        detector_line(0.27, 1e6, 0.0)
+        detector_line(0.27, 0.0, [(10e-3, 6.5e-3), (40e-3, 80e-3)])
+
+
+def test_detector_with_one_point():
+    with pytest.raises(MeasurementError):
+        detector_line(0.27, 0.45, [(10e-3, 6.5e-3)])
+
+
+def test_detector_falling_with_power():
+    with pytest.raises(MeasurementError):
+        detector_line(0.27, 0.45, [(10e-3, 6.5e-3), (40e-3, -1e-3)])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from nutmeas import MeasurementError
-from nutmeas.detector import conversion_per_watt, settling, tone_amplitude
+from nutmeas.detector import settling, tone_amplitude
 
 F0 = 180e9
 T_ON = 0.1e-9
@@ -51,11 +51,6 @@ def test_tone_amplitude():
     assert tone_amplitude(time, tone, F0, T_ON) == pytest.approx(10e-3, rel=1e-4)
 
 
-def test_conversion_per_watt():
-    # 5 mV for 10 mV across 1 mS: 0.5 (10 mV)^2 1 mS = 50 nW, so 1e5 V/W
-    assert conversion_per_watt(5e-3, 10e-3, 1e-3 + 5e-3j) == pytest.approx(1e5)
-
-
 #-------------------------------------------------------------------------------
 # Refused inputs
 #-------------------------------------------------------------------------------
@@ -93,7 +88,3 @@ def test_nan_sample():
     with pytest.raises(MeasurementError):
         settling(time, detector, F0, T_ON)
 
-
-def test_conversion_without_power():
-    with pytest.raises(MeasurementError):
-        conversion_per_watt(5e-3, 10e-3, 0.0 + 5e-3j)

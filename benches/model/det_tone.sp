@@ -1,6 +1,6 @@
 NutGbandAmp model: detector alone with a 180 GHz tone
 *-------------------------------------------------------------------------------
-* det_tone.sp  detector rise and settling for a 10 mV tone
+* det_tone.sp  detector rise and settling for one tone amplitude
 *-------------------------------------------------------------------------------
 
 .include @HEADER@
@@ -25,10 +25,10 @@ RIBT      ibt    0      1meg
 * detector and tone
 *-------------------------------------------------------------------------------
 * The tone is applied from 1 ohm and read at IN itself. It starts at 0.1 ns
-* and lasts 2.4 ns, five of the detector's slowest time constants at tt.
+* and lasts until the run stops, which the model bench sets.
 XDET      in det dtap ibd vcc vcc 0 det
 CDET      det    0      100f
-VTONE     src    0      dc 0 sin(0 10m 180e9 0.1n)
+VTONE     src    0      dc 0 sin(0 @AMPLITUDE@ 180e9 0.1n)
 RTONE     src    in     1
 
 .option interp
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save v(in) v(det)
 * 0.2 ps steps, as in the tone bench
-tran 0.2p 2.5n 0 0.2p
-wrdata det_tone.dat v(in) v(det)
+tran 0.2p @STOP@ 0 0.2p
+wrdata @NAME@.dat v(in) v(det)
 .endc
 .end
