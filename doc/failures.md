@@ -114,6 +114,7 @@ Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model
 | The detector run took 67 s at tt with 3 ns of tone. | 15,500 points of 0.2 ps. | The tone lasts 2.4 ns, five time constants at tt, and the tail fit gives the settled rise, about 50 s. |
 | The model's S21 (model) read 0.70 to 0.86 dB above the chain's at the four corners, and its NF (model) 0.04 to 0.53 dB below. | Each network ran with its rail on AC ground, while in the chain the rail sits on its stage's 1.36 pF decoupling and sense resistors, an impedance that both coils of the network share. A scratch cascade of the same block runs at tt, with each rail closed by those elements, gave 16.12 dB (model arithmetic in Python) against the chain's 16.06 dB. | Each network's rail is its third port, closed by the rail admittance from a run of its stage block, now 0.06 to 0.07 dB. |
 | Icarus Verilog 13 refused the model's first draft. | It takes neither a replicated assignment pattern nor the assignment of a whole real array. | The defaults and copies are loops over the elements. |
+| The model gave a detector rise of 5.8 V for -35 dBm at fast_cold (model), against 817 mV from the tone bench (extracted core). | Its only detector point was a 10 mV tone, and the square law from there does not hold for the 240 mV that C6 swings at fast_cold. | A second tone run of det alone at the model's own C6 amplitude gives a power law above 10 mV, 829 mV at fast_cold (model). |
 
 ## 8. Sequencer coverage and flow
 
