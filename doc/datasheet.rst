@@ -329,15 +329,40 @@ and a bench), en, den, sel, cen and pd are joined, and inlo and inhi are fed
 back to the sequencer. A bench that sets ``model.test.ic_ratio[3] = 0.0``
 before TEST rises, for instance, reads FLAG[3] low.
 
-The RF part of the model is not built yet. It represents the signal at 180 GHz
-as a complex amplitude in real arithmetic. Each block is a two-port, its ABCD
-matrix and noise correlation matrix at 180 GHz, taken from a run of that block
-alone at the corner, and the model cascades them as the chain does, so that
-S21 and NF follow. The detector is its measured no-input DET, its conversion
-per unit of RFOUT power and its slowest time constant. The model bench will
-run the block runs, the model in Icarus and the whole chain's .ac at 180 GHz
-at the same corner, and its figure is the row model_s21 of Table 4.2, which
-stands on the pending list until the bench exists.
+The RF part of the model represents the signal at 180 GHz as a complex
+amplitude in real arithmetic. Each block (the input network, the six stages,
+the five interstage networks, the detector as a shunt at C6 and the output
+network) is its ABCD matrix and noise correlation matrix at 180 GHz, taken
+from a run of that block alone at the corner, and the model cascades them as
+the chain does, so that S21 and NF follow. The detector is its no-input DET,
+its slowest time constant and its settled rise at two tone amplitudes on C6
+(10 mV and the amplitude that the model gives C6 for -35 dBm), with a square
+law below the lower point and a power law through both above it. The model
+reads its parameters at time 0 from the table named by
+``+model_parameters=FILE``, which the model bench writes at each corner
+(``signoff sim signoff/nutgbandamp.toml model --corner CORNER``). Without the
+table every block is a noiseless thru, so a bench of the test states alone
+needs none. The variables in Table 5.3 hold the RF figures.
+
+.. table:: Table 5.3. RF variables of the model
+
+   ===============  ==========================================================
+   Variable         Content
+   ===============  ==========================================================
+   tone_dbm         tone power available at RFIN from 50 ohm, set by a bench
+   tone_on          tone applied, set by a bench
+   s21_db           S21 at 180 GHz between 50 ohm ports
+   nf_db            noise figure at 180 GHz from 50 ohm, referred to 290 K
+   det_node_v       amplitude at C6 for the tone
+   det_rise_v       settled rise of DET for the tone
+   ===============  ==========================================================
+
+The model bench runs the block runs, the model in Icarus and the whole chain's
+.ac and .noise at 180 GHz at the same corner. Its figure s21_error_db is the row
+model_s21 of Table 4.2, and it prints the model's noise figure and detector
+rise beside the chain's. DET in the model settles towards its target with the
+fitted time constant, and the tone reaches the detector only while every
+stage is enabled and PD is low.
 
 
 6. Layout
