@@ -50,6 +50,14 @@ XMBD   nb     nb     VSS    VSS  sg13_lv_nmos w=4u    l=2u    ng=1 ad=1.36p  as=
 XMBZ   nb     cenb   VSS    VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
 
 *-------------------------------------------------------------------------------
+* Sense sink
+*-------------------------------------------------------------------------------
+* One sixteenth of the reference, about 1 uA at tt. With no rail selected it
+* pulls SNS past both thresholds within 55 ns at slow_cold, and on a selected
+* rail it adds at most 0.7 mV through the switch and the sense resistor.
+XMSK   SNS    nb     VSS    VSS  sg13_lv_nmos w=0.5u  l=2u    ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+*-------------------------------------------------------------------------------
 * Input level shift
 *-------------------------------------------------------------------------------
 * The inputs sit within 0.1 V of VCC, too high for an NMOS pair with PMOS loads
