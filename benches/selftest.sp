@@ -119,22 +119,22 @@ CDONE done   0  1p
 set num_threads=1
 save flag1 flag2 flag3 flag4 flag5 flag6 flag7 done vdd tck inlo inhi
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7
-tran 1n 4.01u
+tran 1n 4.41u
 
 * flags after DONE
 let missing = 0
 let vfin = -999
-meas tran vfin find v(vdd) at=3.96u
+meas tran vfin find v(vdd) at=4.36u
 let half = 0.5*vfin
 let done_v = -999
-meas tran done_v find v(done) at=3.96u
+meas tran done_v find v(done) at=4.36u
 if done_v eq -999
   let missing = missing + 1
 end
 let passes = 0
 foreach k 1 2 3 4 5 6 7
   let flag_v = -999
-  meas tran flag_v find v(flag$k) at=3.96u
+  meas tran flag_v find v(flag$k) at=4.36u
   if flag_v eq -999
     let missing = missing + 1
   end
@@ -182,7 +182,7 @@ end
 let t_zero = -999
 meas tran t_zero when v(sel7)=$&half fall=1
 let t_end = -999
-meas tran t_end when v(done)=$&half rise=1
+meas tran t_end when v(sel1)=$&half fall=2
 if t_zero eq -999 or t_end eq -999
   let missing = missing + 1
 else
@@ -196,6 +196,37 @@ else
     let slack_ns = 1e9*(t_sample - t_fall)
     echo zero_decision_ns = $&dec_ns
     echo zero_latch_slack_ns = $&slack_ns
+    if slack_ns lt least_slack
+      let least_slack = slack_ns
+    end
+  end
+end
+
+* Sink check after the zero-drop check: no rail is selected, so the sink
+* pulls SNS below both thresholds. INLO must rise and INHI fall before the
+* first synchroniser flop samples them, and the later of the two counts.
+let t_sink = t_end
+let t_done = -999
+meas tran t_done when v(done)=$&half rise=1
+if t_end eq -999 or t_done eq -999
+  let missing = missing + 1
+else
+  let t_sample = t_done - 80.5n
+  let t_rise = -999
+  meas tran t_rise when v(inlo)=$&half rise=last from=$&t_sink to=$&t_sample
+  let t_drop = -999
+  meas tran t_drop when v(inhi)=$&half fall=last from=$&t_sink to=$&t_sample
+  if t_rise eq -999 or t_drop eq -999
+    let missing = missing + 1
+  else
+    let t_dec = t_rise
+    if t_drop gt t_rise
+      let t_dec = t_drop
+    end
+    let dec_ns = 1e9*(t_dec - t_sink)
+    let slack_ns = 1e9*(t_sample - t_dec)
+    echo sink_decision_ns = $&dec_ns
+    echo sink_latch_slack_ns = $&slack_ns
     if slack_ns lt least_slack
       let least_slack = slack_ns
     end

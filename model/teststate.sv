@@ -19,6 +19,8 @@ module nutgbandamp_teststate (
   real lo_ratio     = 0.66;   // trip points over V_N, comparator offset included
   real hi_ratio     = 1.39;
   real t_decide_ns  = 57.0;   // latest comparator decision after a step begins
+  real t_sink_ns    = 40.7;   // INHI fall after the select is released
+  real sink_drop_mv = 1200.0; // SNS pulled to VSS by the comparator's sink
 
   // knobs a bench can move
   real ic_ratio [0:5] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0};
@@ -46,7 +48,8 @@ module nutgbandamp_teststate (
 
   // sense node
   // Two selected rails are shorted through their switches and read near
-  // their mean. With none selected the node floats, so the outputs are X.
+  // their mean. With none selected and CEN high the sink pulls the node to
+  // VSS, and with CEN low it floats.
   always @* begin
     sense_mv = 0.0;
     selected = 0;
@@ -57,14 +60,21 @@ module nutgbandamp_teststate (
       end
     if (selected > 0)
       sense_mv = sense_mv / selected;
+    else
+      sense_mv = sink_drop_mv;
   end
 
   // window comparator
+  // The delay is set ahead of the outputs, so the lag below reads the value
+  // of the new state.
+  real t_late_ns;
+
   always @* begin
+    t_late_ns = (selected == 0) ? t_sink_ns : t_decide_ns;
     if (!cen) begin
       lo_now = 1'b0;
       hi_now = 1'b0;
-    end else if (selected == 0 || pd) begin
+    end else if (pd) begin
       lo_now = 1'bx;
       hi_now = 1'bx;
     end else begin
@@ -78,11 +88,12 @@ module nutgbandamp_teststate (
   end
 
   // The decision lags a step by the settling of the branch, the rail and the
-  // comparator. CEN falling clears the outputs at once, as the NOR does.
+  // comparator, or of the sink with no rail selected. CEN falling clears the
+  // outputs at once, as the NOR does.
   logic lo_late, hi_late;
 
-  always @(lo_now) lo_late <= #(t_decide_ns) lo_now;
-  always @(hi_now) hi_late <= #(t_decide_ns) hi_now;
+  always @(lo_now) lo_late <= #(t_late_ns) lo_now;
+  always @(hi_now) hi_late <= #(t_late_ns) hi_now;
 
   assign inlo = stuck_lo[1] ? stuck_lo[0] : (cen & lo_late);
   assign inhi = stuck_hi[1] ? stuck_hi[0] : (cen & hi_late);

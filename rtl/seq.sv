@@ -33,12 +33,15 @@ module seq #(
 
   // Step 0 reads both outputs with CEN low, where the gating forces them low,
   // and step 8 reads them with every stage off and VCC1 selected, where the
-  // drop is zero, so INLO must be low and INHI high. Either check failing
-  // clears every flag, because a stuck output would otherwise give false
-  // passes. VCC1 is read last because stage 1 has been off since step 2.
+  // drop is zero, so INLO must be low and INHI high. Step 9 selects no rail,
+  // so the comparator's sink pulls SNS below both thresholds and INLO must be
+  // high and INHI low. Any check failing clears every flag, because a stuck
+  // output or decision would otherwise give false passes. Step 8 reads VCC1
+  // because stage 1 has been off since step 2.
   localparam logic [3:0] CHECK_OFF  = 4'd0;
   localparam logic [3:0] DETECTOR   = 4'd7;
   localparam logic [3:0] CHECK_ZERO = 4'd8;
+  localparam logic [3:0] CHECK_SINK = 4'd9;
 
   state_t     state;
   logic [3:0] step;
@@ -72,6 +75,7 @@ module seq #(
   wire pass      = lo_sync[1] & hi_sync[1];
   wire both_low  = ~lo_sync[1] & ~hi_sync[1];
   wire zero_read = ~lo_sync[1] & hi_sync[1];
+  wire sink_read = lo_sync[1] & ~hi_sync[1];
   wire last      = (step == CHECK_OFF) ? (count == 4'(QUIET - 1))
                                        : (count == 4'(SETTLE - 1));
 
@@ -95,9 +99,12 @@ module seq #(
         if (step == CHECK_OFF)
           outputs_quiet <= both_low;
         else if (step == CHECK_ZERO) begin
+          if (!(outputs_quiet && zero_read))
+            flag <= 7'd0;
+        end else if (step == CHECK_SINK) begin
           state <= FINISHED;
           done  <= 1'b1;
-          if (!(outputs_quiet && zero_read))
+          if (!sink_read)
             flag <= 7'd0;
         end else
           flag[step - 4'd1] <= pass & outputs_quiet;
@@ -126,6 +133,9 @@ module seq #(
         en  = 6'd0;
         den = 1'b0;
         sel = 7'd1;
+      end else if (step == CHECK_SINK) begin
+        en  = 6'd0;
+        den = 1'b0;
       end else begin
         en  = (step < DETECTOR) ? 6'(1 << (step - 4'd1)) : 6'd0;
         den = (step == DETECTOR);

@@ -49,10 +49,13 @@ module seq_tb;
   // -----------------------------------------------------------------------------
 
   // With CEN high the sense node must see exactly one rail, and the rail must
-  // belong to the only block that is on, or the window reads a floating node
-  // or the wrong current.
+  // belong to the only block that is on, or the window reads the wrong
+  // current. The one exception is the sink check, which selects no rail with
+  // every block off.
+  wire sink_check = sel === 7'd0 && en === 6'd0 && den === 1'b0;
+
   always @(negedge tck) begin
-    if (trst_n && cen === 1'b1) begin
+    if (trst_n && cen === 1'b1 && !sink_check) begin
       if ($countones(sel) != 1 || $countones(en) + den > 1) begin
         protocol++;
         $display("protocol: sel %b en %b den %b at %0t ns", sel, en, den, $time);
