@@ -64,6 +64,21 @@ The table lists the comparator's figures from scratch runs of wcmp alone on the 
 
 The largest offset, three sigma of 1.3 mV, is 6 % of V_N, against the 5 % share in the budget.
 
+A weak NMOS sink (0.5 um by 2 um) from SNS to VSS is mirrored from the comparator's own reference, so it is off while CEN is low. It carries one sixteenth of the reference, 1.0 uA at tt and 0.6 uA at slow_cold. With no rail selected and CEN high it pulls SNS to within 0.2 mV of VSS, which gives the sequencer's step 9 a state whose drop lies above both thresholds (logic notes, section 1). The sink is sized for speed against error. SNS carries the mux's 60 fF wire-load estimate and the follower's gate, and the sink moves it past both thresholds well inside the 320 ns of a step. On a selected rail the sink current flows through the pass switch and the sense resistor, so the rail reads a little more drop than it carries. The switch adds 0.43 to 0.57 mV, a stage's sense resistor 0.02 mV at most and the detector's five-unit tap up to 0.18 mV.
+
+The table lists the sink's figures from scratch runs of wcmp and smux alone on the schematic, with IBT from an ideal 0.1 mA sink, VCC1 fed through two rsil units and DTAP through five units carrying 0.4 mA.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| INLO rise after the select is released | 26.5 ns | 37.1 ns | 40.2 ns | 18.4 ns |
+| INHI fall after the select is released | 39.0 ns | 54.0 ns | 62.1 ns | 25.4 ns |
+| SNS with no rail selected | 0.09 mV | 0.001 mV | 0.18 mV | 0.08 mV |
+| error on a selected stage rail | 0.57 mV (0.9 % of V_N) | 0.44 mV (0.7 %) | 0.59 mV (0.7 %) | 0.55 mV (1.1 %) |
+| error on DTAP | 0.71 mV (1.1 % of V_N) | 0.52 mV (0.8 %) | 0.72 mV (0.8 %) | 0.72 mV (1.5 %) |
+| sink current with CEN low | 0.1 nA | | | |
+
+The error raises every sense drop as the comparator sees it, so it moves the window towards the low edge by about 1 % of V_N and costs the high edge the same amount (section 5).
+
 ## 5. Bias bench
 
 The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes 35 s at tt and up to 60 s at fast_cold, so the four corners with 20 samples each cost about 60 CPU minutes.
@@ -80,6 +95,20 @@ The table lists the plain runs (`signoff sim signoff/nutgbandamp.toml bias --cor
 | window_margin_pct | 34.2 % | 28.8 % | 32.3 % | 32.2 % |
 
 The trip points sit at 0.66 and 1.39 of V_N at tt and at 0.69 and 1.42 at fast_cold, because the ladder current follows irefdist's own error at that corner (section 1).
+
+The sense sink of section 4 was added after these runs. The table compares the plain run at tt of the macro without the sink and with it (same command, schematic blocks with the extracted ncore). The other corners have not been run since.
+
+| figure | without the sink | with the sink |
+|---|---|---|
+| low and high trip points, stage 1 | 42.76, 89.48 mV | 42.14, 88.87 mV |
+| low and high trip points, DTAP | 42.58, 89.19 mV | 42.10, 88.59 mV |
+| ic_ratio, stages 1 to 3 | 1.015 to 1.016 | 1.015 to 1.016 |
+| ic_ratio, stages 4 to 6 | 1.035 to 1.045 | 1.035 to 1.045 |
+| dtap_ratio | 1.011 | 1.014 |
+| least low edge, least high edge | 35.1 %, 34.2 % | 36.1 %, 33.2 % |
+| window_margin_pct | 34.2 % (stage 4, high edge) | 33.2 % (stage 4, high edge) |
+
+Both trip points move down by 0.5 to 0.6 mV, the drop across the pass switch, so every high edge loses about 1 % of V_N and every low edge gains as much. The run without the sink reads dtap_ratio 1.011, where the table above gives 1.032 for the same command.
 
 The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries.
 
@@ -115,9 +144,26 @@ The planted fault of the sign-off, fault_circuit, wires the emitter of one gain 
 
 ## 7. Self-test bench
 
-The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns, each step lasts 10 TCK cycles (400 ns), and DONE rises at 3.29 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
+The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns. Step 0 lasts 4 TCK cycles and steps 1 to 9 last 10 cycles (400 ns) each, so DONE rises at 4.26 us and the run ends at 4.41 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
 
-The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic). None of them printed a note of the transient fallback. At slow_hot the operating point took ngspice's dynamic gmin stepping.
+The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). It prints the same pair for step 8 (zero_decision_ns) and for step 9 (sink_decision_ns, the later of INLO rising and INHI falling as the sink pulls SNS down).
+
+The table lists the runs with the sense sink and step 9 (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore). Neither printed a note of the transient fallback.
+
+| figure | tt | slow_cold |
+|---|---|---|
+| flags_pass | 7 | 7 |
+| latest decision, noise stages | 56.2 ns | 99.6 ns |
+| latest decision, gain stages | 57.2 ns | 143.4 ns |
+| step 8 decision | 16.7 ns | 18.2 ns |
+| step 9 decision | 40.7 ns | 54.1 ns |
+| step 9 latch slack | 281.6 ns | 269.6 ns |
+| least latch slack | 262.3 ns | 176.1 ns |
+| run time, both corners at once | 9.7 min | 10.5 min |
+
+The step 9 decisions agree with the scratch runs of wcmp and smux alone (section 4) within 2 ns. The same run at slow_cold on the macro without the sink gave the stage decisions within 1.6 ns of these and a least latch slack of 174.5 ns. In step 7 the outputs did not move at tt, because the detector's tap lies inside the window as soon as the mux selects it. At slow_cold INLO makes its last crossing 70.6 ns into step 7 (71.9 ns without the sink).
+
+The table lists the earlier runs at all four corners, made before steps 0, 8 and 9 and the sink were added, when DONE rose at 3.29 us (same command, schematic). None of them printed a note of the transient fallback. At slow_hot the operating point took ngspice's dynamic gmin stepping. slow_hot and fast_cold have not been run since.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -126,8 +172,6 @@ The flag of a step is latched at the TCK edge that ends it, from a two-flop sync
 | latest decision, gain stages | 57 ns | 145 ns | 76 ns | 52 ns |
 | least latch slack | 262 ns | 175 ns | 244 ns | 268 ns |
 | run time | 6.1 min | 6.2 min | 5.5 min | 5.8 min |
-
-In step 7 the outputs did not move at any corner, because the detector's tap lies inside the window as soon as the mux selects it.
 
 ## 8. Open items
 

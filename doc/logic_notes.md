@@ -2,7 +2,7 @@
 
 ## 1. Sequencer (seq)
 
-The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of nine steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 0 and 8 read the comparator outputs in two states whose answer is known, so that a stuck output cannot give a false pass. DONE rises after step 8, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once.
+The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of ten steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 0, 8 and 9 read the comparator outputs in three states whose answer is known, so that a stuck output or a stuck decision cannot give a false pass. DONE rises after step 9, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once.
 
 The table lists the ports.
 
@@ -27,16 +27,17 @@ Each step holds its controls for a fixed count of TCK cycles and latches its res
 | 0 | all | 1 | none | 0 | 4 | both outputs low, else every later flag stays clear |
 | 1 to 6 | stage k alone | 0 | VCCk | 1 | 10 | FLAG[k-1] = INLO and INHI |
 | 7 | none | 1 | DTAP | 1 | 10 | FLAG[6] = INLO and INHI |
-| 8 | none | 0 | VCC1 | 1 | 10 | INLO low and INHI high, else every flag is cleared; DONE rises |
+| 8 | none | 0 | VCC1 | 1 | 10 | INLO low and INHI high, else every flag is cleared |
+| 9 | none | 0 | none | 1 | 10 | INLO high and INHI low, else every flag is cleared; DONE rises |
 
-Step 0 relies on the output gating of the comparator, which forces both outputs low while CEN is low, so a high output there is stuck. Four cycles cover the synchroniser, because CEN has been low since the run began. Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
+Step 0 relies on the output gating of the comparator, which forces both outputs low while CEN is low, so a high output there is stuck. Four cycles cover the synchroniser, because CEN has been low since the run began. Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. Step 9 selects no rail with every block off. The comparator's sense sink then pulls SNS towards VSS, far below both thresholds (bias notes, section 4), so INLO must be high and INHI low. This is the only state in which the sense drop lies above the high threshold, and it catches an INHI decision stuck high (section 3). A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
 
 The table lists the registers, all cleared by TRST_N.
 
 | register | bits | content |
 |---|---|---|
 | state | 2 | NORMAL, RUN or FINISHED |
-| step | 4 | step 0 to 8 |
+| step | 4 | step 0 to 9 |
 | count | 4 | TCK cycles within the step |
 | outputs_quiet | 1 | result of step 0 |
 | test_sync, pd_sync, lo_sync, hi_sync | 2 each | two-flop synchronisers |
@@ -44,13 +45,13 @@ The table lists the registers, all cleared by TRST_N.
 | flag | 7 | pass flags |
 | done | 1 | run finished |
 
-A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 84 cycles of steps, about 3.45 us at 25 MHz and 87 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 3.851 us, against 3.291 us before steps 0 and 8 were added. The sequencer holds 29 flip-flops among 276 cells after the flow (section 5).
+A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 94 cycles of steps, about 3.85 us at 25 MHz and 97 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 4.256 us, against 3.851 us before step 9 was added and 3.291 us before steps 0 and 8. The sequencer holds 29 flip-flops among 289 cells after the flow (section 5).
 
 ## 2. Bench around the model
 
-The self-checking testbench (tb/seq_tb.sv) drives rtl/seq.sv into the macro's real-number model, nutgbandamp_model, and moves the knobs of its test states (nutgbandamp_teststate) hierarchically, for example `dut_model.test.ic_ratio[2] = 0.0`. Each case resets the sequencer, sets its knobs, raises TEST and waits for DONE or 200 TCK cycles. A healthy macro must give all seven flags and DONE. A broken one must not give a clean pass, and the bench checks the exact flag pattern that the fault should leave, so a flag latched in the wrong step also counts. Every case must also leave the block controls in normal mode. A monitor counts any TCK cycle in which CEN is high and the select is not one-hot or does not match the one block that is on. The bench prints one line per case and then `failures = N`, which the seq_bench row holds at zero.
+The self-checking testbench (tb/seq_tb.sv) drives rtl/seq.sv into the macro's real-number model, nutgbandamp_model, and moves the knobs of its test states (nutgbandamp_teststate) hierarchically, for example `dut_model.test.ic_ratio[2] = 0.0`. Each case resets the sequencer, sets its knobs, raises TEST and waits for DONE or 200 TCK cycles. A healthy macro must give all seven flags and DONE. A broken one must not give a clean pass, and the bench checks the exact flag pattern that the fault should leave, so a flag latched in the wrong step also counts. Every case must also leave the block controls in normal mode. A monitor counts any TCK cycle in which CEN is high and the select is not one-hot or does not match the one block that is on. The sink check is the one exception, because it selects no rail with every block off. In the model a step with CEN high and no rail selected gives INLO high and INHI low after the sink's settling time (t_sink_ns, taken from the self-test deck at tt), where it gave unknown outputs before step 9 was added. The bench prints one line per case and then `failures = N`, which the seq_bench row holds at zero.
 
-The table lists the cases and their results (`signoff sim signoff/nutgbandamp.toml seq_bench`, model, 1.4 s).
+The table lists the cases and their results (`signoff sim signoff/nutgbandamp.toml seq_bench`, model, 1.6 s).
 
 | case | TCK | knob | expected | seen |
 |---|---|---|---|---|
@@ -80,21 +81,21 @@ The bench prints `failures = 0`. The same bench on the first sequencer, which ha
 
 A stuck output pin is not the only way for a comparator to fail. A decision can stick ahead of the output gating, in which case CEN low still forces the output low and step 0 cannot see it. The model's stuck_lo_decision and stuck_hi_decision knobs place the fault there, and the same testbench runs these cases with `+decision` as the seq_decision bench. Its row, seq_decision, is the project's own and is held at zero failures.
 
-The table lists the cases (`signoff sim signoff/nutgbandamp.toml seq_decision`, model, 1.4 s).
+The table lists the cases (`signoff sim signoff/nutgbandamp.toml seq_decision`, model, 1.5 s).
 
 | case | knob | expected | seen |
 |---|---|---|---|
 | inlo_decision_high | stuck_lo_decision = 2'b11 | no flag, DONE | 0000000, DONE |
-| inhi_decision_high | stuck_hi_decision = 2'b11 | no flag, DONE | 1111111, DONE (listed miss) |
+| inhi_decision_high | stuck_hi_decision = 2'b11 | no flag, DONE | 0000000, DONE |
 | inlo_decision_low | stuck_lo_decision = 2'b10 | no flag, DONE | 0000000, DONE |
 | inhi_decision_low | stuck_hi_decision = 2'b10 | no flag, DONE | 0000000, DONE |
 | one_rail_per_read | monitor | no select clash | none |
 
-The bench prints `failures = 1`. Step 8 catches an INLO decision stuck high. An INHI decision stuck high can only be seen in a state whose sense drop lies above the high threshold, and the macro has none. CEN switches the ladder current and both comparators together, and a healthy rail carries only its own block's current, near V_N. Such a comparator lets a runaway stage pass, for example a stage without its replica. The sequencer cannot mend this with the existing pins and blocks. It needs an analog change, such as a ladder enable apart from CEN (so that the thresholds fall to zero drop while a stage is read) or a test current into SNS. The case stays in as a listed miss, and the row stands in the pending list.
+The bench prints `failures = 0`. Step 8 catches an INLO decision stuck high and step 9 an INHI decision stuck high. Before step 9 and the sense sink were added, inhi_decision_high gave a clean pass (1111111, `failures = 1`), because no state put the sense drop above the high threshold. CEN switches the ladder current and both comparators together, and a healthy rail carries only its own block's current, near V_N. Such a comparator would let a runaway stage pass, for example a stage without its replica.
 
 ## 4. Reset test
 
-The reset test (tb/seq_reset_tb.sv) drives rtl/seq.sv alone. It checks every output bit with `===` against 0 and 1 and against its normal-mode value (en = 6'h3f, den = 1, sel = 0, cen = 0, flag = 0, done = 0) in eight states: at power-up with every input unknown and no clock, held in reset with the clock running, after release, asserted between clock edges in the middle of a run, held there with TEST, INLO and INHI unknown, released again, asserted after a finished run and released after it. The test first makes sure that the run had reached a compare step and that the finished run raised DONE. It prints `unknown_outputs = N`, the count of X or Z output bits over all checks, and `wrong_outputs = N`. A known bit at a wrong level stops the test with an error, and a missing output port fails the compile, so either fails the bench. The run prints `unknown_outputs = 0` and `wrong_outputs = 0` (`signoff sim signoff/nutgbandamp.toml seq_reset`, 1.3 s). A scratch copy without the reset of DONE gave `unknown_outputs = 3` and stopped on 2 wrong bits (plain Icarus run).
+The reset test (tb/seq_reset_tb.sv) drives rtl/seq.sv alone. It checks every output bit with `===` against 0 and 1 and against its normal-mode value (en = 6'h3f, den = 1, sel = 0, cen = 0, flag = 0, done = 0) in eight states: at power-up with every input unknown and no clock, held in reset with the clock running, after release, asserted between clock edges in the middle of a run, held there with TEST, INLO and INHI unknown, released again, asserted after a finished run and released after it. The test first makes sure that the run had reached a compare step and that the finished run raised DONE. It prints `unknown_outputs = N`, the count of X or Z output bits over all checks, and `wrong_outputs = N`. A known bit at a wrong level stops the test with an error, and a missing output port fails the compile, so either fails the bench. The run prints `unknown_outputs = 0` and `wrong_outputs = 0` (`signoff sim signoff/nutgbandamp.toml seq_reset`, 1.4 s). A scratch copy without the reset of DONE gave `unknown_outputs = 3` and stopped on 2 wrong bits (plain Icarus run).
 
 ## 5. Flow
 
@@ -121,7 +122,7 @@ The table lists the settings.
 
 The inputs are timed against TCK although TEST, PD, INLO and INHI pass through synchronisers and TRST_N is asynchronous. The deck's density rules (global density and coverage per 800 um window) apply to a whole chip after its fill. The script therefore runs the KLayout DRC twice, as installed and with densityRules=false, counts the second and prints the difference as density_markers.
 
-The table lists the figures of the routed sequencer (`signoff sim signoff/nutgbandamp.toml seq_flow`, 200 s of wall time).
+The table lists the figures of the routed sequencer (`signoff sim signoff/nutgbandamp.toml seq_flow`, 208 s of wall time beside two self-test runs).
 
 | figure | value |
 |---|---|
@@ -131,28 +132,31 @@ The table lists the figures of the routed sequencer (`signoff sim signoff/nutgba
 | density markers (chip-level rules on a 128 um block) | 15 |
 | max slew, capacitance and fanout violations | 0 |
 | violations | 0 |
-| worst setup slack (slow corner) | 28.931 ns |
-| worst hold slack (fast corner) | 0.250 ns |
-| worst_slack_ns | 0.250 ns |
-| cells, of which flip-flops and repair buffers | 276, 29, 107 |
-| cell area, die area | 4,197 um2, 16,483 um2 |
+| worst setup slack (slow corner) | 28.932 ns |
+| worst hold slack (fast corner) | 0.255 ns |
+| worst_slack_ns | 0.255 ns |
+| cells, of which flip-flops and repair buffers | 289, 29, 115 |
+| cell area, die area | 4,338 um2, 17,319 um2 |
 
-The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF gave 28.93 ns setup and 0.97 ns hold at the slow corner, and 30.62 ns setup and 0.25 ns hold at the fast corner. The least hold slack is at a flag register's input at the fast corner. With a hold margin of 0.1 ns the same flow left 0.088 ns, so the margin was raised to 0.25 ns.
+The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF, run on the sequencer before step 9 was added, gave 28.93 ns setup and 0.97 ns hold at the slow corner, and 30.62 ns setup and 0.25 ns hold at the fast corner. The least hold slack is at a flag register's input at the fast corner. With a hold margin of 0.1 ns the same flow left 0.088 ns, so the margin was raised to 0.25 ns.
 
 ## 6. Self-test of the whole macro
 
-Steps 0 and 8 lengthen the self-test deck, which now runs to 4.01 us and reads the flags at 3.96 us. It prints the decision time of the step 8 read, the fall of INLO after the select moves from DTAP to VCC1, and its slack to the sampling edge. The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore).
+Steps 0, 8 and 9 lengthen the self-test deck, which now runs to 4.41 us and reads the flags at 4.36 us. Besides the stage steps it prints the decision time of the step 8 read (the fall of INLO after the select moves from DTAP to VCC1) and of the step 9 read (the later of INLO rising and INHI falling after the select is released), each with its slack to the sampling edge. The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore).
 
 | figure | tt | slow_cold |
 |---|---|---|
 | flags_pass | 7 | 7 |
-| latest decision, steps 1 to 7 | 57.9 ns | 145.0 ns |
-| step 8 decision | 16.5 ns | 18.0 ns |
-| least latch slack | 261.6 ns | 174.5 ns |
-| run time | 8.9 min | 9.1 min |
+| latest decision, steps 1 to 7 | 57.2 ns | 143.4 ns |
+| step 8 decision | 16.7 ns | 18.2 ns |
+| step 9 decision | 40.7 ns | 54.1 ns |
+| step 9 latch slack | 281.6 ns | 269.6 ns |
+| least latch slack | 262.3 ns (step 5) | 176.1 ns (step 5) |
+| DONE | 4.256 us | 4.258 us |
+| run time, both corners at once | 9.7 min | 10.5 min |
 
-Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run after the change.
+In step 9 INLO rises first, when SNS passes the low threshold, and INHI falls 12.6 ns (tt) and 16.4 ns (slow_cold) later. Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run after the change.
 
 ## 7. Planted fault
 
-The planted logic fault (tests/faults/fault_logic.patch) latches each stage's flag from INLO alone. A stage whose drop lies above the high threshold then passes. In a patched scratch copy, `signoff sim signoff/nutgbandamp.toml seq_bench` printed `failures = 1`, from runaway_stage_5 (1111111 against 1101111). Its [[fault]] entry names spec:seq_bench.
+The planted logic fault (tests/faults/fault_logic.patch) latches each stage's flag from INLO alone. A stage whose drop lies above the high threshold then passes. In a patched scratch copy of the sequencer with step 9, `signoff sim signoff/nutgbandamp.toml seq_bench` printed `failures = 1`, from runaway_stage_5 (1111111 against 1101111). Its [[fault]] entry names spec:seq_bench.
