@@ -151,32 +151,43 @@ The tester runs the self-test as follows:
 4. Read FLAG[6:0] once DONE is high. A set bit is a pass.
 
 TEST passes through a two-flop synchroniser, and the first step begins at the
-third rising edge of TCK after TEST rises. Each step then lasts
-SETTLE = 10 cycles. The flag of a step is latched at the edge that ends it from
-INLO and INHI through their own two-flop synchronisers, so the comparator must
-have decided within 8 cycles of the step's start (320 ns at 25 MHz). A flag is
-set only when INLO and INHI are both high, that is when the sense drop lies
-between the two thresholds. DONE rises at the end of the last step, the macro
-returns to normal mode and the flags hold until TRST_N falls or TEST rises
-again. TEST falling or PD rising during the test returns the macro to normal
-mode at once with every flag cleared and DONE low.
+third rising edge of TCK after TEST rises. The flag of a step is latched at the
+edge that ends it from INLO and INHI through their own two-flop synchronisers,
+so the comparator must have decided within 8 cycles of the step's start
+(320 ns at 25 MHz). A flag is set only when INLO and INHI are both high, that
+is when the sense drop lies between the two thresholds. Three check steps read
+the comparator in states whose answer is known, so that a stuck output or a
+stuck decision cannot give a false pass. DONE rises at the end of the last
+step, the macro returns to normal mode and the flags hold until TRST_N falls
+or TEST rises again. TEST falling or PD rising during the test returns the
+macro to normal mode at once with every flag cleared and DONE low.
 
-The steps are listed in Table 3.2. CEN is high in every step.
+The steps are listed in Table 3.2.
 
 .. table:: Table 3.2. Self-test steps
 
-   ====  ==========  =======================  ===========  ===========  =======
-   Step  TCK cycles  Enabled                  Select       Sensed node  Flag
-   ====  ==========  =======================  ===========  ===========  =======
-   1     10          stage 1 (EN1)            SEL1         VCC1         FLAG[0]
-   2     10          stage 2 (EN2)            SEL2         VCC2         FLAG[1]
-   3     10          stage 3 (EN3)            SEL3         VCC3         FLAG[2]
-   4     10          stage 4 (EN4)            SEL4         VCC4         FLAG[3]
-   5     10          stage 5 (EN5)            SEL5         VCC5         FLAG[4]
-   6     10          stage 6 (EN6)            SEL6         VCC6         FLAG[5]
-   7     10          detector (DEN), no RF    SEL7         DTAP         FLAG[6]
-   ====  ==========  =======================  ===========  ===========  =======
+   ====  ==========  =======================  ===========  ===  ========================================
+   Step  TCK cycles  Enabled                  Select       CEN  Result at the step's last edge
+   ====  ==========  =======================  ===========  ===  ========================================
+   0     4           every stage, detector    none         0    INLO and INHI low, else no flag is set
+   1     10          stage 1 (EN1)            SEL1 (VCC1)  1    FLAG[0] = INLO and INHI
+   2     10          stage 2 (EN2)            SEL2 (VCC2)  1    FLAG[1] = INLO and INHI
+   3     10          stage 3 (EN3)            SEL3 (VCC3)  1    FLAG[2] = INLO and INHI
+   4     10          stage 4 (EN4)            SEL4 (VCC4)  1    FLAG[3] = INLO and INHI
+   5     10          stage 5 (EN5)            SEL5 (VCC5)  1    FLAG[4] = INLO and INHI
+   6     10          stage 6 (EN6)            SEL6 (VCC6)  1    FLAG[5] = INLO and INHI
+   7     10          detector (DEN), no RF    SEL7 (DTAP)  1    FLAG[6] = INLO and INHI
+   8     10          none                     SEL1 (VCC1)  1    INLO low and INHI high, else every flag
+                                                                is cleared
+   9     10          none                     none         1    INLO high and INHI low, else every flag
+                                                                is cleared, then DONE rises
+   ====  ==========  =======================  ===========  ===  ========================================
 
+Step 0 relies on the comparator's output gating, which holds both outputs low
+while CEN is low. Step 8 reads a rail with no current, a drop below the low
+threshold. In step 9 no rail is selected, and a weak sink in the comparator
+(about 1 uA, on with CEN) pulls the sense node to VSS, a drop above the high
+threshold. The sink adds 0.4 to 0.7 mV to every reading of a selected rail.
 The timing that follows from those steps is given in Table 3.3.
 
 .. table:: Table 3.3. Self-test timing
@@ -184,10 +195,10 @@ The timing that follows from those steps is given in Table 3.3.
    ======================================================  ===========  ================  ============
    Interval                                                TCK edges    At 25 MHz         At 1 MHz
    ======================================================  ===========  ================  ============
-   TEST rising to the start of step 1                      3rd edge     80 to 120 ns      2 to 3 us
-   one step                                                10           400 ns            10 us
+   TEST rising to the start of step 0                      3rd edge     80 to 120 ns      2 to 3 us
+   one step (step 0: 4 cycles)                             10           400 ns            10 us
    step start to the last sampling of INLO and INHI        8            320 ns            8 us
-   TEST rising to DONE                                     73rd edge    2.88 to 2.92 us   72 to 73 us
+   TEST rising to DONE                                     97th edge    3.84 to 3.88 us   96 to 97 us
    ======================================================  ===========  ================  ============
 
 The window passes a sense drop between 0.65 and 1.35 times the nominal drop
@@ -198,10 +209,11 @@ the window margins at every corner are rows of Table 4.2 (main_corners,
 bias_window and bias_corners).
 
 In the self-test bench (``signoff sim signoff/nutgbandamp.toml selftest
---corner CORNER``, schematic, Bias, detector and self-test path: design notes,
-section 7), TEST rises at 400 ns and DONE at 3.29 us with TCK at 25 MHz. The
-latest comparator decision came 145 ns after its step began (gain stages at
-slow_cold), which left 175 ns before the synchroniser sampled it.
+--corner CORNER``, schematic blocks with the extracted ncore, Self-test
+sequencer: design notes, section 1), TEST rises at 400 ns and DONE at
+4.256 us with TCK at 25 MHz at tt. The least time left between a comparator
+decision and the synchroniser's sampling edge was 176.1 ns (step 5 at
+slow_cold).
 
 
 4. Electrical characteristics
@@ -306,22 +318,26 @@ stage's current ratio, and the detector tap's drop is V_N times its own ratio,
 both zero while the block is off or PD is high. The selected drops are
 averaged at the sense node and compared with the two thresholds, the trip
 ratios of the bias bench times the ladder ratio times V_N. The outputs follow
-after the comparator's decision time, are low while CEN is low, and are
-unknown while CEN is high with no rail selected or with PD high. V_N, the trip
+after the comparator's decision time and are low while CEN is low. With CEN
+high and no rail selected, the sense sink gives INLO high and INHI low. They
+are unknown while CEN is high with PD high. V_N, the trip
 ratios and the decision time are taken from the tt plain run of the bias bench.
 The variables in Table 5.2 can be set from a bench by hierarchical reference.
 
 .. table:: Table 5.2. Variables of the test states
 
-   ============  =============================================================
-   Variable      Effect
-   ============  =============================================================
-   ic_ratio[k]   current of stage k + 1 over its nominal (0 for a dead stage)
-   dtap_ratio    detector tap drop over V_N
-   ladder_ratio  ladder current over its nominal (0 for a missing ladder)
-   stuck_lo      2'b10 holds INLO low, 2'b11 holds it high
-   stuck_hi      2'b10 holds INHI low, 2'b11 holds it high
-   ============  =============================================================
+   ==================  =============================================================
+   Variable            Effect
+   ==================  =============================================================
+   ic_ratio[k]         current of stage k + 1 over its nominal (0 for a dead stage)
+   dtap_ratio          detector tap drop over V_N
+   ladder_ratio        ladder current over its nominal (0 for a missing ladder)
+   stuck_lo            2'b10 holds INLO low, 2'b11 holds it high
+   stuck_hi            2'b10 holds INHI low, 2'b11 holds it high
+   stuck_lo_decision   as stuck_lo, ahead of the output gating, so CEN low still
+                       holds INLO low
+   stuck_hi_decision   as stuck_hi, ahead of the output gating
+   ==================  =============================================================
 
 To run the model with the sequencer, both are compiled with Icarus
 (``iverilog -g2012 model/teststate.sv model/nutgbandamp_model.sv rtl/seq.sv``
