@@ -155,7 +155,7 @@ third rising edge of TCK after TEST rises. The flag of a step is latched at the
 edge that ends it from INLO and INHI through their own two-flop synchronisers,
 so the comparator must have decided within 8 cycles of the step's start
 (320 ns at 25 MHz). A flag is set only when INLO and INHI are both high, that
-is when the sense drop lies between the two thresholds. Three check steps read
+is when the sense drop lies between the two thresholds. Two check steps read
 the comparator in states whose answer is known, so that a stuck output or a
 stuck decision cannot give a false pass. DONE rises at the end of the last
 step, the macro returns to normal mode and the flags hold until TRST_N falls
@@ -169,7 +169,6 @@ The steps are listed in Table 3.2.
    ====  ==========  =======================  ===========  ===  ========================================
    Step  TCK cycles  Enabled                  Select       CEN  Result at the step's last edge
    ====  ==========  =======================  ===========  ===  ========================================
-   0     4           every stage, detector    none         0    INLO and INHI low, else no flag is set
    1     10          stage 1 (EN1)            SEL1 (VCC1)  1    FLAG[0] = INLO and INHI
    2     10          stage 2 (EN2)            SEL2 (VCC2)  1    FLAG[1] = INLO and INHI
    3     10          stage 3 (EN3)            SEL3 (VCC3)  1    FLAG[2] = INLO and INHI
@@ -183,9 +182,7 @@ The steps are listed in Table 3.2.
                                                                 is cleared, then DONE rises
    ====  ==========  =======================  ===========  ===  ========================================
 
-Step 0 relies on the comparator's output gating, which holds both outputs low
-while CEN is low. Step 8 reads a rail with no current, a drop below the low
-threshold. In step 9 no rail is selected, and a weak sink in the comparator
+Step 8 reads a rail with no current, a drop below the low threshold. In step 9 no rail is selected, and a weak sink in the comparator
 (about 1 uA, on with CEN) pulls the sense node to VSS, a drop above the high
 threshold. The sink adds 0.4 to 0.7 mV to every reading of a selected rail.
 The timing that follows from those steps is given in Table 3.3.
@@ -195,10 +192,10 @@ The timing that follows from those steps is given in Table 3.3.
    ======================================================  ===========  ================  ============
    Interval                                                TCK edges    At 25 MHz         At 1 MHz
    ======================================================  ===========  ================  ============
-   TEST rising to the start of step 0                      3rd edge     80 to 120 ns      2 to 3 us
-   one step (step 0: 4 cycles)                             10           400 ns            10 us
+   TEST rising to the start of step 1                      3rd edge     80 to 120 ns      2 to 3 us
+   one step                                                10           400 ns            10 us
    step start to the last sampling of INLO and INHI        8            320 ns            8 us
-   TEST rising to DONE                                     97th edge    3.84 to 3.88 us   96 to 97 us
+   TEST rising to DONE                                     93rd edge    3.68 to 3.72 us   92 to 93 us
    ======================================================  ===========  ================  ============
 
 The window passes a sense drop between 0.65 and 1.35 times the nominal drop

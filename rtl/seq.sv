@@ -5,8 +5,7 @@
 `timescale 1ns / 1ps
 
 module seq #(
-  parameter int SETTLE = 10,
-  parameter int QUIET  = 4
+  parameter int SETTLE = 10
 ) (
   input  logic       tck,
   input  logic       trst_n,
@@ -31,14 +30,13 @@ module seq #(
     FINISHED = 2'd2
   } state_t;
 
-  // Step 0 reads both outputs with CEN low, where the gating forces them low,
-  // and step 8 reads them with every stage off and VCC1 selected, where the
-  // drop is zero, so INLO must be low and INHI high. Step 9 selects no rail,
-  // so the comparator's sink pulls SNS below both thresholds and INLO must be
-  // high and INHI low. Any check failing clears every flag, because a stuck
-  // output or decision would otherwise give false passes. Step 8 reads VCC1
-  // because stage 1 has been off since step 2.
-  localparam logic [3:0] CHECK_OFF  = 4'd0;
+  // Step 8 reads the comparator with every stage off and VCC1 selected, where
+  // the drop is zero, so INLO must be low and INHI high. Step 9 selects no
+  // rail, so the comparator's sink pulls SNS below both thresholds and INLO
+  // must be high and INHI low. Either check failing clears every flag,
+  // because a stuck output or decision would otherwise give false passes.
+  // Step 8 reads VCC1 because stage 1 has been off since step 2.
+  localparam logic [3:0] FIRST      = 4'd1;
   localparam logic [3:0] DETECTOR   = 4'd7;
   localparam logic [3:0] CHECK_ZERO = 4'd8;
   localparam logic [3:0] CHECK_SINK = 4'd9;
@@ -46,7 +44,6 @@ module seq #(
   state_t     state;
   logic [3:0] step;
   logic [3:0] count;
-  logic       outputs_quiet;
   logic [1:0] test_sync;
   logic [1:0] pd_sync;
   logic [1:0] lo_sync;
@@ -73,21 +70,18 @@ module seq #(
   wire start     = test_sync[1] & ~test_last;
   wire abort     = ~test_sync[1] | pd_sync[1];
   wire pass      = lo_sync[1] & hi_sync[1];
-  wire both_low  = ~lo_sync[1] & ~hi_sync[1];
   wire zero_read = ~lo_sync[1] & hi_sync[1];
   wire sink_read = lo_sync[1] & ~hi_sync[1];
-  wire last      = (step == CHECK_OFF) ? (count == 4'(QUIET - 1))
-                                       : (count == 4'(SETTLE - 1));
+  wire last      = count == 4'(SETTLE - 1);
 
   // step control
   always_ff @(posedge tck or negedge trst_n) begin
     if (!trst_n) begin
-      state         <= NORMAL;
-      step          <= CHECK_OFF;
-      count         <= 4'd0;
-      outputs_quiet <= 1'b0;
-      flag          <= 7'd0;
-      done          <= 1'b0;
+      state <= NORMAL;
+      step  <= FIRST;
+      count <= 4'd0;
+      flag  <= 7'd0;
+      done  <= 1'b0;
     end else if (state == RUN) begin
       if (abort) begin
         state <= NORMAL;
@@ -96,10 +90,8 @@ module seq #(
       end else if (last) begin
         count <= 4'd0;
         step  <= step + 4'd1;
-        if (step == CHECK_OFF)
-          outputs_quiet <= both_low;
-        else if (step == CHECK_ZERO) begin
-          if (!(outputs_quiet && zero_read))
+        if (step == CHECK_ZERO) begin
+          if (!zero_read)
             flag <= 7'd0;
         end else if (step == CHECK_SINK) begin
           state <= FINISHED;
@@ -107,17 +99,16 @@ module seq #(
           if (!sink_read)
             flag <= 7'd0;
         end else
-          flag[step - 4'd1] <= pass & outputs_quiet;
+          flag[step - 4'd1] <= pass;
       end else begin
         count <= count + 4'd1;
       end
     end else if (start) begin
-      state         <= RUN;
-      step          <= CHECK_OFF;
-      count         <= 4'd0;
-      outputs_quiet <= 1'b0;
-      flag          <= 7'd0;
-      done          <= 1'b0;
+      state <= RUN;
+      step  <= FIRST;
+      count <= 4'd0;
+      flag  <= 7'd0;
+      done  <= 1'b0;
     end
   end
 
@@ -127,7 +118,7 @@ module seq #(
     den = 1'b1;
     sel = 7'd0;
     cen = 1'b0;
-    if (state == RUN && step != CHECK_OFF) begin
+    if (state == RUN) begin
       cen = 1'b1;
       if (step == CHECK_ZERO) begin
         en  = 6'd0;

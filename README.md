@@ -33,27 +33,43 @@ The table lists the blocks and their files.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone (CI wall time 1474 s on 8 cores). Every bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so every figure is from the extracted core and the schematics together. No figure is from a model, which is not built yet. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`.
+The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone (CI wall time @WALL@ s on 8 cores). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
 | S21 at 180 GHz | at least 10 dB | 16.06 dB | 10.11 dB | 0.01 dB (unmet) | 31.61 dB | sparam |
 | S21 droop below the peak, 150 to 205 GHz | at most 3 dB | 2.16 dB | 2.80 dB | 2.51 dB | 2.72 dB | sparam |
-| S21 droop below the peak, 140 to 220 GHz (stretch) | at most 3 dB | 5.21 dB | 5.93 dB | 5.13 dB | 5.10 dB | sparam |
+| S21 droop below the peak, 140 to 220 GHz (stretch) | at most 3 dB | 5.21 dB | 5.93 dB | 5.12 dB | 5.10 dB | sparam |
 | worst S11, 150 to 205 GHz | at most -7 dB | -11.02 dB | -10.70 dB | -9.74 dB | -11.31 dB | sparam |
 | least mu, 1 to 300 GHz | at least 1.05 | 1.148 | 1.143 | 1.143 | 1.156 | sparam |
 | noise figure at 180 GHz, a .noise estimate | at most 10 dB at slow_hot | 9.52 dB (stretch of 8 dB unmet) | | 16.11 dB (unmet) | | noise |
-| DC power | at most 50 mW at tt | 43.75 mW | | | | power |
+| DC power | at most 50 mW at tt | 43.77 mW | | | | power |
 | tone gain at 180 GHz, -35 dBm from 50 ohm | at least 10 dB at tt | 15.62 dB | | | | tone |
 | detector rise at -35 dBm | at least 10 mV | 92.3 mV | 23.6 mV | 1.38 mV (unmet) | 817.1 mV | tone |
 | self-test flags passing | all 7 | 7 | 7 | 7 | 7 | selftest |
-| least window margin, 20 mismatch samples | at least 0 % | 17.3 % | 15.4 % | 16.3 % | 17.5 % | bias |
-| least window margin, no mismatch | at least 0 % | 34.2 % | 28.4 % | 32.3 % | 34.3 % | bias |
+| least window margin, 20 mismatch samples | at least 0 % | 20.3 % | 17.4 % | 20.2 % | 21.2 % | bias |
+| least window margin, no mismatch | at least 0 % | 33.2 % | 28.3 % | 33.2 % | 34.2 % | bias |
 | ring-down after a 2 ps kick | at most -20 dB | -144.9 dB | -145.8 dB | -126.5 dB | -163.0 dB | kick |
 
-The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, 20,750 um2 and 431.5 fF of wiring, its stage current within 0.97 to 1.06 of nominal at the four corners, and the planted layout fault caught by LVS. The planted circuit fault (one gain replica's emitter wired to VSS past its degeneration) is caught by the bias_corners row in the same run's faults check.
+The table lists the model's figures beside the whole chain's from the same run of the model bench, and the logic's figures.
 
-S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter stages of this kit: the stages hold 11.5 dB of available gain at 180 GHz and 4.9 dB at 205 GHz there before any network loss (design notes, sections 1 and 6), and three recorded attempts are in the design failures, section 5. The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.5 mV there, and 10 mV of rise needs S21(180) near +4 dB (design notes, section 4). The crossed corners of the design notes, section 7, move the mirrors out of the window where the bipolar and resistor corners cross. The model, the logic's Icarus bench, reset test and flow, the last two planted faults and the datasheet are not built yet.
+| figure | limit | tt | slow_cold | slow_hot | fast_cold | source |
+|---|---|---|---|---|---|---|
+| model S21 at 180 GHz against the chain's | within 1.5 dB | 0.058 dB | 0.060 dB | 0.067 dB | 0.057 dB | model and extracted core |
+| S21 at 180 GHz, model | | 16.12 dB | 10.17 dB | 0.08 dB | 31.66 dB | model |
+| NF at 180 GHz, model | | 9.48 dB | 10.54 dB | 15.91 dB | 6.36 dB | model |
+| detector rise at -35 dBm, model | | 104.4 mV | 27.95 mV | 1.60 mV | 828.7 mV | model |
+| sequencer bench failures (19 cases) | 0 | 0 | | | | RTL around the model |
+| stuck-decision bench failures (project row) | 0 | 0 | | | | RTL around the model |
+| unknown outputs after reset | 0 | 0 | | | | RTL |
+| routing and DRC violations | 0 | 0 | | | | routed sequencer |
+| worst slack, slow and fast corners with 5 % derate | at least 0 ns | @SLACK@ ns | | | | routed sequencer |
+
+The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, 20,750 um2 and 431.5 fF of wiring, its stage current within 0.97 to 1.06 of nominal at the four corners, and the planted layout fault caught by LVS. The three planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, which moves the model's S21 with the chain's (s21_180_reach), and each flag latched from INLO alone (seq_bench).
+
+S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter stages of this kit: the stages hold 11.5 dB of available gain at 180 GHz and 4.9 dB at 205 GHz there before any network loss (design notes, sections 1 and 6), and three recorded attempts are in the design failures, section 5. The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and 10 mV of rise needs S21(180) near +4 dB (design notes, section 4), with three recorded attempts in the design failures, section 6. The crossed corners of the design notes, section 7, move the mirrors out of the window where the bipolar and resistor corners cross.
+
+The datasheet, doc/datasheet.rst, gives the pins, the self-test procedure, the characteristics at every corner, the model and the layout.
 
 ## 3. Use
 

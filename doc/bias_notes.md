@@ -110,7 +110,7 @@ The sense sink of section 4 was added after these runs. The table compares the p
 
 Both trip points move down by 0.5 to 0.6 mV, the drop across the pass switch, so every high edge loses about 1 % of V_N and every low edge gains as much. The run without the sink reads dtap_ratio 1.011, where the table above gives 1.032 for the same command.
 
-The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries.
+The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries. These runs were made before the sense sink, which moves every edge by about 1 % of V_N. The mismatch rows of the sign-off at every corner, in the README's results, come from the design with the sink.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ The stages spread far less than in the first cut, whose gain stages ran from 0.8
 
 ## 6. Faults that the window catches
 
-Each fault below was planted in a scratch copy and read by the plain bias bench (schematic). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 18 %).
+Each fault below was planted in a scratch copy and read by the plain bias bench (schematic), before the sense sink was added. The sink adds 0.4 to 0.7 mV to every reading, which moves a low stage about 1 % of V_N towards the window (the noise stage with half its instances from -4.5 % to about -3.8 % at slow_cold, by arithmetic, not rerun). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 18 %).
 
 | fault | current over nominal | least edge | caught |
 |---|---|---|---|

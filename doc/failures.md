@@ -125,5 +125,6 @@ Every row comes from the Icarus benches on the model or from the flow on the rou
 | An INLO or INHI output stuck high gave all seven flags and DONE (seq_bench on the first sequencer, failures = 2). | A flag needed both outputs high, and no step read them in a state whose answer was known. | Step 0 reads both outputs with CEN low, where the gating forces them low, and a high output there keeps every flag clear. |
 | An INLO decision stuck high behind intact gating gave a clean pass (seq_decision, after step 0 was added). | CEN low forces a stuck decision's output low as well, so step 0 cannot see it. | Step 8 reads VCC1 with every stage off, where INLO must be low and INHI high, and clears every flag otherwise. |
 | An INHI decision stuck high behind intact gating gave a clean pass (seq_decision, failures = 1, after step 8 was added). | Only a sense drop above the high threshold shows it, and CEN switches the ladder and the comparators together while every rail carries only its own current. | A weak sink in wcmp, mirrored from its CEN-switched reference, pulls SNS to VSS when no rail is selected. Step 9 reads that state with CEN high, where INLO must be high and INHI low, and clears every flag otherwise. seq_decision now gives failures = 0. |
+| Step 0, which read both outputs with CEN low, caught no case of seq_bench or seq_decision: a copy of the sequencer with that check ignored still gave failures = 0 in both (design review, section 5). | Once steps 8 and 9 existed, step 8 caught an INLO output stuck high and step 9 an INHI output stuck high, and a broken gating that lets an output rise while CEN is low changes no flag. | Step 0 and its register were removed, which shortens the run by 4 TCK cycles. |
 | The flow's KLayout DRC reported 15 markers on the routed sequencer (first run of flow/seq_flow.sh). | Every marker was a global density or 800 um window coverage rule, which applies to a filled chip and not to a 128 um block. | The DRC runs again with densityRules=false, and the density markers are printed apart. |
 | The first flow script found no antenna count in drt_antennas.log. | The router writes that report only with violations in it. | The count is read from the router's log (ANT-0001 and ANT-0002). |

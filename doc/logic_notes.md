@@ -2,7 +2,7 @@
 
 ## 1. Sequencer (seq)
 
-The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of ten steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 0, 8 and 9 read the comparator outputs in three states whose answer is known, so that a stuck output or a stuck decision cannot give a false pass. DONE rises after step 9, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once.
+The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of nine steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 8 and 9 read the comparator outputs in two states whose answer is known, so that a stuck output or a stuck decision cannot give a false pass. DONE rises after step 9, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once.
 
 The table lists the ports.
 
@@ -24,22 +24,20 @@ Each step holds its controls for a fixed count of TCK cycles and latches its res
 
 | step | en | den | sel | cen | cycles | result at the step's last edge |
 |---|---|---|---|---|---|---|
-| 0 | all | 1 | none | 0 | 4 | both outputs low, else every later flag stays clear |
 | 1 to 6 | stage k alone | 0 | VCCk | 1 | 10 | FLAG[k-1] = INLO and INHI |
 | 7 | none | 1 | DTAP | 1 | 10 | FLAG[6] = INLO and INHI |
 | 8 | none | 0 | VCC1 | 1 | 10 | INLO low and INHI high, else every flag is cleared |
 | 9 | none | 0 | none | 1 | 10 | INLO high and INHI low, else every flag is cleared; DONE rises |
 
-Step 0 relies on the output gating of the comparator, which forces both outputs low while CEN is low, so a high output there is stuck. Four cycles cover the synchroniser, because CEN has been low since the run began. Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. Step 9 selects no rail with every block off. The comparator's sense sink then pulls SNS towards VSS, far below both thresholds (bias notes, section 4), so INLO must be high and INHI low. This is the only state in which the sense drop lies above the high threshold, and it catches an INHI decision stuck high (section 3). A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
+Step 8 reads VCC1 with every stage off, where the sense drop is zero, so INLO must be low and INHI high. VCC1 is used because stage 1 has been off since step 2, so its rail has long settled. Step 9 selects no rail with every block off. The comparator's sense sink then pulls SNS towards VSS, far below both thresholds (bias notes, section 4), so INLO must be high and INHI low. This is the only state in which the sense drop lies above the high threshold, and it catches an INHI decision stuck high (section 3). Between them the two checks catch either output stuck high, and the stage steps catch either output stuck low. An earlier step 0, which read both outputs with CEN low, caught nothing that steps 8 and 9 do not, and it was removed (design review, section 5). A step of 10 cycles gives the rail 8 cycles (320 ns at 25 MHz) before the first synchroniser flop samples the comparator.
 
 The table lists the registers, all cleared by TRST_N.
 
 | register | bits | content |
 |---|---|---|
 | state | 2 | NORMAL, RUN or FINISHED |
-| step | 4 | step 0 to 9 |
+| step | 4 | step 1 to 9 |
 | count | 4 | TCK cycles within the step |
-| outputs_quiet | 1 | result of step 0 |
 | test_sync, pd_sync, lo_sync, hi_sync | 2 each | two-flop synchronisers |
 | test_last | 1 | synchronised TEST one cycle earlier, for the edge detector |
 | flag | 7 | pass flags |
@@ -75,11 +73,11 @@ The table lists the cases and their results (`signoff sim signoff/nutgbandamp.to
 | missing_ladder_current | 25 MHz | ladder_ratio = 0 | no flag, DONE | 0000000, DONE |
 | one_rail_per_read | all runs | monitor | no select clash | none |
 
-The bench prints `failures = 0`. The same bench on the first sequencer, which had neither step 0 nor step 8, gave clean passes for inlo_stuck_high and inhi_stuck_high (failures = 2, design failures, section 8).
+The bench prints `failures = 0`. The same bench on the first sequencer, which had neither step 8 nor step 9, gave clean passes for inlo_stuck_high and inhi_stuck_high (failures = 2, design failures, section 8).
 
 ## 3. Comparator decisions
 
-A stuck output pin is not the only way for a comparator to fail. A decision can stick ahead of the output gating, in which case CEN low still forces the output low and step 0 cannot see it. The model's stuck_lo_decision and stuck_hi_decision knobs place the fault there, and the same testbench runs these cases with `+decision` as the seq_decision bench. Its row, seq_decision, is the project's own and is held at zero failures.
+A stuck output pin is not the only way for a comparator to fail. A decision can stick ahead of the output gating, in which case CEN low still forces the output low, so only a read with CEN high can see it. The model's stuck_lo_decision and stuck_hi_decision knobs place the fault there, and the same testbench runs these cases with `+decision` as the seq_decision bench. Its row, seq_decision, is the project's own and is held at zero failures.
 
 The table lists the cases (`signoff sim signoff/nutgbandamp.toml seq_decision`, model, 1.5 s).
 
@@ -132,13 +130,13 @@ The table lists the figures of the routed sequencer (`signoff sim signoff/nutgba
 | density markers (chip-level rules on a 128 um block) | 15 |
 | max slew, capacitance and fanout violations | 0 |
 | violations | 0 |
-| worst setup slack (slow corner) | 28.932 ns |
-| worst hold slack (fast corner) | 0.255 ns |
-| worst_slack_ns | 0.255 ns |
-| cells, of which flip-flops and repair buffers | 289, 29, 115 |
-| cell area, die area | 4,338 um2, 17,319 um2 |
+| worst setup slack (slow corner) | 29.190 ns |
+| worst hold slack (fast corner) | 0.268 ns |
+| worst_slack_ns | 0.268 ns |
+| cells, fill aside, of which flip-flops and repair buffers | 265, 28, 105 |
+| cell area | 3,975 um2 |
 
-The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF, run on the sequencer before step 9 was added, gave 28.93 ns setup and 0.97 ns hold at the slow corner, and 30.62 ns setup and 0.25 ns hold at the fast corner. The least hold slack is at a flag register's input at the fast corner. With a hold margin of 0.1 ns the same flow left 0.088 ns, so the margin was raised to 0.25 ns.
+The slack figures are the flow's finish metrics (6_report.json), which take the worst over both corners. A separate OpenSTA session on 6_final.odb with the flow's SPEF, run on an earlier sequencer with a tenth step, gave 28.93 ns setup and 0.97 ns hold at the slow corner, and 30.62 ns setup and 0.25 ns hold at the fast corner. The least hold slack is at a flag register's input at the fast corner. With a hold margin of 0.1 ns the same flow left 0.088 ns, so the margin was raised to 0.25 ns.
 
 ## 6. Self-test of the whole macro
 
