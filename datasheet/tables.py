@@ -24,6 +24,7 @@ WHERE = re.compile(r"(?P<corner>[A-Za-z]\w*)(?P<conditions>(?: [A-Za-z]\w*=\S+)*
 BENCH_SOURCES = {
     "model":     "model",
     "seq_bench": "RTL in Icarus",
+    "seq_decision": "RTL in Icarus",
     "seq_reset": "RTL in Icarus",
     "seq_flow":  "routed logic",
 }
@@ -49,6 +50,7 @@ PARAMETERS = {
     "kick_ring":             "ring-down after a 2 ps kick",
     "model_s21":             "model S21 at 180 GHz against the chain",
     "seq_bench":             "sequencer bench failures",
+    "seq_decision":          "stuck-decision bench failures",
     "seq_reset":             "unknown outputs after reset",
     "seq_route":             "routing and DRC violations",
     "seq_slack":             "worst slack, slow and fast corners",
