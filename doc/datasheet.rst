@@ -208,7 +208,7 @@ bias_window and bias_corners).
 In the self-test bench (``signoff sim signoff/nutgbandamp.toml selftest
 --corner CORNER``, schematic blocks with the extracted ncore, Self-test
 sequencer: design notes, section 1), TEST rises at 400 ns and DONE at
-4.256 us with TCK at 25 MHz at tt. The least time left between a comparator
+4.096 us with TCK at 25 MHz at tt. The least time left between a comparator
 decision and the synchroniser's sampling edge was 176.1 ns (step 5 at
 slow_cold).
 

@@ -144,11 +144,11 @@ The planted fault of the sign-off, fault_circuit, wires the emitter of one gain 
 
 ## 7. Self-test bench
 
-The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns. Step 0 lasts 4 TCK cycles and steps 1 to 9 last 10 cycles (400 ns) each, so DONE rises at 4.26 us and the run ends at 4.41 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
+The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns. Steps 1 to 9 last 10 cycles (400 ns) each, so DONE rises at 4.10 us and the run ends at 4.41 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
 
 The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). It prints the same pair for step 8 (zero_decision_ns) and for step 9 (sink_decision_ns, the later of INLO rising and INHI falling as the sink pulls SNS down).
 
-The table lists the runs with the sense sink and step 9 (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore). Neither printed a note of the transient fallback.
+The table lists the runs with the sense sink and step 9 (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore), made while the sequencer still began with a 4-cycle step 0, which shifted every step by 160 ns and changed no decision. Neither printed a note of the transient fallback. A run at tt without step 0 gave the same flags, decisions within 0.1 ns (step 9 at 40.68 ns, 281.56 ns of slack) and DONE at 4.096 us. The sign-off runs the bench at every corner.
 
 | figure | tt | slow_cold |
 |---|---|---|

@@ -43,7 +43,7 @@ The table lists the registers, all cleared by TRST_N.
 | flag | 7 | pass flags |
 | done | 1 | run finished |
 
-A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 94 cycles of steps, about 3.85 us at 25 MHz and 97 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 4.256 us, against 3.851 us before step 9 was added and 3.291 us before steps 0 and 8. The sequencer holds 29 flip-flops among 289 cells after the flow (section 5).
+A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge detection and 90 cycles of steps, about 3.7 us at 25 MHz and 93 us at 1 MHz. In the self-test deck (TRST_N released at 200 ns, TEST at 400 ns) DONE rises at 4.096 us (`signoff sim signoff/nutgbandamp.toml selftest --corner tt`, schematic blocks with the extracted ncore), against 4.256 us with the earlier step 0 and 3.291 us before the check steps were added. The routed sequencer holds 28 flip-flops among 265 cells, fill aside (section 5).
 
 ## 2. Bench around the model
 
@@ -140,20 +140,20 @@ The slack figures are the flow's finish metrics (6_report.json), which take the 
 
 ## 6. Self-test of the whole macro
 
-Steps 0, 8 and 9 lengthen the self-test deck, which now runs to 4.41 us and reads the flags at 4.36 us. Besides the stage steps it prints the decision time of the step 8 read (the fall of INLO after the select moves from DTAP to VCC1) and of the step 9 read (the later of INLO rising and INHI falling after the select is released), each with its slack to the sampling edge. The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore).
+Steps 8 and 9 lengthen the self-test deck, which now runs to 4.41 us and reads the flags at 4.36 us. Besides the stage steps it prints the decision time of the step 8 read (the fall of INLO after the select moves from DTAP to VCC1) and of the step 9 read (the later of INLO rising and INHI falling after the select is released), each with its slack to the sampling edge. The table lists the runs (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore). The two runs at both corners at once were made with the earlier 4-cycle step 0, and the third column is the run at tt without it.
 
-| figure | tt | slow_cold |
+| figure | tt | slow_cold | tt, without step 0 |
 |---|---|---|
-| flags_pass | 7 | 7 |
-| latest decision, steps 1 to 7 | 57.2 ns | 143.4 ns |
-| step 8 decision | 16.7 ns | 18.2 ns |
-| step 9 decision | 40.7 ns | 54.1 ns |
-| step 9 latch slack | 281.6 ns | 269.6 ns |
-| least latch slack | 262.3 ns (step 5) | 176.1 ns (step 5) |
-| DONE | 4.256 us | 4.258 us |
-| run time, both corners at once | 9.7 min | 10.5 min |
+| flags_pass | 7 | 7 | 7 |
+| latest decision, steps 1 to 7 | 57.2 ns | 143.4 ns | 57.2 ns |
+| step 8 decision | 16.7 ns | 18.2 ns | 16.7 ns |
+| step 9 decision | 40.7 ns | 54.1 ns | 40.7 ns |
+| step 9 latch slack | 281.6 ns | 269.6 ns | 281.6 ns |
+| least latch slack | 262.3 ns (step 5) | 176.1 ns (step 5) | 262.3 ns (step 5) |
+| DONE | 4.256 us | 4.258 us | 4.096 us |
+| run time | 9.7 min | 10.5 min | 9.2 min |
 
-In step 9 INLO rises first, when SNS passes the low threshold, and INHI falls 12.6 ns (tt) and 16.4 ns (slow_cold) later. Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run after the change.
+In step 9 INLO rises first, when SNS passes the low threshold, and INHI falls 12.6 ns (tt) and 16.4 ns (slow_cold) later. Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run alone after the change; the sign-off runs the bench at every corner.
 
 ## 7. Planted fault
 
