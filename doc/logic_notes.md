@@ -151,7 +151,7 @@ Steps 8 and 9 lengthen the self-test deck, which now runs to 4.41 us and reads t
 | step 9 latch slack | 281.6 ns | 269.6 ns | 281.6 ns |
 | least latch slack | 262.3 ns (step 5) | 176.1 ns (step 5) | 262.3 ns (step 5) |
 | DONE | 4.256 us | 4.258 us | 4.096 us |
-| run time | 9.7 min | 10.5 min | 9.2 min |
+| run time | 9.7 min | 10.5 min | about 9 min |
 
 In step 9 INLO rises first, when SNS passes the low threshold, and INHI falls 12.6 ns (tt) and 16.4 ns (slow_cold) later. Neither run printed a note of the transient fallback. slow_hot and fast_cold were not run alone after the change; the sign-off runs the bench at every corner.
 
