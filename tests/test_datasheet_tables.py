@@ -116,11 +116,10 @@ def test_whole_run_named_from_its_report(tmp_path, config, pending):
     assert read_values(path, config)[0].run == "signoff run signoff/amp.toml, verdict SIGNOFF OPEN"
 
 
-def test_project_inputs_read(tmp_path):
+def test_project_configuration_read():
     project = load_config(os.path.join(ROOT, "signoff", "nutgbandamp.toml"))
-    figures = read_values(os.path.join(ROOT, "datasheet", "last_ci.csv"), project)
-    assert {figure.row for figure in figures} <= set(project.rows)
-    assert all(figure.corner in project.corners for figure in figures)
+    assert {"s21_180", "model_s21", "seq_slack", "bias_corners"} <= set(project.rows)
+    assert set(project.corners) == {"tt", "slow_cold", "slow_hot", "fast_cold"}
 
 
 #-------------------------------------------------------------------------------
