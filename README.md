@@ -33,7 +33,7 @@ The table lists the blocks and their files.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone (CI wall time 1421 s on 8 cores). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
+The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone of revision 7c95f05 (CI wall time 1421 s on 8 cores). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
