@@ -235,8 +235,8 @@ module seq_tb;
     healthy_macro();
   endtask
 
-  // A comparator whose decision is stuck keeps its output gating, so the read
-  // with CEN low cannot see it.
+  // A comparator whose decision is stuck keeps its output gating, so only a
+  // read with CEN high can see it.
   task automatic decision_cases();
     reset_sequencer(PERIOD_25MHZ);
     dut_model.test.stuck_lo_decision = 2'b11;
