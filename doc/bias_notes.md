@@ -47,7 +47,7 @@ Seven sg13_lv PMOS pass switches (4 um by 0.13 um) connect VCC1 to VCC6 and DTAP
 
 The ladder is 27 rsil units of the project's unit (2 um by 8 um) in series from VCC, carrying the 0.1 mA of IBT. The low threshold is taken 13 units down and the high threshold at the bottom of the ladder, the IBT pin itself. One twentieth of the 2 mA unit current through 13 and 27 units gives drops of 0.65 V_N and 1.35 V_N, so the half-width is w = 0.35 and both edges are ratios of unit counts and of branch counts in irefdist.
 
-The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.4 to 6.1 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would give the detector more room, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
+The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.3 to 5.8 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would give the detector more room, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
 
 Both inputs sit within 0.1 V of VCC, which is too high for an NMOS pair with PMOS loads and out of reach of a PMOS pair. Three matched NMOS source followers (40 um by 2 um) therefore shift SNS and both thresholds down by one gate-source voltage. Each comparator is an NMOS pair (40 um by 2 um) with a PMOS mirror load (10 um by 2 um), a PMOS common-source second stage and a NOR with the inverted CEN, so INLO and INHI are CMOS levels and are forced low while CEN is low. INLO is high when SNS is below the low threshold, and INHI is high when SNS is above the high threshold. A rppd resistor sets a 16 uA reference that CEN switches, and the followers, tails and second stages mirror it. The comparators draw about 0.1 mA while CEN is high.
 
@@ -83,20 +83,21 @@ The error raises every sense drop as the comparator sees it, so it moves the win
 
 The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes 35 s at tt and up to 60 s at fast_cold, so the four corners with 20 samples each cost about 60 CPU minutes.
 
-The table lists the plain runs (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 0`, schematic).
+The table lists the plain runs of the sign-off (bias_corners in `signoff run signoff/nutgbandamp.toml` of `make test` in a fresh clone of revision 7c95f05, schematic blocks with the extracted ncore), with the sense sink of section 4.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
 | V_N (gauge) | 64.4 mV | 61.7 mV | 85.3 mV | 48.5 mV |
-| low and high trip points, stage 1 | 42.7, 89.4 mV | 38.6, 80.6 mV | 53.8, 114.4 mV | 33.3, 68.9 mV |
-| ic_ratio, stages 1 to 3 | 1.014 to 1.015 | 1.016 to 1.018 | 0.977 to 0.978 | 1.028 to 1.030 |
-| ic_ratio, stages 4 to 6 | 1.034 to 1.045 | 0.930 to 0.937 | 0.954 to 0.958 | 1.040 to 1.060 |
-| dtap_ratio | 1.032 | 0.962 | 0.968 | 1.101 |
-| window_margin_pct | 34.2 % | 28.8 % | 32.3 % | 32.2 % |
+| low and high trip points, stage 1 | 42.1, 88.9 mV | 38.0, 80.4 mV | 53.3, 114.3 mV | 32.5, 68.5 mV |
+| ic_ratio, stages 1 to 3 | 1.015 to 1.016 | 1.018 | 0.978 | 1.031 to 1.032 |
+| ic_ratio, stages 4 to 6 | 1.035 to 1.045 | 0.930 to 0.937 | 0.954 to 0.958 | 1.041 to 1.060 |
+| dtap_ratio | 1.014 | 0.934 | 0.962 | 1.072 |
+| least stage margin, least detector margin | 33.2 %, 36.1 % | 28.3 %, 32.1 % | 33.2 %, 33.9 % | 35.1 %, 34.2 % |
+| window_margin_pct | 33.2 % | 28.3 % | 33.2 % | 34.2 % |
 
-The trip points sit at 0.66 and 1.39 of V_N at tt and at 0.69 and 1.42 at fast_cold, because the ladder current follows irefdist's own error at that corner (section 1).
+The trip points sit at 0.65 and 1.38 of V_N at tt and at 0.67 and 1.41 at fast_cold, because the ladder current follows irefdist's own error at that corner (section 1).
 
-The sense sink of section 4 was added after these runs. The table compares the plain run at tt of the macro without the sink and with it (same command, schematic blocks with the extracted ncore). The other corners have not been run since.
+The table compares the plain run at tt of the macro without the sink and with it (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0`, schematic blocks with the extracted ncore).
 
 | figure | without the sink | with the sink |
 |---|---|---|
@@ -108,24 +109,24 @@ The sense sink of section 4 was added after these runs. The table compares the p
 | least low edge, least high edge | 35.1 %, 34.2 % | 36.1 %, 33.2 % |
 | window_margin_pct | 34.2 % (stage 4, high edge) | 33.2 % (stage 4, high edge) |
 
-Both trip points move down by 0.5 to 0.6 mV, the drop across the pass switch, so every high edge loses about 1 % of V_N and every low edge gains as much. The run without the sink reads dtap_ratio 1.011, where the table above gives 1.032 for the same command.
+Both trip points move down by 0.5 to 0.6 mV, the drop across the pass switch, so every high edge loses about 1 % of V_N and every low edge gains as much. The run without the sink reads dtap_ratio 1.011, where an earlier table of this section gave 1.032 for the same command.
 
-The table lists the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic), with the HBT, MOS and resistor mismatch libraries. These runs were made before the sense sink, which moves every edge by about 1 % of V_N. The mismatch rows of the sign-off at every corner, in the README's results, come from the design with the sink.
+The table lists the 20 fixed-seed mismatch samples at each corner from the same sign-off run (the locked bias_window row at tt and the project's rows at the other corners, schematic blocks with the extracted ncore), with the HBT, MOS and resistor mismatch libraries.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| stages 1 to 3, current over nominal | 0.897 to 1.132 | 0.908 to 1.126 | 0.882 to 1.065 | 0.895 to 1.167 |
-| stages 4 to 6, current over nominal | 0.945 to 1.184 | 0.849 to 1.059 | 0.874 to 1.071 | 0.949 to 1.214 |
-| one sigma of a stage's current | 4.2 to 5.5 % | 3.8 to 4.9 % | 3.4 to 4.4 % | 4.7 to 6.1 % |
-| dtap_ratio | 0.869 to 1.160 | 0.813 to 1.082 | 0.821 to 1.080 | 0.926 to 1.241 |
-| one sigma of dtap_ratio | 7.7 % | 7.1 % | 6.9 % | 8.3 % |
-| one sigma of the low and high trip points | 1.0, 1.0 mV | 1.0, 1.0 mV | 1.2, 1.0 mV | 1.0, 0.9 mV |
-| least stage margin | 21.5 % | 18.4 % | 23.5 % | 20.5 % |
-| least detector margin | 20.4 % | 18.4 % | 19.3 % | 20.2 % |
-| window_margin_pct | 20.4 % (sample 10) | 18.4 % (sample 14) | 19.3 % (sample 10) | 20.2 % (sample 4) |
-| highest gain-branch drain voltage | 0.948 V | 0.998 V | 0.947 V | 0.946 V |
+| stages 1 to 3, current over nominal | 0.915 to 1.133 | 0.924 to 1.121 | 0.889 to 1.069 | 0.922 to 1.168 |
+| stages 4 to 6, current over nominal | 0.954 to 1.176 | 0.853 to 1.054 | 0.882 to 1.063 | 0.954 to 1.208 |
+| one sigma of a stage's current | 4.0 to 5.2 % | 3.7 to 4.6 % | 3.3 to 4.2 % | 4.3 to 5.8 % |
+| dtap_ratio | 0.856 to 1.142 | 0.792 to 1.049 | 0.817 to 1.076 | 0.904 to 1.211 |
+| one sigma of dtap_ratio | 7.1 % | 6.4 % | 6.5 % | 7.6 % |
+| one sigma of stage 1's low and high trip points | 0.5, 1.3 mV | 0.6, 1.3 mV | 0.6, 1.4 mV | 0.5, 1.3 mV |
+| least stage margin | 20.3 % | 17.4 % | 24.5 % | 21.2 % |
+| least detector margin | 21.1 % | 18.3 % | 20.2 % | 22.1 % |
+| window_margin_pct | 20.3 % (sample 19) | 17.4 % (sample 15) | 20.2 % (sample 10) | 21.2 % (sample 19) |
+| highest gain-branch drain voltage | 0.947 V | 0.997 V | 0.946 V | 0.945 V |
 
-The stages spread far less than in the first cut, whose gain stages ran from 0.87 to 1.30 of nominal at tt with a least margin of 5.5 %. The detector now sets the least margin at most corners.
+The stages spread far less than in the first cut, whose gain stages ran from 0.87 to 1.30 of nominal at tt with a least margin of 5.5 %. A stage sets the least margin at tt, slow_cold and fast_cold and the detector at slow_hot. The samples do not pair with those of the runs before the sink, because the added device changes the draws that each seed gives to the others.
 
 ## 6. Faults that the window catches
 
@@ -176,6 +177,6 @@ The table lists the earlier runs at all four corners, made before steps 0, 8 and
 ## 8. Open items
 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
-- The detector's tap sets the least margin. Its dtap_ratio reads 1.10 at fast_cold and spreads by 6.9 to 8.3 % (one sigma), so the highest sample reads 1.24 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
-- A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold, which is less than three sigma.
+- The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
+- A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold before the sense sink (about 3.8 % with it, by arithmetic), which is less than three sigma.
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
