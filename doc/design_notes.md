@@ -270,6 +270,20 @@ The bias, power and selftest benches were run with the present mirrors and the d
 
 The stage columns give the least stage current over nominal of each group, and bias_corners the least window margin of the seven self-test states. The mirrors fail where the resistor and bipolar corners cross. A replica at 1/m density drops about 0.1 V (gain stage) across its rhigh and rsil, which follow the resistor corner, while the stage's own emitter resistance follows the hbt corner, so with hbt bcs against res wcs every stage runs 1.47 to 1.64 times its nominal current and the window rejects it, and with hbt wcs against res bcs they run at 0.74 to 0.78. The first cut's mirrors, with less degeneration, ran at 1.09 and 1.31 and at 0.94 and 0.81 at the same two crossings (the same bench on the first cut), but held the gain stages at only 0.77 of nominal at the locked slow_cold corner. The case stays listed in `signoff/pending` as crossed_res_hbt. S21 at 180 GHz falls under 10 dB at three crossings: hbt_slow_res_fast (-2.81 dB, the slow_hot limit of the device with the stages at three quarters of their current), hbt_slow_res_slow_cap_fast (9.93 dB) and mos_fs_hot (9.60 dB, typical bipolars at 85 C and 1.08 V), and the droop reaches 3.53 dB at hbt_fast_res_slow. These are outside the locked corners, which are the specification's, and are recorded here rather than gated.
 
+The bias and selftest benches were run again at every crossing after the comparator's sense sink and the check steps 8 and 9 were added (`signoff sim crossed/crossed.toml BENCH --corner CORNER --samples 0`, each run in a folder of its own, extracted ncore with the other blocks as schematics). The table lists the results. No run printed a note of the transient fallback.
+
+| corner | noise stages | gain stages | bias_corners | flags | latest stage decision | step 8 decision | step 9 decision, slack |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 1.12 | 1.02 | 25.3 % | 7 | 67.0 ns | 14.8 ns | 42.5 ns, 279.7 ns |
+| fast_hot_low | 0.89 | 1.01 | 23.8 % | 7 | 60.9 ns | 20.2 ns | 41.4 ns, 280.7 ns |
+| hbt_slow_res_fast | 0.78 | 0.73 | 13.1 % | 7 | 98.2 ns | 20.8 ns | 49.7 ns, 274.2 ns |
+| hbt_fast_res_slow | 1.47 | 1.60 | -22.0 % | 1 (detector only) | 87.4 ns | 13.5 ns | 33.5 ns, 287.8 ns |
+| hbt_slow_res_slow_cap_fast | 1.03 | 0.94 | 30.3 % | 7 | 80.6 ns | 16.8 ns | 46.5 ns, 276.3 ns |
+| mos_sf_cold | 1.00 | 1.00 | 32.2 % | 7 | 72.3 ns | 17.2 ns | 44.6 ns, 277.8 ns |
+| mos_fs_hot | 0.95 | 1.00 | 33.3 % | 7 | 81.3 ns | 29.6 ns | 45.8 ns, 277.5 ns |
+
+The check steps decide within 30 ns (step 8) and 50 ns (step 9) at every crossing, far inside the 320 ns to the sampling edge. At hbt_fast_res_slow the self-test rejects all six stages, whose currents lie outside the window, and passes the detector, so the crossed mirror fault is seen by the test that it would spoil. The selftest bench now completes at all seven crossings, where it ran at four before.
+
 ## 8. Model
 
 The real-number model (model/nutgbandamp_model.sv) holds the chain at 180 GHz as fourteen two-ports in chain order: the input network, the six stages, the five interstage networks, the detector as a shunt admittance at C6 and the output network. Each block is its ABCD matrix and the correlation matrix of its input-referred noise voltage and current, at the block's own temperature, both taken at the corner from a run of that block alone. The signal is a complex amplitude held as two reals. The self-test states come from model/teststate.sv, which the model instantiates.
