@@ -72,6 +72,7 @@ seq_flow:
 density:
 	$(PYTHON) density/chain.py
 	$(PYTHON) density/density.py
+	$(PYTHON) density/junction.py
 
 networks:
 	$(PYTHON) density/chain.py --search
