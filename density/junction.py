@@ -18,9 +18,9 @@ from density.kit import CORNERS, PDK_ROOT, SPICEINIT, corner_libs  # noqa: E402
 OUT = ROOT / "build" / "junction"
 
 # sweep points
-CURRENTS = [3e-6, 5e-6, 10e-6, 25e-6, 100e-6]
-COUPLING = [14e-15, 40e-15, 60e-15, 120e-15]
-COILS = [0.0, 25e-12, 35e-12]
+CURRENTS = [3e-6, 4e-6, 10e-6, 25e-6, 100e-6]
+COUPLING = [14e-15, 40e-15, 107e-15]
+COILS = [0.0, 12e-12, 25e-12]
 
 # The kit draws the area of every npn13G2 instance with 10 % one sigma,
 # whatever its Nx, so one junction's quiescent current spreads by 10 %.
@@ -38,9 +38,9 @@ DECK = """detector junction alone
 * diode replica and base feed
 IREP      0      rep    DC {current}
 XQR       rep    repb   0      0      npn13G2 Nx=1
-RREPB     rep    repb   20k
+RREPB     rep    repb   5.8k
 CREP      rep    0      1p
-RFEED     rep    base   20k
+RFEED     rep    base   5.8k
 
 * junction with its collector held
 XQD       col    base   0      0      npn13G2 Nx=1
