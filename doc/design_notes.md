@@ -240,6 +240,21 @@ The noise figure follows from the same gain. With every stage at its NFmin and i
 
 The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.4 to 6.8 mV in the network cascade and the rise would be about 3.5 to 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.38 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
 
+`make density` also sweeps one detector junction alone at slow_hot (density/junction.py, schematic). One npn13G2 Nx = 1 instance with its collector held at 0.7 V is fed from a diode replica through 5.8 kohm and driven with 6.4 mV at 180 GHz, the swing of C6 for the -35 dBm tone, through a cap_cmim and an optional series coil of the project's model. The sweep reads the relative rise of the mean collector current and the input admittance, and it divides the rise by the kit's 10 % area spread of one instance to give the best rise over no-input spread that a detector on that junction can reach. The table lists part of the sweep (build/junction/summary_slow_hot.md).
+
+| I_Q | coupling | series coil | relative rise | rise over sigma | no-input sigma for 10 mV | G_in at 180 GHz |
+|---|---|---|---|---|---|---|
+| 3.0 uA | 40 fF | none | 0.750 % | 0.075 | 133 mV | 1.80 mS |
+| 4.0 uA | 14 fF | none | 0.523 % | 0.052 | 191 mV | 1.29 mS |
+| 4.0 uA | 107 fF | 12 pH | 0.863 % | 0.086 | 116 mV | 2.45 mS |
+| 4.0 uA | 107 fF | 25 pH | 1.020 % | 0.102 | 98 mV | 3.00 mS |
+| 9.9 uA | 107 fF | 12 pH | 0.788 % | 0.079 | 127 mV | 2.54 mS |
+| 24.8 uA | 107 fF | 12 pH | 0.719 % | 0.072 | 139 mV | 2.69 mS |
+| 99.2 uA | 14 fF | none | 0.244 % | 0.024 | 410 mV | 1.62 mS |
+| 99.2 uA | 107 fF | 12 pH | 0.525 % | 0.053 | 190 mV | 3.21 mS |
+
+The rise over sigma per millisiemens falls as the current grows, because the junction's diffusion capacitance takes the swing. The kept detector (two junctions at 0.1 mA behind 14 fF, section 4) reaches about 0.02 at 2.33 mS, and the best point near that conductance about 0.086, so a detector can gain about four times in rise over spread without loading C6 more. Even there a rise of 10 mV carries about 116 mV of no-input spread (one sigma), which fills the linear range that a VSS-referenced output has at 1.08 V. Design failures, section 6, records a detector built on that point (attempt 4).
+
 Three attempts with other levers are recorded in the design failures, section 5. None brought S21 at slow_hot to 10 dB or NF to 10 dB. The best S21 at slow_hot, 2.6 dB, came with a droop of 8 dB, and the best NF, 14.2 dB, with the same networks.
 
 ## 7. Crossed corners
