@@ -271,7 +271,7 @@ The four locked corners move process, supply, temperature and the res, cap and h
 | mos_sf_cold | sf | typical | 1.08 V | -20 C |
 | mos_fs_hot | fs | typical | 1.08 V | 85 C |
 
-The bias, power and selftest benches were run with the present mirrors and the detector before its subtracting fold (the DTAP current is the same in both), and the sparam, noise and kick benches with the present networks and detector. The tone bench was not run at the crossed corners, and selftest only at four of them. The table lists the results.
+The bias, power and selftest benches were run with the present mirrors and the detector before its subtracting fold (the DTAP current is the same in both), and the sparam, noise and kick benches with the present networks and detector. The tone bench was not run at the crossed corners in these runs, and selftest only at four of them. The table lists the results.
 
 | corner | noise stages | gain stages | bias_corners | DC power | flags | S21(180) | droop | S11 | mu | NF(180) | kick |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -298,6 +298,20 @@ The bias and selftest benches were run again at every crossing after the compara
 | mos_fs_hot | 0.95 | 1.00 | 33.3 % | 7 | 81.3 ns | 29.6 ns | 45.8 ns, 277.5 ns |
 
 The check steps decide within 30 ns (step 8) and 50 ns (step 9) at every crossing, far inside the 320 ns to the sampling edge. At hbt_fast_res_slow the self-test rejects all six stages, whose currents lie outside the window, and passes the detector, so the crossed mirror fault is seen by the test that it would spoil. The selftest bench now completes at all seven crossings, where it ran at four before.
+
+The tone and model benches were run at every crossing later, with the same design (`signoff sim crossed/crossed.toml BENCH --corner CORNER --samples 0`, each run in a folder of its own, extracted ncore with the other blocks as schematics). The model bench runs every block alone at the corner before it cascades them, so it is the shortest bench of each block. The table lists the results.
+
+| corner | tone gain at 180 GHz | detector rise | detector time constant, det alone | model S21 error |
+|---|---|---|---|---|
+| slow_cold_high | 11.10 dB | 39.7 mV | 0.50 ns | 0.061 dB |
+| fast_hot_low | 18.93 dB | 150.3 mV | 0.42 ns | 0.059 dB |
+| hbt_slow_res_fast | no operating point | no operating point | not reached | not reached |
+| hbt_fast_res_slow | 34.65 dB | 776.7 mV | 0.51 ns | 0.025 dB |
+| hbt_slow_res_slow_cap_fast | 9.39 dB | 20.5 mV | 0.52 ns | 0.064 dB |
+| mos_sf_cold | 19.69 dB | 276.8 mV | 0.46 ns | 0.053 dB |
+| mos_fs_hot | 9.08 dB | 13.9 mV | 0.47 ns | 0.062 dB |
+
+The detector rises more than 10 mV at every crossing that converged, and the model holds S21 within 0.07 dB of the chain. At hbt_slow_res_fast neither the tone bench nor the model bench's noise deck found the whole macro's operating point, because gmin stepping, source stepping and the transient start all failed. The blocks alone, the model bench's .ac deck and the sparam and bias benches converge at that crossing, where the stages run at three quarters of their current (crossed_res_hbt). The case stays listed with that row.
 
 ## 8. Model
 
