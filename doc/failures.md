@@ -99,13 +99,12 @@ The specification's row det_rise stays unmet at slow_hot, where the chain gives 
 1. More swing at the junctions. The detector moved from RFOUT behind 13.5 fF to C6 behind 97 fF with an rppd load, which took the rise at slow_hot from 0.65 mV to 1.18 mV in the chain (schematic). The 97 fF put 5.3 mS of junction conductance on C6 and took a quarter of the output power, 1.2 dB of S21 at every corner, which left S21(180) at slow_cold under 10 dB, so the coupling went back to 14 fF.
 2. Quiescent subtraction. Folding only the detector's current above that of matched dummy instances lets the load grow past the drop of the whole quiescent current. A fold of three detector currents less five dummies rose 14.1 mV for 10 mV at its input at slow_hot (det alone, schematic), but DET's no-input value spread by 109 mV (one sigma) over 20 mismatch samples and one sample left the fold out of saturation. The kept fold (twice the detector current less 1.5 times its quiescent current, behind a cascode) rises 8.44 mV for 10 mV at its input behind 97 fF and 3.78 mV behind 14 fF, 1.38 mV in the chain. The rise and the spread grow together, so their ratio is set by the junction swing and the instance count.
 3. A resonated input. A 60 pH series coil that resonates the junctions raised the detector's own rise 3.6 times for a 10 mV tone at slow_hot, but its input fell to about 43 ohm and took most of the power at C6, so S21 fell by 3.6 dB at every corner and the rise at slow_hot in the cascade went only from 1.2 to 2.0 mV (extracted core).
-
 4. One junction at low current behind an amplifier. The junction sweep of the RF design notes, section 6, shows that one junction at a few microamperes gives about four times the rise over its no-input spread of the kept detector at the same input conductance. A detector on that point rose 9.8 mV for 6.4 mV on its input at slow_hot (det alone, schematic, scratch deck) and 7.90 mV in the chain (`signoff sim signoff/nutgbandamp.toml tone --corner slow_hot`, schematic, in a scratch copy of the project), against 1.38 mV for the kept detector. It had one Nx = 1 junction at 4 uA behind 107 fF and a 12 pH coil, a replica of eight instances, matched 30 kohm rppd loads on the collector and on a reference branch, npn followers into a degenerated PMOS pair and a transimpedance stage into DET. Its input admittance at 180 GHz stayed that of the kept detector (2.31 + j7.44 mS against 2.33 + j7.01 mS at slow_hot), and the sparam bench at slow_cold gave 10.12 dB and a droop of 2.88 dB with it. It was not kept, for three reasons.
    - DET's no-input value spread by 143.5 mV at slow_hot and 171.5 mV at slow_cold (one sigma over 20 mismatch samples, 0.21 to 0.81 V), so three sigma no longer fits the output's linear range of about 0.15 to 0.9 V at 1.08 V.
    - Its output loop rang, and the output's swing disturbed the tail bias for several nanoseconds, which the model bench's settling fit refused. A resistor load on the output stage gave one pole of 0.32 to 0.70 ns, but DET then starts about 0.45 ns after the tone in the chain, and the tone bench's two late windows differed by 6.6 % at slow_hot against its 5 % limit.
    - A dead junction or a missing replica lifted DTAP only to 1.44 of the sense drop at slow_hot, against the window edge at 1.35 and a DTAP spread of 8.5 % (one sigma), so the self-test would not catch it at three sigma.
 
-With the kit's 10 % area spread for every npn13G2 instance, a rise of 10 mV comes with a no-input spread of 10 mV over the rise-over-sigma figure of the junction sweep, about 116 mV at the point of attempt 4. That fills the output range at 1.08 V, so the row at slow_hot needs more swing at C6 (S21(180) about 2 dB higher at slow_hot) or more input conductance. In the network cascade every added millisiemens on C6 costs about 0.26 dB of S21 at slow_cold, and with 0.5 mS added and the networks searched again (density/chain.py, Powell from the kept values) slow_cold kept only 10.08 dB, where the row holds 0.11 dB today (RF design notes, section 6).
+With the kit's 10 % area spread for every npn13G2 instance, a rise of 10 mV comes with a no-input spread of 10 mV over the rise-over-sigma figure of the junction sweep, about 116 mV at the point of attempt 4. That fills the output range at 1.08 V, so the row at slow_hot needs more swing at C6 (S21(180) 2 to 3 dB higher at slow_hot) or more input conductance. In the network cascade every added millisiemens on C6 costs about 0.26 dB of S21 at slow_cold, and with 0.5 mS added and the networks searched again, slow_cold kept only 10.08 dB (density/chain.py on the extracted core, scratch runs with the detector's conductance raised, Powell from the kept values), where the sparam bench holds 0.11 dB over the row today.
 
 ## 7. Model and its bench
 
