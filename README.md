@@ -67,7 +67,7 @@ The table lists the model's figures beside the whole chain's from the same run o
 
 The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, 20,750 um2 and 431.5 fF of wiring, its stage current within 0.97 to 1.06 of nominal at the four corners, and the planted layout fault caught by LVS. The three planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, which moves the model's S21 with the chain's (s21_180_reach), and each flag latched from INLO alone (seq_bench).
 
-S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter stages of this kit: the stages hold 11.5 dB of available gain at 180 GHz and 4.9 dB at 205 GHz there before any network loss (design notes, sections 1 and 6), and three recorded attempts are in the design failures, section 5. The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, sections 4 and 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV in the chain, not kept). The crossed corners of the design notes, section 7, move the mirrors out of the window where the bipolar and resistor corners cross.
+S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter stages of this kit: the stages hold 11.5 dB of available gain at 180 GHz and 4.9 dB at 205 GHz there before any network loss (design notes, sections 1 and 6), and three recorded attempts are in the design failures, section 5. The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). The crossed corners of the design notes, section 7, move the mirrors out of the window where the bipolar and resistor corners cross.
 
 The datasheet, doc/datasheet.rst, gives the pins, the self-test procedure, the characteristics at every corner, the model and the layout.
 
