@@ -31,7 +31,7 @@ BENCH_SOURCES = {
 
 PARAMETERS = {
     "s21_180":               "S21 at 180 GHz",
-    "s21_180_reach":         "S21 at 180 GHz, project row",
+    "s21_180_slow_hot":      "S21 at 180 GHz",
     "s21_flat":              "S21 droop below its peak, 150 to 205 GHz",
     "s21_flat_wide":         "S21 droop below its peak, 140 to 220 GHz",
     "s11":                   "worst S11, 150 to 205 GHz",
@@ -40,6 +40,7 @@ PARAMETERS = {
     "nf_180_typ":            "NF at 180 GHz, a .noise estimate",
     "pdc":                   "DC power",
     "det_rise":              "detector rise at -35 dBm, 180 GHz",
+    "det_rise_slow_hot":     "detector rise at -35 dBm, 180 GHz",
     "main_tt":               "tone gain at 180 GHz, -35 dBm",
     "main_corners":          "self-test flags passing",
     "bias_window":           "least window margin, 20 mismatch samples",
