@@ -122,11 +122,12 @@ let missing = 0
 let margin = 1000
 let stage_margin = 1000
 let det_margin = 1000
+let ratio_min = 1000
+let ratio_max = -1000
 
 foreach k 1 2 3 4 5 6 7
 
-  * probe range from 0.9 of the nominal current below to 0.8 above, which
-  * holds both flips for a current between 0.55 and 1.45 of nominal
+  * probe range up to 1.6 of the nominal current, which holds both flips
   if $k < 4
     let inom = 4m
   else
@@ -136,105 +137,97 @@ foreach k 1 2 3 4 5 6 7
       let inom = 0.4m
     end
   end
-  let ilo = -0.9*inom
-  let ihi = 0.8*inom
+  let ihi = 1.6*inom
   let istep = inom/100
 
-  * state k: stage k (or the detector) with its branch, ladder and comparator
-  if $k < 7
-    alter VEN$k dc = $&vsup
+  * Trip points: the rail selected with its stage off, ladder and comparator
+  * on, and a bench current drawn through its sense resistor. The stage's bias
+  * loop would cancel a probe on a running stage, so the edges are read here,
+  * through the same resistor, switch and comparator of the same sample.
+  * Another stage runs meanwhile, because with every bipolar near zero current
+  * the operating point failed at slow_cold_high.
+  if $k < 6
+    let other = $k + 1
   else
-    alter VDEN dc = $&vsup
+    let other = 1
   end
+  alter VEN$&other dc = $&vsup
   alter VSEL$k dc = $&vsup
-  dc IX$k $&ilo $&ihi $&istep
-
+  dc IX$k 0 $&ihi $&istep
   if $k < 7
     let vdrop = v(vcc) - v(xdut.vcc$k)
-    let vd_all = v(xdut.ib$k)
   else
     let vdrop = v(vcc) - v(xdut.dtap)
-    let vd_all = v(xdut.ibd)
   end
   let vnom = v(vcc) - v(gauge)
   let vlo = v(inlo)
   let vhi = v(inhi)
 
   * every figure starts from a sentinel, because a failed meas keeps its value
-  let drop0 = -999
-  meas dc drop0 find vdrop at=0
   let vn = -999
   meas dc vn find vnom at=0
-  let vd = -999
-  meas dc vd find vd_all at=0
   let trip_lo = -999
   meas dc trip_lo find vdrop when vlo=$&vhalf
   let trip_hi = -999
   meas dc trip_hi find vdrop when vhi=$&vhalf
+  set vn_v = $&vn
+  set trip_lo_v = $&trip_lo
+  set trip_hi_v = $&trip_hi
+  setplot const
 
-  * A stage far off nominal leaves one flip outside the probe range. Its
-  * other edge is then negative and sets the margin, and the missing edge
-  * is bounded by the end of the range.
-  * With both flips outside the range the drop lies beyond one of them over
-  * the whole range, and the range end bounds that negative edge.
-  let both = (trip_lo eq -999)*(trip_hi eq -999)
-  let bad = (drop0 eq -999) + (vn eq -999) + (vd eq -999)
+  * state k: stage k (or the detector) with its branch, loop, ladder and
+  * comparator, no probe current
+  alter VEN$&other dc = 0
+  if $k < 7
+    alter VEN$k dc = $&vsup
+  else
+    alter VDEN dc = $&vsup
+  end
+  op
+  if $k < 7
+    let drop0 = v(vcc) - v(xdut.vcc$k)
+    let vd = v(xdut.ib$k)
+  else
+    let drop0 = v(vcc) - v(xdut.dtap)
+    let vd = v(xdut.ibd)
+  end
+  set drop0_v = $&drop0
+  set vd_v = $&vd
+  setplot const
+  let vn = $vn_v
+  let trip_lo = $trip_lo_v
+  let trip_hi = $trip_hi_v
+  let drop0 = $drop0_v
+  let vd = $vd_v
+
+  * A stage far off nominal still gives both edges, one of them negative.
+  * A missing flip means a broken comparator or ladder, and fails the run.
+  let bad = (vn eq -999) + (trip_lo eq -999) + (trip_hi eq -999)
   if bad > 0
-    echo bias: state $k has no drop at zero probe current
+    echo bias: state $k has a flip missing from the probe range
     set state_edge = -1000
   else
-    if both > 0
-      let lo0 = -999
-      meas dc lo0 find vlo at=0
-      if lo0 lt vhalf
-        let edge = 100*(drop0 - vecmax(vdrop))/vn
-      else
-        let edge = 100*(vecmin(vdrop) - drop0)/vn
-      end
-      let ratio = drop0/vn
-      echo bias: state $k has no flip inside the probe range
-      echo edge_bound_$k = $&edge
-      if $k < 7
-        echo ic_ratio_$k = $&ratio
-        echo vd_ib_$k = $&vd
-      else
-        echo dtap_ratio = $&ratio
-        echo vd_ib_d = $&vd
-      end
-      set state_edge = $&edge
-    else
-      if trip_lo eq -999
-        echo bias: state $k low flip beyond the probe range
-        let edge_lo = 100*(drop0 - vecmin(vdrop))/vn
-      else
-        let edge_lo = 100*(drop0 - trip_lo)/vn
-        let lo_mv = 1000*trip_lo
-        echo trip_lo_mv_$k = $&lo_mv
-      end
-      if trip_hi eq -999
-        echo bias: state $k high flip beyond the probe range
-        let edge_hi = 100*(vecmax(vdrop) - drop0)/vn
-      else
-        let edge_hi = 100*(trip_hi - drop0)/vn
-        let hi_mv = 1000*trip_hi
-        echo trip_hi_mv_$k = $&hi_mv
-      end
-      let edge = edge_lo
-      if edge_hi < edge_lo
-        let edge = edge_hi
-      end
-      let ratio = drop0/vn
-      echo edge_lo_$k = $&edge_lo
-      echo edge_hi_$k = $&edge_hi
-      if $k < 7
-        echo ic_ratio_$k = $&ratio
-        echo vd_ib_$k = $&vd
-      else
-        echo dtap_ratio = $&ratio
-        echo vd_ib_d = $&vd
-      end
-      set state_edge = $&edge
+    let edge_lo = 100*(drop0 - trip_lo)/vn
+    let edge_hi = 100*(trip_hi - drop0)/vn
+    let lo_mv = 1000*trip_lo
+    let hi_mv = 1000*trip_hi
+    echo trip_lo_mv_$k = $&lo_mv
+    echo trip_hi_mv_$k = $&hi_mv
+    let edge = edge_lo
+    if edge_hi < edge_lo
+      let edge = edge_hi
     end
+    let ratio = drop0/vn
+    echo edge_lo_$k = $&edge_lo
+    echo edge_hi_$k = $&edge_hi
+    if $k < 7
+      echo ic_ratio_$k = $&ratio
+      echo vd_ib_$k = $&vd
+    else
+      echo dtap_ratio = $&ratio
+      echo vd_ib_d = $&vd
+    end
+    set state_edge = $&edge
   end
 
   * back to the constant plot, where the running minima live
@@ -248,6 +241,15 @@ foreach k 1 2 3 4 5 6 7
   if $k < 7
     if $state_edge < stage_margin
       let stage_margin = $state_edge
+    end
+    if $state_edge > -999
+      let ratio_k = $drop0_v/$vn_v
+      if ratio_k < ratio_min
+        let ratio_min = ratio_k
+      end
+      if ratio_k > ratio_max
+        let ratio_max = ratio_k
+      end
     end
   else
     let det_margin = $state_edge
@@ -265,6 +267,8 @@ if missing = 0
   echo stage_margin_pct = $&stage_margin
   echo det_margin_pct = $&det_margin
   echo window_margin_pct = $&margin
+  echo stage_ratio_min = $&ratio_min
+  echo stage_ratio_max = $&ratio_max
 end
 .endc
 

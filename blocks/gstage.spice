@@ -29,12 +29,12 @@ XQr3     IB       rbase    remit3   VSS      npn13G2 Nx=1
 * PTAT, for the Vt ln m share. The rhigh part is 112 ohm, below (m - 1) R_E,
 * because the stage's self-heating at 2 mA/Nx takes back part of its own
 * ohmic drop, and that part does not follow R_E.
-XRh1     remit1   rdeg1    VSS      rhigh w=10u l=0.7u b=0
-XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=27.8u b=0
-XRh2     remit2   rdeg2    VSS      rhigh w=10u l=0.7u b=0
-XRd2     rdeg2    VSS      VSS      rsil w=0.5u l=27.8u b=0
-XRh3     remit3   rdeg3    VSS      rhigh w=10u l=0.7u b=0
-XRd3     rdeg3    VSS      VSS      rsil w=0.5u l=27.8u b=0
+XRh1     remit1   rdeg1    VSS      rhigh w=10u l=1.26u b=0
+XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=50u b=0
+XRh2     remit2   rdeg2    VSS      rhigh w=10u l=1.26u b=0
+XRd2     rdeg2    VSS      VSS      rsil w=0.5u l=50u b=0
+XRh3     remit3   rdeg3    VSS      rhigh w=10u l=1.26u b=0
+XRd3     rdeg3    VSS      VSS      rsil w=0.5u l=50u b=0
 
 * replica base feed, 8 R_B in series
 XRf1     IB       rfeed1   VSS      rppd w=0.5u l=2u b=0
@@ -45,13 +45,6 @@ XRf5     rfeed4   rfeed5   VSS      rppd w=0.5u l=2u b=0
 XRf6     rfeed5   rfeed6   VSS      rppd w=0.5u l=2u b=0
 XRf7     rfeed6   rfeed7   VSS      rppd w=0.5u l=2u b=0
 XRf8     rfeed7   rbase    VSS      rppd w=0.5u l=2u b=0
-
-* Supply feed-forward, about 1.2 uA at tt. The stage's current at 2 mA/Nx
-* rises with its collector voltage through self-heating, which the
-* diode-connected replica does not see. The current injected here lowers the
-* drop across the replica feed as VCC rises, which holds the stage within
-* 2 % of its tt current at fast_cold, against 11 % without it.
-XRv      VCC      rbase    VSS      rhigh w=0.5u l=80u b=0
 
 * sense resistor, 3 rsil units at 2 mA each
 XRs1     VCC      VCCL     VSS      rsil w=2u l=8u b=0

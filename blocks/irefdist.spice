@@ -2,7 +2,7 @@
 * irefdist.spice  reference current distribution to the stage mirrors
 *-------------------------------------------------------------------------------
 .subckt irefdist IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
-+ IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS
++ IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT ON1 ON2 ON3 ON4 ON5 ON6 OND REF VBN VCC VSS
 
 *-------------------------------------------------------------------------------
 * Reference and gate bus
@@ -50,9 +50,11 @@ XNP    pdb   PD    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.2
 *-------------------------------------------------------------------------------
 * A branch is on when its enable is high and PD is low. Its gate then joins the
 * gate bus through a transmission gate; otherwise the gate is pulled to
-* VCC. No switch sits in series with a branch drain.
+* VCC. No switch sits in series with a branch drain. A stage branch carries
+* 1.2 times its replica's nominal current, and the stage's bias loop sinks
+* the excess.
 
-* stage 1, 0.5 mA
+* stage 1, 0.6 mA
 XPA1  off1  EN1   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB1  off1  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA1  off1  EN1   mid1  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -62,9 +64,9 @@ XNI1  on1   off1  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT1  g1    off1  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT1  g1    on1   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU1  g1    on1   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 2, 0.5 mA
+* stage 2, 0.6 mA
 XPA2  off2  EN2   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB2  off2  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA2  off2  EN2   mid2  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -74,9 +76,9 @@ XNI2  on2   off2  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT2  g2    off2  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT2  g2    on2   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU2  g2    on2   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 3, 0.5 mA
+* stage 3, 0.6 mA
 XPA3  off3  EN3   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB3  off3  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA3  off3  EN3   mid3  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -86,9 +88,9 @@ XNI3  on3   off3  VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.25
 XPT3  g3    off3  bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
 XNT3  g3    on3   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
 XPU3  g3    on3   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=200
+XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 4, 0.75 mA
+* stage 4, 0.9 mA
 XPA4  off4  EN4   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB4  off4  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA4  off4  EN4   mid4  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -100,7 +102,7 @@ XNT4  g4    on4   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU4  g4    on4   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB4  IB4   g4    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 5, 0.75 mA
+* stage 5, 0.9 mA
 XPA5  off5  EN5   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB5  off5  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA5  off5  EN5   mid5  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -112,7 +114,7 @@ XNT5  g5    on5   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU5  g5    on5   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB5  IB5   g5    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 6, 0.75 mA
+* stage 6, 0.9 mA
 XPA6  off6  EN6   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB6  off6  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA6  off6  EN6   mid6  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -148,6 +150,51 @@ XNTT  gT    onT   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPUT  gT    onT   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 *-------------------------------------------------------------------------------
+* Bias loop reference and tail bias
+*-------------------------------------------------------------------------------
+* On whenever PD is low. REF sits 20 rsil units of the 2 mA unit below VCC at
+* one twentieth of that current, which is the nominal sense drop V_N of every
+* stage, so each loop holds its stage at a unit count times IREF.
+XPTA  gA    PD    bus   VCC  sg13_lv_pmos w=20u   l=0.13u ng=4 ad=3.8p   as=5.3p   pd=21.5u  ps=32.1u
+XNTA  gA    pdb   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p   pd=10.7u  ps=10.7u
+XPUA  gA    pdb   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+* tail bias, one unit into the VBN diode
+XMBL  VBN   gA    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
+XMNL  VBN   VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XNDL  VBN   PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+* reference string, 20 units from VCC
+XRR1  VCC   ref1  VSS  rsil w=2u l=8u b=0
+XRR2  ref1  ref2  VSS  rsil w=2u l=8u b=0
+XRR3  ref2  ref3  VSS  rsil w=2u l=8u b=0
+XRR4  ref3  ref4  VSS  rsil w=2u l=8u b=0
+XRR5  ref4  ref5  VSS  rsil w=2u l=8u b=0
+XRR6  ref5  ref6  VSS  rsil w=2u l=8u b=0
+XRR7  ref6  ref7  VSS  rsil w=2u l=8u b=0
+XRR8  ref7  ref8  VSS  rsil w=2u l=8u b=0
+XRR9  ref8  ref9  VSS  rsil w=2u l=8u b=0
+XRR10 ref9  ref10 VSS  rsil w=2u l=8u b=0
+XRR11 ref10 ref11 VSS  rsil w=2u l=8u b=0
+XRR12 ref11 ref12 VSS  rsil w=2u l=8u b=0
+XRR13 ref12 ref13 VSS  rsil w=2u l=8u b=0
+XRR14 ref13 ref14 VSS  rsil w=2u l=8u b=0
+XRR15 ref14 ref15 VSS  rsil w=2u l=8u b=0
+XRR16 ref15 ref16 VSS  rsil w=2u l=8u b=0
+XRR17 ref16 ref17 VSS  rsil w=2u l=8u b=0
+XRR18 ref17 ref18 VSS  rsil w=2u l=8u b=0
+XRR19 ref18 ref19 VSS  rsil w=2u l=8u b=0
+XRR20 ref19 REF   VSS  rsil w=2u l=8u b=0
+
+* cascoded 1:1 sink of 0.1 mA, as the ladder's
+XMBR  rsnkc gA    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=40
+XMRC  rsnkc rsnkc rsnkg VSS  sg13_lv_nmos w=10u   l=0.5u  ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
+XMRD  rsnkg rsnkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
+XMRO  rsnko rsnkg VSS   VSS  sg13_lv_nmos w=40u   l=2u    ng=4 ad=7.6p   as=10.6p  pd=41.5u  ps=42.0u
+XMRK  REF   rsnkc rsnko VSS  sg13_lv_nmos w=10u   l=0.5u  ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
+XNDR2 rsnkc PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+*-------------------------------------------------------------------------------
 * Ladder sink
 *-------------------------------------------------------------------------------
 * Cascoded 1:1 sink. The stacked input diodes give the bottom pair equal drain
@@ -173,5 +220,7 @@ CWB5   IB5   VSS   60f
 CWB6   IB6   VSS   60f
 CWBD   IBD   VSS   60f
 CWBT   IBT   VSS   40f
+CWREF2 REF   VSS   120f
+CWVBN  VBN   VSS   120f
 
 .ends irefdist

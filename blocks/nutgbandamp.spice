@@ -79,23 +79,37 @@ XER6     E6      VSS     eret
 * noise stages 1 to 3
 *-------------------------------------------------------------------------------
 XCORE    B1 B2 B3 C1 C2 C3 E1 E2 E3 VCC1 VCC2 VCC3 IB1 IB2 IB3
-+        EN1 EN2 EN3 VCC VSS ncore
++        ON1 ON2 ON3 VCC VSS ncore
 
 *-------------------------------------------------------------------------------
 * gain stages 4 to 6
 *-------------------------------------------------------------------------------
-XG4      B4  C4  E4  VCC4  IB4  EN4  VCC  VSS  gstage
-XG5      B5  C5  E5  VCC5  IB5  EN5  VCC  VSS  gstage
-XG6      B6  C6  E6  VCC6  IB6  EN6  VCC  VSS  gstage
+XG4      B4  C4  E4  VCC4  IB4  ON4  VCC  VSS  gstage
+XG5      B5  C5  E5  VCC5  IB5  ON5  VCC  VSS  gstage
+XG6      B6  C6  E6  VCC6  IB6  ON6  VCC  VSS  gstage
+
+*-------------------------------------------------------------------------------
+* bias loops
+*-------------------------------------------------------------------------------
+* Each sink is limited to about 0.3 of its stage's replica current at the
+* nominal corner: enough for every corner and crossing, not enough to hold a
+* stage whose replica has opened.
+XBL1     VCC1 REF IB1 ON1 VBN VCC VSS bloop
+XBL2     VCC2 REF IB2 ON2 VBN VCC VSS bloop
+XBL3     VCC3 REF IB3 ON3 VBN VCC VSS bloop
+XBL4     VCC4 REF IB4 ON4 VBN VCC VSS bloop
+XBL5     VCC5 REF IB5 ON5 VBN VCC VSS bloop
+XBL6     VCC6 REF IB6 ON6 VBN VCC VSS bloop
 
 *-------------------------------------------------------------------------------
 * detector, bias distribution and self-test path
 *-------------------------------------------------------------------------------
 * The detector takes the last collector, which swings more than RFOUT, and
 * its input capacitance is part of the output network.
-XDET     C6    DET DTAP IBD DEN VCC VSS det
+XDET     C6    DET DTAP IBD OND VCC VSS det
 XREF     IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
-+        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS irefdist
++        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT ON1 ON2 ON3 ON4 ON5 ON6 OND REF VBN
++        VCC VSS irefdist
 XMUX     VCC1 VCC2 VCC3 VCC4 VCC5 VCC6 DTAP SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 +        SNS VCC VSS smux
 XCMP     SNS IBT CEN INLO INHI VCC VSS wcmp

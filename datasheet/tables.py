@@ -48,6 +48,8 @@ PARAMETERS = {
     "bias_window_slow_hot":  "least window margin, 20 mismatch samples",
     "bias_window_fast_cold": "least window margin, 20 mismatch samples",
     "bias_corners":          "least window margin, no mismatch",
+    "stage_ratio_low":       "lowest stage current over nominal",
+    "stage_ratio_high":      "highest stage current over nominal",
     "kick_ring":             "ring-down after a 2 ps kick",
     "model_s21":             "model S21 at 180 GHz against the chain",
     "seq_bench":             "sequencer bench failures",
