@@ -15,6 +15,7 @@ from nutmeas.noiseparams import (BOLTZMANN, admittance_from_gamma, fit_noise_par
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+NOISE_DECKS = ["benches/noise.sp", "benches/model/chain_noise.sp"]
 
 LOSS = 4.0
 NF_290K_DB = 10 * np.log10(LOSS)
@@ -67,7 +68,7 @@ NOISE_DECK = """network noise
 V1 src 0 dc 0 ac 1
 RS src rfin 50
 {network}
-RL rfout 0 50 noisy=0
+{load}
 .control
 set num_threads=1
 set wr_singlescale
@@ -82,18 +83,57 @@ LOSSLESS = "L1 rfin mid 40p\nC1 mid 0 15f\nL2 mid rfout 25p"
 PAD_6DB = "R1 rfin 0 150\nR2 rfin rfout 37.5\nR3 rfout 0 150"
 
 
-def run_ngspice(folder, temp_c, network):
+def load_line(deck):
+    """The RFOUT load of a noise bench, as written in its deck."""
+    with open(os.path.join(ROOT, deck)) as handle:
+        lines = [line.strip() for line in handle if line.upper().startswith("RLOAD")]
+    assert len(lines) == 1, f"{deck}: {len(lines)} RLOAD lines"
+    return lines[0]
+
+
+BENCH_LOAD = load_line(NOISE_DECKS[0])
+NOISY_LOAD = "RLOAD rfout 0 50"
+
+
+def run_ngspice(folder, temp_c, network, load=BENCH_LOAD):
     deck = folder / "noise.sp"
-    deck.write_text(NOISE_DECK.format(temp=temp_c, network=network))
+    deck.write_text(NOISE_DECK.format(temp=temp_c, network=network, load=load))
     simulation = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 capture_output=True, text=True, timeout=60)
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 
 
-def test_ngspice_inoise_holds_the_source_resistor(tmp_path):
-    """A 6 dB pi attenuator in ngspice at 85 C, load made noiseless, gives the hot-attenuator NF."""
-    run_ngspice(tmp_path, 85, PAD_6DB)
-    assert nf_printed(run_post(tmp_path, 85)) == pytest.approx(NF_85C_DB, abs=1e-4)
+#-------------------------------------------------------------------------------
+# Load of the noise benches
+#-------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", NOISE_DECKS)
+def test_bench_load_is_a_noiseless_50_ohm(deck):
+    name, positive, negative, value, *parameters = load_line(deck).lower().split()
+    assert (positive, negative, value) == ("rfout", "0", "50")
+    assert "noisy=0" in parameters
+
+
+@pytest.mark.parametrize("deck", NOISE_DECKS)
+def test_hot_pad_through_bench_load(tmp_path, deck):
+    """A matched 6 dB pad at 85 C through the bench's own load reads its NF at 290 K, 6.73 dB."""
+    run_ngspice(tmp_path, 85, PAD_6DB, load_line(deck))
+    nf = nf_printed(run_post(tmp_path, 85))
+    assert nf == pytest.approx(NF_85C_DB, abs=1e-4)
+    assert nf == pytest.approx(6.726, abs=1e-3)
+
+
+def test_noisy_load_is_seen(tmp_path):
+    """The same pad into a noisy 50 ohm load reads 9.84 dB.
+
+    Behind the matched pad the load sees 25 ohm, so its noise at RFOUT is
+    4kT 50 / 4, and the pad's voltage gain of 1/4 from the source EMF refers it
+    to the input as 4 kT 50 times 4, which adds 4 T / T0 to F.
+    """
+    run_ngspice(tmp_path, 85, PAD_6DB, NOISY_LOAD)
+    expected = 10 * np.log10(1 + 7 * 358.15 / 290)
+    assert nf_printed(run_post(tmp_path, 85)) == pytest.approx(expected, abs=1e-4)
+    assert expected == pytest.approx(9.84, abs=0.01)
 
 
 @pytest.mark.parametrize("temp_c", [-20, 27, 85])
@@ -118,11 +158,47 @@ def test_source_at_another_temperature_fails(tmp_path):
     assert "below 1 at 85 C" in result.stderr
 
 
+#-------------------------------------------------------------------------------
+# Inputs that must fail
+#-------------------------------------------------------------------------------
+
 def test_nan_noise_fails():
     with pytest.raises(MeasurementError, match="NaN"):
         noise_factor_from_inoise(np.nan, 27.0)
     with pytest.raises(MeasurementError, match="NaN"):
+        noise_factor_from_inoise(2e-9, 27.0, np.nan)
+    with pytest.raises(MeasurementError, match="NaN"):
         noise_factor(FMIN, RN, YOPT, np.array([0.02 + 0.01j, np.nan]))
+    with pytest.raises(MeasurementError, match="NaN"):
+        admittance_from_gamma(np.array([0.2, complex(np.nan, 0.1)]))
+
+
+@pytest.mark.parametrize("inoise", [-2e-9, np.array([2e-9, -1e-12])])
+def test_negative_inoise_fails(inoise):
+    with pytest.raises(MeasurementError, match="negative"):
+        noise_factor_from_inoise(inoise, 27.0)
+
+
+@pytest.mark.parametrize("r_source", [0.0, -50.0])
+def test_source_resistance_not_positive_fails(r_source):
+    with pytest.raises(MeasurementError, match="not positive"):
+        noise_factor_from_inoise(2e-9, 27.0, r_source)
+
+
+@pytest.mark.parametrize("ys", [complex(0, 0.01), complex(-0.02, 0), np.array([0.02, -1e-6])])
+def test_source_conductance_not_positive_fails(ys):
+    with pytest.raises(MeasurementError, match="not positive"):
+        noise_factor(FMIN, RN, YOPT, ys)
+
+
+@pytest.mark.parametrize("gamma", [1.0, -1.0, 1j, 0.6 + 0.8j, 1.2, np.array([0.3, -1.01j])])
+def test_reflection_of_magnitude_one_or_more_fails(gamma):
+    with pytest.raises(MeasurementError, match="magnitude 1 or more"):
+        admittance_from_gamma(gamma)
+
+
+def test_reflection_just_inside_unity_passes():
+    assert admittance_from_gamma(0.999).real == pytest.approx(0.001 / 1.999 / 50)
 
 
 #-------------------------------------------------------------------------------
@@ -159,13 +235,29 @@ def test_fit_refuses_singular_points():
         fit_noise_parameters(ys, f)
 
 
+def test_fit_refuses_nan():
+    ys, f = synthetic_points([0, 0.3, -0.4j, 0.5 + 0.3j, -0.3 + 0.2j])
+    f[2] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        fit_noise_parameters(ys, f)
+
+
+@pytest.mark.parametrize("conductance", [0.0, -0.01])
+def test_fit_refuses_a_source_conductance_not_positive(conductance):
+    ys, f = synthetic_points([0, 0.3, -0.4j, 0.5 + 0.3j, -0.3 + 0.2j])
+    ys[3] = complex(conductance, ys[3].imag)
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit_noise_parameters(ys, f)
+
+
 #-------------------------------------------------------------------------------
 # Post script failures
 #-------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("damage, reason", [
     ("missing", "missing"), ("no_180", "no point at 180 GHz"), ("garbled", "not a number"),
-    ("truncated", "cut short"), ("no_temperature", "SIGNOFF_TEMP"), ("nan", "NaN")])
+    ("truncated", "cut short"), ("no_temperature", "SIGNOFF_TEMP"), ("nan", "NaN"),
+    ("negative", "negative")])
 def test_post_fails_on_bad_input(tmp_path, damage, reason):
     path = tmp_path / "noise.dat"
     shutil.copy(os.path.join(CASES, "noise_attenuator_85c.dat"), path)
@@ -183,6 +275,9 @@ def test_post_fails_on_bad_input(tmp_path, damage, reason):
         temp_c = None
     elif damage == "nan":
         path.write_text("".join(lines[:2] + [" 1.80000000e+11 nan 1.0e-09\n"] + lines[3:]))
+    elif damage == "negative":
+        path.write_text("".join(lines[:2] + [" 1.80000000e+11 -1.98892823e-09 4.97232058e-10\n"]
+                                + lines[3:]))
 
     result = run_post(tmp_path, temp_c)
     assert result.returncode != 0

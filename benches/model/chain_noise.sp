@@ -19,7 +19,10 @@ IREF_SINK iref   0      DC 50u
 *-------------------------------------------------------------------------------
 VSRC      src    0      dc 0 ac 1
 RSRC      src    rfin   50
-RLOAD     rfout  0      50
+
+* The load is noiseless, because a two-port's noise figure leaves out the
+* noise of whatever follows it.
+RLOAD     rfout  0      50     noisy=0
 
 *-------------------------------------------------------------------------------
 * macro in normal mode
