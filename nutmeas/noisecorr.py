@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 import numpy as np
 
-from nutmeas import MeasurementError
+from nutmeas import MeasurementError, require_finite
 
 # ngspice 45 writes its thermal noise with this constant, not the exact
 # 1.380649e-23, so a passive network read with the exact one falls just below
@@ -78,12 +78,18 @@ def noise_parameters(y, cy, boltzmann=BOLTZMANN_NGSPICE):
     return fmin, rn, yopt
 
 
+def source_admittance(ys):
+    ys = np.asarray(ys, dtype=complex)
+    require_finite("source admittance", ys)
+    if np.any(ys.real <= 0):
+        raise MeasurementError("a source conductance is not positive")
+    return ys
+
+
 def noise_factor(y, cy, ys, boltzmann=BOLTZMANN_NGSPICE):
     """F at source admittance Ys, referred to 290 K."""
     ca = chain_correlation(y, cy)
-    ys = np.asarray(ys, dtype=complex)
-    if np.any(ys.real <= 0):
-        raise MeasurementError("a source conductance is not positive")
+    ys = source_admittance(ys)
     excess = (ca[..., 1, 1].real + abs(ys) ** 2 * ca[..., 0, 0].real
               + 2 * (ys * ca[..., 0, 1]).real)
     return 1 + excess / (4 * boltzmann * T0 * ys.real)
@@ -92,7 +98,8 @@ def noise_factor(y, cy, ys, boltzmann=BOLTZMANN_NGSPICE):
 def available_gain(y, ys):
     """Available gain of a two-port fed from source admittance Ys."""
     y = np.asarray(y, dtype=complex)
-    ys = np.asarray(ys, dtype=complex)
+    require_finite("available_gain", y)
+    ys = source_admittance(ys)
     y11, y12, y21, y22 = y[..., 0, 0], y[..., 0, 1], y[..., 1, 0], y[..., 1, 1]
     yout = y22 - y12 * y21 / (y11 + ys)
     return abs(y21 / (y11 + ys)) ** 2 * ys.real / yout.real

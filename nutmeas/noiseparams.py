@@ -22,15 +22,26 @@ def noise_factor_from_inoise(inoise, temp_c, r_source=50.0):
     """
     require_finite("noise_factor_from_inoise", inoise, temp_c, r_source)
     t = temp_c + KELVIN
-    if t <= 0 or r_source <= 0:
-        raise MeasurementError(f"temperature {temp_c:g} C or source {r_source:g} ohm is not usable")
+    if t <= 0:
+        raise MeasurementError(f"temperature {temp_c:g} C is below absolute zero")
+    if r_source <= 0:
+        raise MeasurementError(f"source resistance {r_source:g} ohm is not positive")
+
+    # ngspice writes a density's magnitude, so a negative one is a garbled table
+    # that squaring would hide.
     inoise = np.asarray(inoise, dtype=float)
+    if np.any(inoise < 0):
+        raise MeasurementError("a noise density is negative")
     return 1 + (inoise ** 2 - 4 * BOLTZMANN * t * r_source) / (4 * BOLTZMANN * T0 * r_source)
 
 
 def admittance_from_gamma(gamma, z0=50.0):
     gamma = np.asarray(gamma, dtype=complex)
     require_finite("admittance_from_gamma", gamma, z0)
+    if z0 <= 0:
+        raise MeasurementError(f"reference impedance {z0:g} ohm is not positive")
+    if np.any(abs(gamma) >= 1):
+        raise MeasurementError("a source reflection of magnitude 1 or more leaves no source conductance")
     return (1 - gamma) / (1 + gamma) / z0
 
 
@@ -38,6 +49,8 @@ def noise_factor(fmin, rn, yopt, ys):
     """F = Fmin + (Rn / Gs) |Ys - Yopt|^2."""
     ys = np.asarray(ys, dtype=complex)
     require_finite("noise_factor", fmin, rn, yopt, ys)
+    if np.any(ys.real <= 0):
+        raise MeasurementError("a source conductance is not positive")
     return fmin + rn / ys.real * abs(ys - yopt) ** 2
 
 

@@ -143,6 +143,23 @@ def test_block_with_nan():
         block_line(0, "input", np.array([[np.nan, 0], [0, 1]]), np.zeros((2, 2)))
 
 
+def test_noise_correlation_with_nan():
+    y = np.array([[0.02, 0], [0.2, 0.02]], dtype=complex)
+    cy = 4 * KT0 * np.diag([0.02, 0.02]).astype(complex)
+    y_nan = y.copy()
+    y_nan[0, 1] = np.nan
+    cy_nan = cy.copy()
+    cy_nan[1, 1] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        twoport_block(y_nan, cy)
+    with pytest.raises(MeasurementError, match="NaN"):
+        twoport_block(y, cy_nan)
+    with pytest.raises(MeasurementError, match="NaN"):
+        terminate_last_port(y, cy, complex(np.nan, 0), 4 * KT0 * 0.02)
+    with pytest.raises(MeasurementError, match="NaN"):
+        shunt_block(0.01, np.nan)
+
+
 def test_detector_without_time_constant():
     with pytest.raises(MeasurementError):
         detector_line(0.27, 0.0, [(10e-3, 6.5e-3), (40e-3, 80e-3)])

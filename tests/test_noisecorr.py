@@ -181,6 +181,30 @@ def test_swapped_ports_of_a_unilateral_amplifier_fail():
         noise_parameters(AMPLIFIER_Y.T, AMPLIFIER_CY)
 
 
-def test_non_positive_source_fails():
-    with pytest.raises(MeasurementError):
-        noise_factor(AMPLIFIER_Y, AMPLIFIER_CY, complex(0, 0.01))
+@pytest.mark.parametrize("ys", [complex(0, 0.01), complex(-0.02, 0.01),
+                                np.array([0.02, -1e-6 + 0.01j])])
+def test_non_positive_source_fails(ys):
+    with pytest.raises(MeasurementError, match="not positive"):
+        noise_factor(AMPLIFIER_Y, AMPLIFIER_CY, ys)
+    with pytest.raises(MeasurementError, match="not positive"):
+        available_gain(AMPLIFIER_Y, ys)
+
+
+@pytest.mark.parametrize("ys", [complex(np.nan, 0), complex(0.02, np.nan),
+                                np.array([0.02, np.nan])])
+def test_nan_source_fails(ys):
+    with pytest.raises(MeasurementError, match="NaN"):
+        noise_factor(AMPLIFIER_Y, AMPLIFIER_CY, ys)
+    with pytest.raises(MeasurementError, match="NaN"):
+        available_gain(AMPLIFIER_Y, ys)
+
+
+def test_nan_two_port_fails():
+    y = AMPLIFIER_Y.copy()
+    y[1, 1] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        noise_parameters(y, AMPLIFIER_CY)
+    with pytest.raises(MeasurementError, match="NaN"):
+        noise_factor(y, AMPLIFIER_CY, G)
+    with pytest.raises(MeasurementError, match="NaN"):
+        available_gain(y, G)
