@@ -312,7 +312,10 @@ ratios of the bias bench times the ladder ratio times V_N. The outputs follow
 after the comparator's decision time and are low while CEN is low. With CEN
 high and no rail selected, the sense sink gives INLO high and INHI low. They
 are unknown while CEN is high with PD high. V_N, the trip
-ratios and the decision time are taken from the tt plain run of the bias bench.
+ratios, the decision times and the sense drop with no rail selected are held
+for each of the four corners, and a bench loads one set with
+``test.use_corner("slow_cold")`` before it starts. The model starts with the tt
+set. The sources of every figure are listed in the logic notes, section 2.
 The variables in Table 5.2 can be set from a bench by hierarchical reference.
 
 .. table:: Table 5.2. Variables of the test states

@@ -23,6 +23,10 @@ module seq_tb;
   logic [6:0] flag;
   logic       done;
 
+  // Every case runs with each corner's comparator figures, the slowest
+  // decision (slow_cold) and the fastest (fast_cold) among them.
+  string corners [4] = '{"tt", "slow_cold", "slow_hot", "fast_cold"};
+
   real period_ns = PERIOD_25MHZ;
   int  failures  = 0;
   int  cases     = 0;
@@ -119,8 +123,8 @@ module seq_tb;
     ok = flag === want_flag && done === want_done && normal_mode();
     if (!ok)
       failures++;
-    $display("case %-24s expected %-28s flags %b done %b  %s",
-             name, expected, flag, done, ok ? "ok" : "MISS");
+    $display("case %-9s %-24s expected %-28s flags %b done %b  %s",
+             dut_model.test.corner, name, expected, flag, done, ok ? "ok" : "MISS");
   endtask
 
   // -----------------------------------------------------------------------------
@@ -264,17 +268,25 @@ module seq_tb;
   endtask
 
   initial begin
-    healthy_macro();
-    if ($test$plusargs("decision"))
-      decision_cases();
-    else
-      specified_cases();
+    foreach (corners[c]) begin
+      dut_model.test.use_corner(corners[c]);
+      if (dut_model.test.corner != corners[c])
+        $fatal(1, "seq_tb: the model kept corner %s for %s", dut_model.test.corner, corners[c]);
+      $display("corner %s: V_N %.1f mV, trips %.3f and %.3f of V_N, decision %.1f ns, sink %.1f ns",
+               corners[c], dut_model.test.v_n_mv, dut_model.test.lo_ratio,
+               dut_model.test.hi_ratio, dut_model.test.t_decide_ns, dut_model.test.t_sink_ns);
+      healthy_macro();
+      if ($test$plusargs("decision"))
+        decision_cases();
+      else
+        specified_cases();
+    end
 
     // block controls
     cases++;
     if (protocol > 0)
       failures++;
-    $display("case %-24s expected %-28s seen %0d  %s", "one_rail_per_read",
+    $display("case %-9s %-24s expected %-28s seen %0d  %s", "all", "one_rail_per_read",
              "no select clash", protocol, protocol == 0 ? "ok" : "MISS");
 
     $display("cases = %0d", cases);

@@ -47,11 +47,24 @@ A run from the rising TEST to DONE takes about 3 cycles of synchroniser and edge
 
 ## 2. Bench around the model
 
-The self-checking testbench (tb/seq_tb.sv) drives rtl/seq.sv into the macro's real-number model, nutgbandamp_model, and moves the knobs of its test states (nutgbandamp_teststate) hierarchically, for example `dut_model.test.ic_ratio[2] = 0.0`. Each case resets the sequencer, sets its knobs, raises TEST and waits for DONE or 200 TCK cycles. A healthy macro must give all seven flags and DONE. A broken one must not give a clean pass, and the bench checks the exact flag pattern that the fault should leave, so a flag latched in the wrong step also counts. Every case must also leave the block controls in normal mode. A monitor counts any TCK cycle in which CEN is high and the select is not one-hot or does not match the one block that is on. The sink check is the one exception, because it selects no rail with every block off. In the model a step with CEN high and no rail selected gives INLO high and INHI low after the sink's settling time (t_sink_ns, taken from the self-test deck at tt), where it gave unknown outputs before step 9 was added. The bench prints one line per case and then `failures = N`, which the seq_bench row holds at zero.
+The self-checking testbench (tb/seq_tb.sv) drives rtl/seq.sv into the macro's real-number model, nutgbandamp_model, and moves the knobs of its test states (nutgbandamp_teststate) hierarchically, for example `dut_model.test.ic_ratio[2] = 0.0`. Each case resets the sequencer, sets its knobs, raises TEST and waits for DONE or 200 TCK cycles. A healthy macro must give all seven flags and DONE. A broken one must not give a clean pass, and the bench checks the exact flag pattern that the fault should leave, so a flag latched in the wrong step also counts. Every case must also leave the block controls in normal mode. A monitor counts any TCK cycle in which CEN is high and the select is not one-hot or does not match the one block that is on. The sink check is the one exception, because it selects no rail with every block off. In the model a step with CEN high and no rail selected gives INLO high and INHI low after the sink's settling time (t_sink_ns), where it gave unknown outputs before step 9 was added.
 
-The table lists the cases and their results (`signoff sim signoff/nutgbandamp.toml seq_bench`, model, 1.6 s).
+The bench runs every case once with each corner's comparator figures, which the model's task use_corner loads before the cases begin. slow_cold gives the slowest decision and fast_cold the fastest, and V_N is largest at slow_hot and smallest at fast_cold. The table lists the figures and their sources. The trip points are stage 1's over V_N, comparator offset included. The stage decision is the latest crossing of INLO or INHI in steps 1 to 7, and the model applies it to every step with a rail selected.
 
-| case | TCK | knob | expected | seen |
+| figure | tt | slow_cold | slow_hot | fast_cold | source |
+|---|---|---|---|---|---|
+| V_N | 64.4 mV | 61.7 mV | 85.3 mV | 48.5 mV | plain runs of the bias bench (bias notes, section 5) |
+| low trip point over V_N | 0.654 | 0.616 | 0.625 | 0.670 | same runs |
+| high trip point over V_N | 1.380 | 1.303 | 1.340 | 1.412 | same runs |
+| latest stage decision | 57.2 ns | 143.4 ns | 76 ns | 52 ns | self-test deck with the sink at tt and slow_cold, earlier self-test runs without it at slow_hot and fast_cold (bias notes, section 7) |
+| sink decision, INHI fall | 40.7 ns | 54.1 ns | 62.1 ns | 25.4 ns | self-test deck at tt and slow_cold (bias notes, section 7), wcmp and smux alone at slow_hot and fast_cold (bias notes, section 4) |
+| sense drop with no rail selected | 1200 mV | 1080 mV | 1080 mV | 1320 mV | the corner's supply, because the sink holds SNS within 0.2 mV of VSS (bias notes, section 4) |
+
+The tt trip ratios were 0.66 and 1.39 and the decision 57.0 ns before, from the bias bench without the sense sink. A healthy stage reads exactly V_N in the model at every corner, so the stage currents of the bias bench (0.93 to 1.06 of nominal over the corners) are not carried. The slowest decision, 143.4 ns at slow_cold, still comes well before the first synchroniser flop samples the comparator 320 ns into a step at 25 MHz. A scratch copy with the slow_cold decision set to 330 ns, past that sample, printed `failures = 7` (plain `bash tb/seq_sim.sh seq_bench` run), so the bench does see the decision time. The bench prints one line per case and corner and then `failures = N`, which the seq_bench row holds at zero.
+
+The table lists the cases and their results (`signoff sim signoff/nutgbandamp.toml seq_bench`, model, 1.7 s). Every case gave the same result at all four corners.
+
+| case | TCK | knob | expected | seen at every corner |
 |---|---|---|---|---|
 | normal_25mhz | 25 MHz | none | all flags, DONE | 1111111, DONE |
 | flags_hold_after_test | 25 MHz | TEST low for 20 cycles after DONE | all flags, DONE | 1111111, DONE |
@@ -73,15 +86,15 @@ The table lists the cases and their results (`signoff sim signoff/nutgbandamp.to
 | missing_ladder_current | 25 MHz | ladder_ratio = 0 | no flag, DONE | 0000000, DONE |
 | one_rail_per_read | all runs | monitor | no select clash | none |
 
-The bench prints `failures = 0`. The same bench on the first sequencer, which had neither step 8 nor step 9, gave clean passes for inlo_stuck_high and inhi_stuck_high (failures = 2, design failures, section 8).
+The bench prints `cases = 73` (18 cases at each of four corners and the monitor) and `failures = 0`. The same bench on the first sequencer, which had neither step 8 nor step 9, gave clean passes for inlo_stuck_high and inhi_stuck_high (failures = 2, design failures, section 8).
 
 ## 3. Comparator decisions
 
 A stuck output pin is not the only way for a comparator to fail. A decision can stick ahead of the output gating, in which case CEN low still forces the output low, so only a read with CEN high can see it. The model's stuck_lo_decision and stuck_hi_decision knobs place the fault there, and the same testbench runs these cases with `+decision` as the seq_decision bench. Its row, seq_decision, is the project's own and is held at zero failures.
 
-The table lists the cases (`signoff sim signoff/nutgbandamp.toml seq_decision`, model, 1.5 s).
+These cases run at the same four sets of corner figures (section 2). The table lists them (`signoff sim signoff/nutgbandamp.toml seq_decision`, model, 1.5 s), and every case gave the same result at all four corners.
 
-| case | knob | expected | seen |
+| case | knob | expected | seen at every corner |
 |---|---|---|---|
 | inlo_decision_high | stuck_lo_decision = 2'b11 | no flag, DONE | 0000000, DONE |
 | inhi_decision_high | stuck_hi_decision = 2'b11 | no flag, DONE | 0000000, DONE |
@@ -89,7 +102,7 @@ The table lists the cases (`signoff sim signoff/nutgbandamp.toml seq_decision`, 
 | inhi_decision_low | stuck_hi_decision = 2'b10 | no flag, DONE | 0000000, DONE |
 | one_rail_per_read | monitor | no select clash | none |
 
-The bench prints `failures = 0`. Step 8 catches an INLO decision stuck high and step 9 an INHI decision stuck high. Before step 9 and the sense sink were added, inhi_decision_high gave a clean pass (1111111, `failures = 1`), because no state put the sense drop above the high threshold. CEN switches the ladder current and both comparators together, and a healthy rail carries only its own block's current, near V_N. Such a comparator would let a runaway stage pass, for example a stage without its replica.
+The bench prints `cases = 17` and `failures = 0`. Step 8 catches an INLO decision stuck high and step 9 an INHI decision stuck high. Before step 9 and the sense sink were added, inhi_decision_high gave a clean pass (1111111, `failures = 1`), because no state put the sense drop above the high threshold. CEN switches the ladder current and both comparators together, and a healthy rail carries only its own block's current, near V_N. Such a comparator would let a runaway stage pass, for example a stage without its replica.
 
 ## 4. Reset test
 
@@ -157,4 +170,4 @@ In step 9 INLO rises first, when SNS passes the low threshold, and INHI falls 12
 
 ## 7. Planted fault
 
-The planted logic fault (tests/faults/fault_logic.patch) latches each stage's flag from INLO alone. A stage whose drop lies above the high threshold then passes. In a patched scratch copy of the sequencer with step 9, `signoff sim signoff/nutgbandamp.toml seq_bench` printed `failures = 1`, from runaway_stage_5 (1111111 against 1101111). Its [[fault]] entry names spec:seq_bench.
+The planted logic fault (tests/faults/fault_logic.patch) latches each stage's flag from INLO alone. A stage whose drop lies above the high threshold then passes. In a patched scratch copy of the sequencer with step 9, `signoff sim signoff/nutgbandamp.toml seq_bench` printed `failures = 1`, from runaway_stage_5 (1111111 against 1101111). With the corner figures of section 2 the patched sequencer gave `failures = 4`, runaway_stage_5 at each corner (plain `bash tb/seq_sim.sh seq_bench` run in a scratch copy). Its [[fault]] entry names spec:seq_bench.
