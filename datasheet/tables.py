@@ -50,6 +50,7 @@ PARAMETERS = {
     "bias_corners":          "least window margin, no mismatch",
     "kick_ring":             "ring-down after a 2 ps kick",
     "model_s21":             "model S21 at 180 GHz against the chain",
+    "model_s21_180":         "S21 at 180 GHz, model",
     "seq_bench":             "sequencer bench failures",
     "seq_decision":          "stuck-decision bench failures",
     "seq_reset":             "unknown outputs after reset",
