@@ -24,3 +24,15 @@ def band(frequency, f_low, f_high):
     low = frequency[index_at(frequency, f_low)]
     high = frequency[index_at(frequency, f_high)]
     return (frequency >= low) & (frequency <= high)
+
+
+def least_in_band(frequency, values, f_low, f_high):
+    """Least value from f_low to f_high and the frequency where it falls."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != frequency.shape:
+        raise MeasurementError(f"{values.shape} values for {frequency.shape} frequencies")
+    mask = band(frequency, f_low, f_high)
+    require_finite("least_in_band", values[mask])
+    index = np.flatnonzero(mask)[int(np.argmin(values[mask]))]
+    return float(values[index]), float(frequency[index])

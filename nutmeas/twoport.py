@@ -85,6 +85,23 @@ def y_matrix(network_or_s, z0=Z0):
     return skrf.network.s2y(s.reshape(-1, 2, 2), z0).reshape(s.shape)
 
 
+def embed_y(y, feedback_admittance, common_impedance):
+    """Y of a two-port with an admittance from port 1 to port 2 and an
+    impedance in its common lead, both of shape (...) like Y's leading axes."""
+    y = np.asarray(y, dtype=complex)
+    feedback = np.asarray(feedback_admittance, dtype=complex)[..., None, None]
+    common = np.asarray(common_impedance, dtype=complex)[..., None, None]
+    require_finite("embed_y", y, feedback, common)
+    if y.shape[-2:] != (2, 2):
+        raise MeasurementError(f"Y has shape {y.shape}, not that of a two-port")
+    with_feedback = y + feedback * np.array([[1, -1], [-1, 1]])
+    try:
+        z = np.linalg.inv(with_feedback) + common * np.ones((2, 2))
+        return np.linalg.inv(z)
+    except np.linalg.LinAlgError:
+        raise MeasurementError("the embedded two-port has no Y or no Z") from None
+
+
 def mason_u(network_or_s, z0=Z0):
     """Mason's unilateral gain, U = |Y21 - Y12|^2 / 4 (G11 G22 - G12 G21)."""
     y = y_matrix(network_or_s, z0)
@@ -108,6 +125,27 @@ def gmax(network_or_s, z0=Z0):
     return gmax_from_u(mason_u(network_or_s, z0))
 
 
+def mag_bound_from_u(u, k):
+    """Most MAG that a lossless reciprocal embedding gives at stability factor K.
+
+    U is fixed by the device, and MAG is largest where S21/S12 is negative
+    real, with |S21/S12| = a + sqrt(a^2 - 1) and a = U (K + 1) - 1. K = 1 gives
+    Gmax and an infinite K gives U. NaN where U < 1.
+    """
+    u = np.asarray(u, dtype=float)
+    k = np.asarray(k, dtype=float)
+    require_finite("Mason's U", u)
+    if np.any(np.isnan(k)) or np.any(k < 1):
+        raise MeasurementError("a stability factor is NaN or below 1")
+    usable = u >= 1
+    finite = np.isfinite(k)
+    k_finite = np.where(finite, k, 1.0)
+    a = np.where(usable, u * (k_finite + 1) - 1, 1.0)
+    ratio = a + np.sqrt(a ** 2 - 1)
+    bound = np.where(finite, ratio / (k_finite + np.sqrt(k_finite ** 2 - 1)), u)
+    return np.where(usable, bound, np.nan)
+
+
 def mag_msg(network_or_s):
     """MAG = |S21/S12| / (K + sqrt(K^2 - 1)) where K > 1, else MSG = |S21/S12|.
 
@@ -121,6 +159,17 @@ def mag_msg(network_or_s):
     ratio = abs(s21 / s12)
     root = np.sqrt(np.where(k > 1, k ** 2 - 1, 0.0))
     return np.where(k > 1, ratio / (k + root), ratio)
+
+
+def least_loss(network_or_s, tolerance=1e-9):
+    """1 / MAG of a passive two-port, its loss between conjugate-matched ports.
+
+    No source or load gives a passive two-port less loss than this.
+    """
+    gain = mag_msg(network_or_s)
+    if np.any(gain > 1 + tolerance):
+        raise MeasurementError("the two-port has gain, so it is not passive")
+    return 1 / gain
 
 
 def db10(power_ratio):

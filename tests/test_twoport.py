@@ -86,6 +86,153 @@ def test_gmax_undefined_below_unity_u():
 
 
 #-------------------------------------------------------------------------------
+# Gain bound under lossless embedding
+#-------------------------------------------------------------------------------
+
+# S21/S12 = -40, negative real, so MAG meets the bound. By hand Delta = 0.19,
+# K = (0.82 + 0.0361) / 0.2 and U = |k - 1|^2 / 2 (|k| K - Re k) = 1681 / 80 (K + 1).
+BEST_PHASE = np.array([[0.3, 0.05], [-2.0, 0.3]], dtype=complex)
+BEST_PHASE_K = 0.8561 / 0.2
+
+
+def test_u_and_k_of_best_phase_two_port():
+    assert twoport.rollet_k(BEST_PHASE) == pytest.approx(BEST_PHASE_K)
+    assert twoport.mason_u(BEST_PHASE) == pytest.approx(1681 / (80 * (BEST_PHASE_K + 1)))
+
+
+def test_mag_bound_met_at_best_phase():
+    u = twoport.mason_u(BEST_PHASE)
+    assert twoport.mag_bound_from_u(u, BEST_PHASE_K) == pytest.approx(
+        40 / (BEST_PHASE_K + np.sqrt(BEST_PHASE_K ** 2 - 1)))
+    assert twoport.mag_bound_from_u(u, BEST_PHASE_K) == pytest.approx(
+        twoport.mag_msg(BEST_PHASE))
+
+
+def test_mag_bound_hand_values():
+    # U = 2, K = 2: a = 5, so (5 + 2 sqrt 6) / (2 + sqrt 3)
+    assert twoport.mag_bound_from_u(2.0, 2.0) == pytest.approx(
+        (5 + 2 * np.sqrt(6)) / (2 + np.sqrt(3)))
+    assert twoport.mag_bound_from_u(2.0, 1.0) == pytest.approx(3 + 2 * np.sqrt(2))
+    assert twoport.mag_bound_from_u(2.0, np.inf) == pytest.approx(2.0)
+    assert twoport.mag_bound_from_u(2.0, 1e6) == pytest.approx(2.0, rel=1e-5)
+
+
+def test_mag_bound_falls_with_k():
+    bounds = twoport.mag_bound_from_u(2.0, [1.0, 1.5, 3.0, np.inf])
+    assert np.all(np.diff(bounds) < 0)
+
+
+def test_no_lossless_feedback_beats_the_bound_and_some_beat_u():
+    # unilateral device, g = 20 mS at each port and gm = 200 mS, so U = 25
+    device = np.array([[0.02, 0], [0.2, 0.02]], dtype=complex)
+    above_u = 0
+    for susceptance in np.linspace(-4e-3, 4e-3, 16):
+        for reactance in np.linspace(-10, 10, 21):
+            feedback = np.array([[1, -1], [-1, 1]]) * 1j * susceptance
+            z = np.linalg.inv(device + feedback) + 1j * reactance
+            s = skrf.network.z2s(z[None], 50)[0]
+            u = twoport.mason_u(s)
+            k = twoport.rollet_k(s)
+            assert u == pytest.approx(25.0, rel=1e-9)
+            if k < 1:
+                continue
+            assert twoport.mag_msg(s) <= twoport.mag_bound_from_u(u, k) * (1 + 1e-9)
+            above_u += twoport.mag_msg(s) > 25.0
+    assert above_u > 0
+
+
+def test_mag_bound_undefined_below_unity_u():
+    assert np.isnan(twoport.mag_bound_from_u(0.5, 2.0))
+
+
+@pytest.mark.parametrize("u, k", [(2.0, 0.9), (2.0, np.nan), (np.nan, 2.0)])
+def test_mag_bound_refuses(u, k):
+    with pytest.raises(MeasurementError):
+        twoport.mag_bound_from_u(u, k)
+
+
+#-------------------------------------------------------------------------------
+# Embedding
+#-------------------------------------------------------------------------------
+
+UNILATERAL_Y = np.array([[0.02, 0], [0.2, 0.02]], dtype=complex)
+
+
+def test_embed_y_nothing_added():
+    assert twoport.embed_y(UNILATERAL_Y, 0, 0) == pytest.approx(UNILATERAL_Y)
+
+
+def test_embed_y_feedback_by_hand():
+    expected = np.array([[0.02 + 0.01j, -0.01j], [0.2 - 0.01j, 0.02 + 0.01j]])
+    assert twoport.embed_y(UNILATERAL_Y, 0.01j, 0) == pytest.approx(expected)
+
+
+def test_embed_y_common_lead_by_hand():
+    # Z = [[50, 0], [-500, 50]], plus 10 ohm in each entry, inverted by hand
+    expected = np.array([[60, -10], [490, 60]]) / (60 * 60 + 4900)
+    assert twoport.embed_y(UNILATERAL_Y, 0, 10) == pytest.approx(expected)
+
+
+def test_embed_y_order_of_feedback_and_common_lead_is_one_circuit():
+    # the feedback element joins the port nodes, so it may go on either side of the lead
+    degenerated = twoport.embed_y(UNILATERAL_Y, 0, 5j)
+    assert twoport.embed_y(UNILATERAL_Y, 0.004j, 5j) == pytest.approx(
+        degenerated + 0.004j * np.array([[1, -1], [-1, 1]]))
+
+
+def test_embed_y_keeps_u():
+    bare = skrf.network.y2s(UNILATERAL_Y[None], 50)[0]
+    embedded = skrf.network.y2s(twoport.embed_y(UNILATERAL_Y, 0.0015j, -4j)[None], 50)[0]
+    assert twoport.mason_u(embedded) == pytest.approx(twoport.mason_u(bare), rel=1e-9)
+    assert twoport.mason_u(bare) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("y, feedback, common", [
+    (np.full((2, 2), np.nan, dtype=complex), 0, 0),
+    (UNILATERAL_Y, np.nan, 0),
+    (np.eye(3, dtype=complex), 0, 0),
+    (np.zeros((2, 2), dtype=complex), 0, 1),
+])
+def test_embed_y_refuses(y, feedback, common):
+    with pytest.raises(MeasurementError):
+        twoport.embed_y(y, feedback, common)
+
+
+#-------------------------------------------------------------------------------
+# Least loss of a passive two-port
+#-------------------------------------------------------------------------------
+
+def tee_attenuator(impedance):
+    """6 dB tee matched to impedance, as S between 50 ohm ports."""
+    series, shunt = impedance / 3, 4 * impedance / 3
+    z = np.array([[series + shunt, shunt], [shunt, series + shunt]], dtype=complex)
+    return skrf.network.z2s(z[None], 50)[0]
+
+
+def test_least_loss_of_matched_attenuator():
+    assert twoport.least_loss(tee_attenuator(50.0)) == pytest.approx(4.0)
+
+
+def test_least_loss_of_mismatched_attenuator():
+    # matched to 100 ohm: 50 ohm ports lose more than 4, its least loss stays 4
+    s = tee_attenuator(100.0)
+    assert abs(s[1, 0]) ** -2 > 4.1
+    assert twoport.least_loss(s) == pytest.approx(4.0)
+
+
+def test_least_loss_of_lossless_line():
+    media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency(180, 180, 1, unit="GHz"),
+                                      z0=50)
+    line = media.inductor(40e-12) ** media.shunt_capacitor(10e-15)
+    assert twoport.least_loss(line) == pytest.approx([1.0], abs=1e-9)
+
+
+def test_least_loss_of_amplifier_fails():
+    with pytest.raises(MeasurementError, match="not passive"):
+        twoport.least_loss(STABLE)
+
+
+#-------------------------------------------------------------------------------
 # Port voltages
 #-------------------------------------------------------------------------------
 
