@@ -7,7 +7,7 @@ The RF chain is six single-ended common-emitter npn13G2 stages between 50 ohm po
 
 The sweep biases one stage of each geometry, four separate npn13G2 instances of Nx = 2 (the noise stage) and three of Nx = 1 (the gain stage), with its emitter return of 0.5 ohm and 0.7 pH. It holds VCE at VDD - 70 mV, sets the collector current from 0.04 to 3.5 mA per emitter stripe (Nx) from an ideal source, and runs `op` and then `sp lin 12 150e9 205e9 1` at each point, which writes Y and the noise correlation matrix Cy of the two-port in one run. nutmeas.noisecorr turns Y and Cy into Fmin, Rn, Yopt and the least noise measure M_min, the positive eigenvalue of -(Y + Y^H)^-1 Cy / 2kT0 (Haus and Adler), with ngspice's own Boltzmann constant and F referred to 290 K. Gmax is (2U - 1) + 2 sqrt(U(U - 1)) from Mason's U (Broadband Sub-THz Low Noise Amplifier Design in Silicon, Chapter 2, Section 2.3.5), and the available gain is MAG where K > 1 and MSG otherwise.
 
-`make density` runs the sweep at tt, at tt and 85 C and at the three other corners, writes build/density/density.csv and build/density/summary.md, and prints the tables below. It is a design sweep outside CI. Every figure in this section comes from that command on the kit's models, schematic, and J is in mA per stripe (one stripe is 0.07 um by 0.9 um, so 1 mA/Nx is 15.9 mA/um2).
+`make density` runs the sweep at tt, at tt and 85 C and at the three other corners, writes build/density/density.csv and build/density/summary.md, and prints the tables below. It also runs the input network of the top level alone at 85 C. It is a design sweep outside CI, and the whole command (density/chain.py, density/density.py and density/junction.py) took 167 s of wall time with two ngspice processes at a time. Every figure in this section comes from that command on the kit's models, schematic, and J is in mA per stripe (one stripe is 0.07 um by 0.9 um, so 1 mA/Nx is 15.9 mA/um2).
 
 The first table gives the density choice at 180 GHz.
 
@@ -30,22 +30,50 @@ The second table gives the reach of each stage at its own density. 1 + M_min is 
 
 | corner | stage | MAG or MSG, 150 / 180 / 205 GHz | U (dB) | K | 1 + M_min (dB) | NFmin at 180 GHz |
 |---|---|---|---|---|---|---|
-| tt | noise | 6.1 / 4.0 / 2.8 dB | 7.0 / 5.2 / 3.8 | 1.10 / 1.29 / 1.43 | 4.8 / 6.0 / 7.2 | 3.90 dB |
-| tt | gain | 7.9 / 5.9 / 4.6 dB | 8.9 / 7.1 / 5.7 | 1.18 / 1.39 / 1.56 | 5.3 / 6.4 / 7.4 | 5.12 dB |
-| tt | six stages | 41.8 / 29.7 / 22.2 dB | | | | |
-| slow_cold | noise | 4.6 / 2.9 / 1.7 dB | 5.7 / 3.8 / 2.5 | 1.24 / 1.45 / 1.60 | 5.2 / 6.8 / 8.6 | 3.91 dB |
-| slow_cold | gain | 6.2 / 4.4 / 3.2 dB | 7.3 / 5.4 / 4.1 | 1.30 / 1.53 / 1.71 | 5.7 / 7.1 / 8.3 | 5.23 dB |
-| slow_cold | six stages | 32.5 / 21.8 / 14.8 dB | | | | |
-| slow_hot | noise | 2.8 / 1.2 / 0.1 dB | 3.6 / 1.7 / 0.2 | 1.47 / 1.71 / 1.89 | 8.0 / 11.3 / 20.3 | 5.36 dB |
-| slow_hot | gain | 4.4 / 2.7 / 1.5 dB | 5.3 / 3.4 / 1.9 | 1.66 / 1.96 / 2.20 | 8.0 / 10.1 / 12.6 | 6.85 dB |
-| slow_hot | six stages | 21.4 / 11.5 / 4.9 dB | | | | |
-| fast_cold | noise | 9.2 / 8.5 / 6.1 dB (MSG at 150 and 180 GHz) | 10.3 / 8.6 / 7.3 | 0.82 / 0.97 / 1.08 | 2.9 / 3.6 / 4.2 | 2.68 dB |
-| fast_cold | gain | 11.9 / 9.9 / 8.0 dB (MSG at 150 GHz) | 12.2 / 10.5 / 9.3 | 0.87 / 1.03 / 1.16 | 3.5 / 4.2 / 4.8 | 3.61 dB |
-| fast_cold | six stages | 63.3 / 55.2 / 42.5 dB | | | | |
+| tt | noise | 6.1 / 4.0 / 2.8 dB | 6.99 / 5.17 / 3.82 | 1.10 / 1.29 / 1.43 | 4.8 / 6.0 / 7.2 | 3.90 dB |
+| tt | gain | 7.9 / 5.9 / 4.6 dB | 8.86 / 7.07 / 5.75 | 1.18 / 1.39 / 1.56 | 5.3 / 6.4 / 7.4 | 5.12 dB |
+| tt | six stages | 41.8 / 29.7 / 22.2 dB | 47.55 / 36.71 / 28.71 | | | |
+| slow_cold | noise | 4.6 / 2.9 / 1.7 dB | 5.71 / 3.85 / 2.46 | 1.24 / 1.45 / 1.60 | 5.2 / 6.8 / 8.6 | 3.91 dB |
+| slow_cold | gain | 6.2 / 4.4 / 3.2 dB | 7.25 / 5.44 / 4.09 | 1.30 / 1.53 / 1.71 | 5.7 / 7.1 / 8.3 | 5.23 dB |
+| slow_cold | six stages | 32.5 / 21.8 / 14.8 dB | 38.88 / 27.84 / 19.66 | | | |
+| slow_hot | noise | 2.8 / 1.2 / 0.1 dB | 3.63 / 1.67 / 0.21 | 1.47 / 1.71 / 1.89 | 8.0 / 11.3 / 20.3 | 5.36 dB |
+| slow_hot | gain | 4.4 / 2.7 / 1.5 dB | 5.28 / 3.37 / 1.94 | 1.66 / 1.96 / 2.20 | 8.0 / 10.1 / 12.6 | 6.85 dB |
+| slow_hot | six stages | 21.4 / 11.5 / 4.9 dB | 26.73 / 15.13 / 6.46 | | | |
+| fast_cold | noise | 9.2 / 8.5 / 6.1 dB (MSG at 150 and 180 GHz) | 10.32 / 8.59 / 7.32 | 0.82 / 0.97 / 1.08 | 2.9 / 3.6 / 4.2 | 2.68 dB |
+| fast_cold | gain | 11.9 / 9.9 / 8.0 dB (MSG at 150 GHz) | 12.24 / 10.53 / 9.28 | 0.87 / 1.03 / 1.16 | 3.5 / 4.2 / 4.8 | 3.61 dB |
+| fast_cold | six stages | 63.3 / 55.2 / 42.5 dB | 67.68 / 57.36 / 49.81 | | | |
 
 These figures agree with the budget table of NutGbandAmp architecture, section 5, within 0.1 dB (the six-stage sum at slow_hot and 180 GHz is 11.5 dB here against 11.6 dB there).
 
-The third table gives M_min against density at slow_hot and 180 GHz. Below 0.35 mA/Nx neither geometry has gain to offer, so no M_min exists there.
+U does not change under a lossless reciprocal embedding, and MAG does. For a stage of given U, the most MAG that any such embedding gives at stability factor K is (a + sqrt(a^2 - 1)) / (K + sqrt(K^2 - 1)) with a = U (K + 1) - 1, met where S21/S12 is negative real. It is Gmax at K = 1 and falls towards U as K grows. Under the droop row the peak of S21 stands at most 3 dB above S21(205), so with lossless networks S21(180) is at most the lesser of the six-stage sum at 180 GHz and the sum at 205 GHz plus 3 dB. The table gives that ceiling at slow_hot for each way of counting a stage's gain.
+
+| stage gain taken as | six stages at 180 GHz | six stages at 205 GHz | 205 GHz sum + 3 dB | ceiling on S21(180) |
+|---|---|---|---|---|
+| MAG of the bare stages | 11.55 dB | 4.88 dB | 7.88 dB | 7.88 dB |
+| U, every stage made unilateral | 15.13 dB | 6.46 dB | 9.46 dB | 9.46 dB |
+| bound at K = 10.16 in every stage | 16.25 dB | 7.00 dB | 10.00 dB | 10.00 dB |
+| bound at each bare stage's own K (1.71 to 2.20) | 22.28 dB | 9.44 dB | 12.44 dB | 12.44 dB |
+| Gmax, bound at K = 1 | 41.15 dB | 23.84 dB | 26.84 dB | 26.84 dB |
+
+The ceiling with U is 9.46 dB. The figures of about 15.3 dB, 6.3 dB and 9.3 dB in NutGbandAmp architecture, section 9, add the stage figures rounded to 0.1 dB. U bounds a stage only once the stage is made unilateral. Held at its own bare K, every stage can give more, and the droop row keeps S21(180) under 10 dB only for embeddings that hold K at 10.16 or more in every stage.
+
+The next table gives K and mu of the bare stages at fast_cold.
+
+| stage | K / mu at 150 GHz | 160 GHz | 170 GHz | 175 GHz | 180 GHz |
+|---|---|---|---|---|---|
+| noise, 0.5 mA/Nx | 0.82 / 0.89 | 0.87 / 0.92 | 0.92 / 0.95 | 0.95 / 0.97 | 0.97 / 0.98 |
+| gain, 2.0 mA/Nx | 0.87 / 0.90 | 0.93 / 0.94 | 0.98 / 0.99 | 1.01 / 1.01 | 1.03 / 1.03 |
+
+The sweep also searches one lossless element from base to collector and one in the emitter lead of each stage, a coil or a cap in each place (40 starts from a fixed seed for each pair). It seeks the most MAG at slow_hot and 205 GHz while K at fast_cold stays nowhere below the bare stage's own from 150 to 205 GHz. The table gives the best pair.
+
+| stage | elements | MAG at slow_hot, 180 / 205 GHz, bare | embedded | least K at slow_hot | least K at fast_cold (bare) |
+|---|---|---|---|---|---|
+| noise | 77.4 pH coil base to collector, 280.4 fF cap in the emitter lead | 1.19 / 0.14 dB | 1.85 / 0.20 dB | 1.70 | 0.82 (0.82) |
+| gain | 203.4 pH coil base to collector, 173.1 fF cap in the emitter lead | 2.66 / 1.48 dB | 3.76 / 1.98 dB | 1.66 | 0.87 (0.87) |
+
+Six embedded stages hold 16.84 dB at 180 GHz and 6.55 dB at 205 GHz, a ceiling of 9.55 dB. At 205 GHz the search ends near each stage's U.
+
+The next table gives M_min against density at slow_hot and 180 GHz. Below 0.35 mA/Nx neither geometry has gain to offer, so no M_min exists there.
 
 | J (mA/Nx) | noise stage 1 + M_min | noise stage NFmin | noise stage MAG | gain stage 1 + M_min | gain stage NFmin | gain stage MAG |
 |---|---|---|---|---|---|---|
@@ -61,36 +89,55 @@ The third table gives M_min against density at slow_hot and 180 GHz. Below 0.35 
 
 M_min is least near 1.1 to 1.2 mA/Nx in both geometries, more than twice the noise stages' density. At 0.5 mA/Nx a noise stage holds only 1.2 dB of MAG, so it cannot mask the noise of the stages behind it.
 
-The fourth table is the stage-by-stage cascade at slow_hot and 180 GHz. It gives every stage its NFmin and its MAG at once, which no network can do, and takes every network as lossless.
+The input network is the four elements under its title in the top level with the project's passive models, run alone at 85 C between RFIN and B1. Its least loss is 1/MAG of that two-port, the loss between conjugate-matched ports, which no source or load undercuts. The table lists it with its noise factor at 85 C, which equals the NFmin from ngspice's own noise correlation of the network.
+
+| frequency | least loss | loss between 50 ohm ports | F at the least loss, 85 C |
+|---|---|---|---|
+| 150 GHz | 0.680 dB | 5.407 dB | 0.826 dB |
+| 180 GHz | 0.568 dB | 4.300 dB | 0.691 dB |
+| 205 GHz | 0.499 dB | 3.585 dB | 0.608 dB |
+
+The next table is the stage-by-stage cascade at slow_hot and 180 GHz. It gives every stage its NFmin and its MAG at once, which no network can do, takes the input network at its least loss and every interstage network as lossless. Without the input network it ends at 9.91 dB.
 
 | block | gain | F | gain so far | NF so far |
 |---|---|---|---|---|
-| stage 1 (noise) | 1.19 dB | 5.36 dB | 1.19 dB | 5.36 dB |
-| stage 2 (noise) | 1.19 dB | 5.36 dB | 2.38 dB | 7.23 dB |
-| stage 3 (noise) | 1.19 dB | 5.36 dB | 3.57 dB | 8.26 dB |
-| stage 4 (gain) | 2.66 dB | 6.85 dB | 6.23 dB | 9.23 dB |
-| stage 5 (gain) | 2.66 dB | 6.85 dB | 8.89 dB | 9.68 dB |
-| stage 6 (gain) | 2.66 dB | 6.85 dB | 11.55 dB | 9.91 dB |
+| input network, least loss | -0.57 dB | 0.69 dB | -0.57 dB | 0.69 dB |
+| stage 1 (noise) | 1.19 dB | 5.36 dB | 0.62 dB | 5.96 dB |
+| stage 2 (noise) | 1.19 dB | 5.36 dB | 1.81 dB | 7.82 dB |
+| stage 3 (noise) | 1.19 dB | 5.36 dB | 3.01 dB | 8.84 dB |
+| stage 4 (gain) | 2.66 dB | 6.85 dB | 5.66 dB | 9.82 dB |
+| stage 5 (gain) | 2.66 dB | 6.85 dB | 8.32 dB | 10.26 dB |
+| stage 6 (gain) | 2.66 dB | 6.85 dB | 10.98 dB | 10.49 dB |
 
-The fifth table repeats the cascade with each network's own dissipation at slow_hot and 180 GHz, taken from the network tool's cascade of the kept values on the extracted core (section 3) and counted at 85 C. It still gives every stage its NFmin and MAG at once.
+The next table repeats the cascade with each network's own dissipation at slow_hot and 180 GHz, taken from the network tool's cascade of the kept values on the extracted core (section 3) and counted at 85 C. It still gives every stage its NFmin and MAG at once.
 
 | block | gain | F | gain so far | NF so far |
 |---|---|---|---|---|
-| input network | -1.06 dB | 1.28 dB | -1.06 dB | 1.28 dB |
+| input network | -1.06 dB | 1.27 dB | -1.06 dB | 1.27 dB |
 | stage 1 (noise) | 1.19 dB | 5.36 dB | 0.13 dB | 6.48 dB |
-| network 1 to 2 | -1.00 dB | 1.20 dB | -0.87 dB | 6.78 dB |
-| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.32 dB | 8.89 dB |
-| network 2 to 3 | -0.84 dB | 1.02 dB | -0.52 dB | 9.02 dB |
-| stage 3 (noise) | 1.19 dB | 5.36 dB | 0.67 dB | 10.30 dB |
-| network 3 to 4 | -0.83 dB | 1.00 dB | -0.16 dB | 10.39 dB |
-| stage 4 (gain) | 2.66 dB | 6.85 dB | 2.50 dB | 11.74 dB |
+| network 1 to 2 | -1.00 dB | 1.21 dB | -0.87 dB | 6.78 dB |
+| stage 2 (noise) | 1.19 dB | 5.36 dB | 0.32 dB | 8.88 dB |
+| network 2 to 3 | -0.85 dB | 1.02 dB | -0.52 dB | 9.02 dB |
+| stage 3 (noise) | 1.19 dB | 5.36 dB | 0.67 dB | 10.31 dB |
+| network 3 to 4 | -0.83 dB | 1.01 dB | -0.16 dB | 10.39 dB |
+| stage 4 (gain) | 2.66 dB | 6.85 dB | 2.49 dB | 11.74 dB |
 | network 4 to 5 | -1.99 dB | 2.35 dB | 0.51 dB | 11.86 dB |
-| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.17 dB | 12.73 dB |
-| network 5 to 6 | -0.79 dB | 0.96 dB | 2.38 dB | 12.76 dB |
-| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.04 dB | 13.24 dB |
+| stage 5 (gain) | 2.66 dB | 6.85 dB | 3.16 dB | 12.73 dB |
+| network 5 to 6 | -0.79 dB | 0.95 dB | 2.38 dB | 12.76 dB |
+| stage 6 (gain) | 2.66 dB | 6.85 dB | 5.03 dB | 13.24 dB |
 | output network | -0.87 dB | 1.05 dB | 4.17 dB | 13.26 dB |
 
 With the networks' real loss no network can bring S21 at slow_hot above 4.2 dB or NF below 13.3 dB at 180 GHz. The whole chain falls further short (0.01 dB and 16.11 dB on the extracted core, section 5) because the stages are matched for a flat band, not for their NFmin and MAG at 180 GHz.
+
+These cascades change under embedding, and the noise measure does not. No lossless embedding brings a chain's noise measure under the least M_min of its stages (Haus and Adler), so behind the input network at its least loss L a chain of available gain G has F of at least F_net + M_min (L - 1/G). An S21 of 10 dB between 50 ohm ports needs at least 10 dB of available gain. The table gives the floor at slow_hot and 180 GHz.
+
+| M_min taken from | 1 + M_min | NF floor at 10 dB of available gain | available gain at which the floor reaches 10 dB |
+|---|---|---|---|
+| the chosen densities (gain stage, 2.0 mA/Nx) | 10.11 dB | 10.33 dB | 7.33 dB |
+| noise geometry at 1.2 mA/Nx, its best swept density | 9.70 dB | 9.92 dB | 11.01 dB |
+| gain geometry at 1.2 mA/Nx, its best swept density | 9.73 dB | 9.96 dB | 10.50 dB |
+
+At the chosen densities no embedding meets the S21 and NF rows together at slow_hot. At 1.2 mA/Nx the floor lies 0.04 to 0.08 dB under 10 dB, so there it excludes nothing alone.
 
 ## 2. Stage sizing
 
@@ -234,9 +281,13 @@ Every row but S21 and NF at slow_hot and the detector's rise at slow_hot now hol
 
 ## 6. Reach at slow_hot
 
-S21 and NF at 180 GHz at slow_hot stay unmet, and so does the detector's rise at slow_hot, because all three follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. On the extracted core the response falls by 1.5 to 2.7 dB from 180 to 205 GHz, and the droop row is set at 205 GHz except at fast_cold. At 205 GHz six stages hold 4.9 dB at slow_hot and 14.8 dB at slow_cold before seven networks lose 5.5 to 6 dB and the detector loads C6. The sparam bench gives 0.01 dB at slow_hot and 10.11 dB at slow_cold.
+S21 and NF at 180 GHz at slow_hot stay unmet, and so does the detector's rise at slow_hot, because all three follow the stages' available gain under the droop row. The stages' tilt from 150 to 205 GHz is 16.5 dB at slow_hot and 20.8 dB at fast_cold (section 1), and one set of networks must hold both within 3 dB. On the extracted core the response falls by 1.5 to 2.7 dB from 180 to 205 GHz, and the droop row is set at 205 GHz except at fast_cold. At 205 GHz six stages hold 4.9 dB of MAG at slow_hot and 14.8 dB at slow_cold before seven networks lose 5.5 to 6 dB and the detector loads C6. The sparam bench gives 0.01 dB at slow_hot and 10.11 dB at slow_cold.
 
-The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once and lossless networks, the cascade of section 1 gives 9.91 dB at slow_hot. With the networks' own loss it gives 13.26 dB (section 1), and the whole chain gives 16.11 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
+The ceiling on S21(180) is stated with Mason's U, because a lossless reciprocal embedding leaves U unchanged but can raise a stage above its MAG. With every stage made unilateral, six stages at slow_hot hold 15.13 dB of U at 180 GHz and 6.46 dB at 205 GHz, so under the droop row S21(180) is at most 6.46 + 3 = 9.46 dB with lossless networks (`make density`, schematic single stages, section 1). U is not a ceiling by itself. An embedding that leaves K finite can give a stage more than U, up to Gmax at K = 1, and with every stage held at its own bare K (1.71 to 2.20) the ceiling is 12.44 dB. The droop row keeps S21(180) under 10 dB only where every stage is held at K of 10.16 or more.
+
+Whether that gain is open is decided at fast_cold, where the bare stages have no K to spare. There K is 0.82 to 0.97 in the noise stage and 0.87 to 1.03 in the gain stage from 150 to 180 GHz (mu 0.89 to 1.03), and one set of networks must keep the chain stable while the stages hold 55.2 dB of MAG at 180 GHz. The same embedding acts at every corner. The recorded reactive embedding (design failures, section 5, attempt 3) raised a gain stage's MAG at slow_hot and took its K at 150 GHz to 0.22 at fast_cold. The search of section 1, two lossless elements in each stage with K at fast_cold held at the bare stage's own, reaches 6.55 dB at 205 GHz, about the stages' U, and a ceiling of 9.55 dB. These are the embeddings that were searched, not a bound. No embedding has been found that gives more than U at 205 GHz at slow_hot without lowering K at fast_cold, and none has been shown impossible.
+
+The noise figure follows from the same gain. With every stage at its NFmin and its MAG at once, lossless interstage networks and the input network at its least loss (0.568 dB at 180 GHz and 85 C), the cascade of section 1 gives 10.49 dB at slow_hot, against 9.91 dB with a lossless input network. The noise measure does not change under embedding, and at the chosen densities it puts NF at 10.33 dB or more in any chain with the 10 dB of available gain that S21 needs (section 1), so the two rows cannot both be met at slow_hot. With the networks' own loss the cascade gives 13.26 dB (section 1), and the whole chain gives 16.11 dB, because each stage and its network give about 0 dB of net gain, so every stage adds its noise in full.
 
 The detector's rise at slow_hot is bounded by the swing at C6 and by the spread of its own no-input value. With the quiescent part of its current subtracted, the load and the fold gain can grow until DET's no-input value spreads over the room it has (0 V to about 0.5 V at slow_hot), and the rise grows with them in the same proportion. Their ratio is the relative rectified current over the relative mismatch of the detector against its dummies, which only a larger junction swing or more detector instances change. More instances load C6 in proportion, and that load is paid for in S21 at every corner. With the 97 fF coupling cap (conversion of 0.084 mV per mV^2 at slow_hot, a spread of 75 mV one sigma, section 4) C6 swings 6.4 to 6.8 mV in the network cascade and the rise would be about 3.5 to 3.9 mV, while the junctions' conductance costs 1.2 dB of S21 and leaves slow_cold short of 10 dB. With the 14 fF cap kept (0.038 mV per mV^2) the tone bench gives 1.38 mV. A rise of 10 mV with 75 mV of spread needs about 11 mV at C6 through the 97 fF cap, which is S21(180) near 4 dB at slow_hot, the figure that NutGbandAmp architecture, section 5, derives for the same row.
 
