@@ -14,22 +14,23 @@
 * down by one gate-source voltage before the NMOS pair, as in wcmp.
 XFS    VCC   SENSE fs    VSS  sg13_lv_nmos w=10u   l=8u    ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
 XFR    VCC   REF   fr    VSS  sg13_lv_nmos w=10u   l=8u    ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
-XKS    fs    VBN   ksw   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
-XKR    fr    VBN   ksw   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
-XKSW   ksw   ON    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XKS    fs    VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
+XKR    fr    VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
 
 * xo falls when the sense drop exceeds REF's, which opens the sink
 XMI1   sa    fs    tail  VSS  sg13_lv_nmos w=10u   l=8u    ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
 XMI2   xo    fr    tail  VSS  sg13_lv_nmos w=10u   l=8u    ng=1 ad=3.4p   as=3.4p   pd=20.7u  ps=20.7u
-XMP1   sa    sa    VCC   VCC  sg13_lv_pmos w=20u   l=8u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
-XMP2   xo    sa    VCC   VCC  sg13_lv_pmos w=20u   l=8u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u
+XMP1   sa    sa    VCC   VCC  sg13_lv_pmos w=6u    l=4u    ng=1 ad=2.04p  as=2.04p  pd=12.68u ps=12.68u
+XMP2   xo    sa    VCC   VCC  sg13_lv_pmos w=6u    l=4u    ng=1 ad=2.04p  as=2.04p  pd=12.68u ps=12.68u
 
-* tail, 2 x 2.5 uA from the shared VBN diode, switched at its foot
-XMT    tail  VBN   tsw   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
-XMTS   tsw   ON    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+* tail, 2 x 2.5 uA from the shared VBN diode
+* The amplifier stays biased while its stage is off, because floating
+* follower and tail nodes stopped the operating point at -20 C. ON gates the
+* output alone, and PD removes VBN.
+XMT    tail  VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
 
-* dominant pole, about 0.5 pF
-XCC    xo    VCC   cap_cmim w=18u l=18u
+* dominant pole, 0.2 pF with the sink gate
+XCC    xo    VCC   cap_cmim w=11.5u l=11.5u
 
 * off: output at VCC, so the sink is off
 XMPU   xo    ON    VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -37,7 +38,7 @@ XMPU   xo    ON    VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.3
 *-------------------------------------------------------------------------------
 * sink
 *-------------------------------------------------------------------------------
-XMD    dg    xo    VCC   VCC  sg13_lv_pmos w=60u   l=8u    ng=6 ad=11.4p  as=14.4p  pd=62.3u  ps=63.0u
+XMD    dg    xo    VCC   VCC  sg13_lv_pmos w=6u    l=1u    ng=1 ad=2.04p  as=2.04p  pd=12.68u ps=12.68u
 XMSD   dg    dg    VSS   VSS  sg13_lv_nmos w=1u    l=1u    ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMSK   IB    dg    VSS   VSS  sg13_lv_nmos w=1u    l=1u    ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u m={ksink}
 
