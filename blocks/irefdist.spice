@@ -2,7 +2,7 @@
 * irefdist.spice  reference current distribution to the stage mirrors
 *-------------------------------------------------------------------------------
 .subckt irefdist IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
-+ IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS
++ IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT ON1 ON2 ON3 ON4 ON5 ON6 OND VCC VSS
 
 *-------------------------------------------------------------------------------
 * Reference and gate bus
@@ -51,6 +51,10 @@ XNP    pdb   PD    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.2
 * A branch is on when its enable is high and PD is low. Its gate then joins the
 * gate bus through a transmission gate; otherwise the gate is pulled to
 * VCC. No switch sits in series with a branch drain.
+
+* The ports ON1 to ON6 and OND are the nodes on1 to on6 and onD themselves,
+* because ngspice folds case. They drive the keep-alives of the stages and the
+* detector, so a branch turned off by PD leaves no replica at zero current.
 
 * stage 1, 0.5 mA
 XPA1  off1  EN1   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u

@@ -78,24 +78,27 @@ XER6     E6      VSS     eret
 *-------------------------------------------------------------------------------
 * noise stages 1 to 3
 *-------------------------------------------------------------------------------
+* Each keep-alive and the detector's fold switch take their branch's own on
+* node from irefdist, not the EN or DEN pin, so they follow PD as well.
 XCORE    B1 B2 B3 C1 C2 C3 E1 E2 E3 VCC1 VCC2 VCC3 IB1 IB2 IB3
-+        EN1 EN2 EN3 VCC VSS ncore
++        on1 on2 on3 VCC VSS ncore
 
 *-------------------------------------------------------------------------------
 * gain stages 4 to 6
 *-------------------------------------------------------------------------------
-XG4      B4  C4  E4  VCC4  IB4  EN4  VCC  VSS  gstage
-XG5      B5  C5  E5  VCC5  IB5  EN5  VCC  VSS  gstage
-XG6      B6  C6  E6  VCC6  IB6  EN6  VCC  VSS  gstage
+XG4      B4  C4  E4  VCC4  IB4  on4  VCC  VSS  gstage
+XG5      B5  C5  E5  VCC5  IB5  on5  VCC  VSS  gstage
+XG6      B6  C6  E6  VCC6  IB6  on6  VCC  VSS  gstage
 
 *-------------------------------------------------------------------------------
 * detector, bias distribution and self-test path
 *-------------------------------------------------------------------------------
 * The detector takes the last collector, which swings more than RFOUT, and
 * its input capacitance is part of the output network.
-XDET     C6    DET DTAP IBD DEN VCC VSS det
+XDET     C6    DET DTAP IBD ond VCC VSS det
 XREF     IREF EN1 EN2 EN3 EN4 EN5 EN6 DEN CEN PD
-+        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT VCC VSS irefdist
++        IB1 IB2 IB3 IB4 IB5 IB6 IBD IBT on1 on2 on3 on4 on5 on6 ond
++        VCC VSS irefdist
 XMUX     VCC1 VCC2 VCC3 VCC4 VCC5 VCC6 DTAP SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 +        SNS VCC VSS smux
 XCMP     SNS IBT CEN INLO INHI VCC VSS wcmp

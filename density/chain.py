@@ -207,7 +207,8 @@ def extraction_deck(corner, port):
         "XG6 B6 C6 E6 VCC6 IB6 en vcc 0 gstage",
         "XDET din det dtap IBD en vcc 0 det",
         "CDET det 0 100f",
-        "XREF iref en en en en en en en 0 0 IB1 IB2 IB3 IB4 IB5 IB6 IBD ibt vcc 0 irefdist",
+        "XREF iref en en en en en en en 0 0 IB1 IB2 IB3 IB4 IB5 IB6 IBD ibt"
+        " on1 on2 on3 on4 on5 on6 ond vcc 0 irefdist",
         *ports,
         ".control",
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
