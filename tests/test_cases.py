@@ -13,6 +13,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 @pytest.mark.parametrize("folder, generator", [
     (CASES, "make_cases"),
     (os.path.join(CASES, "model"), "make_model_cases"),
+    (os.path.join(CASES, "pd"), "make_pd_cases"),
 ])
 def test_cases_match_generator(tmp_path, folder, generator):
     spec = importlib.util.spec_from_file_location(generator, os.path.join(folder, f"{generator}.py"))
