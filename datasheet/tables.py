@@ -49,6 +49,8 @@ PARAMETERS = {
     "bias_window_fast_cold": "least window margin, 20 mismatch samples",
     "bias_corners":          "least window margin, no mismatch",
     "kick_ring":             "ring-down after a 2 ps kick",
+    "pd_current":            "VCC current in power-down, IREF excluded",
+    "pd_wake":               "wake-up to 98 % after PD falls, slowest stage",
     "model_s21":             "model S21 at 180 GHz against the chain",
     "seq_bench":             "sequencer bench failures",
     "seq_decision":          "stuck-decision bench failures",

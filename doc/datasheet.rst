@@ -130,7 +130,10 @@ The macro has three modes, listed in Table 3.1.
    normal      TRST_N low, or TEST low, or DONE high        every stage and the detector on, comparator, ladder and
                                                             mux off (EN and DEN high, SEL and CEN low)
    power-down  PD high                                      every branch of the bias distribution off, each stage
-                                                            held at a small keep-alive current by a PMOS
+                                                            and the detector replica held at a keep-alive current
+                                                            by a PMOS, 23.2 to 43.2 uA from VCC besides IREF,
+                                                            every stage within 2 % of its current at most 608 ns
+                                                            after PD falls
    self-test   a rising edge of TEST with PD low            one stage or the detector on at a time, its rail selected,
                                                             comparator and ladder on
    ==========  ===========================================  ==========================================================
@@ -138,7 +141,17 @@ The macro has three modes, listed in Table 3.1.
 In normal mode the sequencer holds the macro as an amplifier and the flags
 keep their last values. PD turns the bias distribution off directly, so the
 macro powers down whatever the sequencer's state, and PD also aborts a running
-self-test. The supply current in power-down is not characterised by any bench.
+self-test. The figures of power-down come from the power-down bench at each
+corner (``signoff sim signoff/nutgbandamp.toml pd --corner CORNER``, schematic
+blocks with the extracted ncore), with EN1 to EN6 and DEN high and the 50 uA
+IREF sink applied. The sink's current still flows through the reference diode
+in power-down and is not counted in the figure. The macro draws 32.9 uA at tt,
+23.2 uA at slow_cold, 26.4 uA at slow_hot and 43.2 uA at fast_cold, and the
+slowest stage settles within 2 % of its final current 419, 608, 495 and 376 ns
+after PD falls. A tester must therefore wait 1 us after PD falls before it
+measures gain or starts the self-test. Both figures are rows of the sign-off
+(pd_current and pd_wake), which Table 4.2 does not hold yet, because it comes
+from a whole run made before they were added.
 
 3.2 Self-test procedure
 -----------------------

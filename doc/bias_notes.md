@@ -37,7 +37,7 @@ Wire-load estimates are placed as capacitors on IREF (40 fF), the bus (200 fF) a
 
 ## 2. Detector (det)
 
-The detector is described in the RF design notes, section 4. For the bias path it is two npn13G2 Nx=1 instances at 0.1 mA each with no DC degeneration, whose bases hang from a replica of four Nx=1 instances that IBD (0.4 mA) biases. The collector is fed from VCC through five rsil units in series, the DTAP tap, and a PMOS diode whose first copy carries the same current, so DTAP carries 0.4 mA and gives the stages' nominal drop V_N across five units. A second copy on a tap of its own feeds the subtracting fold into DET, so the tap current and its spread are those that the window was set for. DTAP carries a 40 fF wire-load estimate for its run to the mux. While DEN is low, a PMOS ties the collector to DTAP so that the fold is off, and a long PMOS keeps about 0.5 uA in the replica, which holds the npn13G2 self-heating network away from its zero-current stall.
+The detector is described in the RF design notes, section 4. For the bias path it is two npn13G2 Nx=1 instances at 0.1 mA each with no DC degeneration, whose bases hang from a replica of four Nx=1 instances that IBD (0.4 mA) biases. The collector is fed from VCC through five rsil units in series, the DTAP tap, and a PMOS diode whose first copy carries the same current, so DTAP carries 0.4 mA and gives the stages' nominal drop V_N across five units. A second copy on a tap of its own feeds the subtracting fold into DET, so the tap current and its spread are those that the window was set for. DTAP carries a 40 fF wire-load estimate for its run to the mux. While the detector's branch is off, a PMOS ties the collector to DTAP so that the fold is off, and a long PMOS keeps about 0.5 uA in the replica, which holds the npn13G2 self-heating network away from its zero-current stall. Both take the branch's on node OND from irefdist on the pin DEN of det, so they act while DEN is low or PD is high. With PD low OND follows DEN, and the self-test steps and normal mode see the detector as before.
 
 ## 3. Sense mux (smux)
 
@@ -174,9 +174,52 @@ The table lists the earlier runs at all four corners, made before steps 0, 8 and
 | least latch slack | 262 ns | 175 ns | 244 ns | 268 ns |
 | run time | 6.1 min | 6.2 min | 5.5 min | 5.8 min |
 
-## 8. Open items
+## 8. Power-down
+
+PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 7 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns).
+
+In power-down the reference diode still carries the 50 uA of the IREF sink, and the rest of the VCC current is drawn by blocks that no enable switches. The table lists the parts at tt from a scratch copy of the power-down bench with 0 V sources in series with the detector's cascode divider, one gain stage's supply feed-forward and two keep-alives, read 1.9 us into power-down (schematic blocks with the extracted ncore).
+
+| part | current at tt |
+|---|---|
+| detector's cascode divider (8 rppd units from VCC to VSS) | 14.6 uA |
+| gain stages' supply feed-forward (three rhigh resistors) | 3 x 2.07 uA |
+| keep-alives (seven) | 7 x 0.53 uA |
+| noise stages held by the keep-alives | 3 x 1.11 uA |
+| gain stages held by the keep-alives | 3 x 1.29 uA |
+| remainder (detector instances, fold and leakage) | 1.1 uA |
+| VCC current less the IREF sink | 32.9 uA |
+
+The power-down testbench (benches/pd.sp) ramps VCC, VDD and the IREF sink up from zero over 100 ns with PD already high, so the operating point is solved unpowered, as in the self-test bench. EN1 to EN6 and DEN are high throughout and CEN and SEL1 to SEL7 low, each pin driven through 50 ohm and a kit buffer. PD falls at 2 us and the run ends 3 us later. The post script reads the VCC current less the IREF sink as a time-weighted mean over 0.5 us that ends 10 ns before PD crosses half the supply at the pin, and refuses it unless both halves of that window agree within 1 %. Each stage's collector current is read from the drop across its own sense resistor against a gauge rsil unit that carries 2 mA from a supply of its own. The extracted ncore renumbers its devices, so no device current can be named, and with SEL and CEN low the sense resistor carries the collector current alone. The wake-up time is a ratio to the stage's own final current, so it does not depend on the resistor corner. The final current is the mean of the last 1 us of the run, which must be flat within 0.5 %. The wake-up time runs from PD's fall at the pin to the last moment at which the current lies outside 2 % of that final value, so an overshoot or a late dip counts.
+
+The table lists the runs at each corner (`signoff sim signoff/nutgbandamp.toml pd --corner CORNER -j 1`, schematic blocks with the extracted ncore). None printed a note of the transient fallback.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| pd_ua, VCC current less the IREF sink | 32.9 uA | 23.2 uA | 26.4 uA | 43.2 uA |
+| pd_vcc_ua, VCC current | 82.9 uA | 73.2 uA | 76.4 uA | 93.2 uA |
+| noise stage in power-down | 1.11 uA | 0.75 uA | 0.69 to 0.70 uA | 1.77 uA |
+| gain stage in power-down | 1.29 uA | 0.88 uA | 1.24 uA | 1.31 uA |
+| least replica node voltage in power-down | 0.613 V | 0.684 V | 0.512 V | 0.691 V |
+| DET in power-down | 0.0 mV | 0.0 mV | 0.0 mV | 0.0 mV |
+| final current, noise stages | 4.06 mA | 4.07 mA | 3.91 mA | 4.12 to 4.13 mA |
+| final current, gain stages | 6.21 to 6.27 mA | 5.58 to 5.62 mA | 5.72 to 5.75 mA | 6.24 to 6.36 mA |
+| wake-up, noise stages | 416 to 418 ns | 566 to 568 ns | 493 to 495 ns | 368 to 369 ns |
+| wake-up, gain stages | 418 to 419 ns | 607 to 608 ns | 493 ns | 374 to 376 ns |
+| wake_ns, slowest stage | 419 ns | 608 ns | 495 ns | 376 ns |
+| run time | 69 s | 92 s | 81 s | 61 s |
+
+The sign-off holds pd_ua and wake_ns at every corner in the rows pd_current and pd_wake.
+
+The wake-up is set by the bus driver, which PD stops by pulling the gate of the 1:8 NMOS mirror to VSS. In a scratch copy of the bench at tt with the bus nodes saved, that gate charges from the 50 uA copy of IREF and reaches 0.39 V 200 ns after PD falls. Every branch gate, held at VCC in power-down, joins the bus at once, and the bus falls from 1.15 V to 0.83 V by about 300 ns. At tt no stage carries more than 3 % of its current before 210 ns.
+
+The keep-alives turn off as PD falls, about 200 ns before the branches conduct. In the same run the replica node of stage 1 sags from 0.61 V to 0.49 V at 175 ns, which by the diode law cuts the replica's current about a hundredfold. No run stalled, but the margin at -20 C against the self-heating stall in that interval was not explored further.
+
+## 9. Open items
 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
 - The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
 - A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold before the sense sink (about 3.8 % with it, by arithmetic), which is less than three sigma.
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
+- The macro draws 23 to 43 uA from VCC in power-down besides IREF, well above what the keep-alives need (about 11 uA with the stages that they hold). The detector's cascode divider (14.6 uA at tt) is on in every mode and the gain stages' supply feed-forward (6.2 uA) too. A switch on OND in the divider would remove the larger part. It was not tried, because the divider sets the detector's cascode gate and the detector's rise rows are tight.
+- The bus driver restarts from zero after PD, which sets the wake-up (section 8). A slower bias loop adds to it directly.

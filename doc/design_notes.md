@@ -107,7 +107,7 @@ The table lists the parts of one stage of each kind.
 | sense resistor | 2 rsil units in parallel, 16.1 ohm | 3 rsil units in parallel, 10.7 ohm | 2 mA per unit, V_N = 64.4 mV |
 | rail decoupling | cap_cmim, 30 um x 30 um, 1.36 pF | the same | 0.65 ohm at 180 GHz, by hand |
 | coupling cap | cap_cmim, 120, 603 and 349 fF | cap_cmim, 621 fF | section 3 |
-| keep-alive | sg13_lv_pmos, 0.15 um x 10 um, gate on EN | the same | about 0.5 uA, see below |
+| keep-alive | sg13_lv_pmos, 0.15 um x 10 um, gate on the branch's on node | the same | about 0.5 uA, see below |
 | wire loads | C of 3 fF on the base and collector nodes | the same | estimates until the block is drawn |
 
 The rsil unit of the sense resistors is 2 um x 8 um (32.2 ohm at tt). Resistances in the table are at tt.
@@ -131,7 +131,7 @@ The table lists each stage's current over nominal and each branch's drain voltag
 
 At slow_cold the gain branch's drain sits 87 mV below VCC, so the stack of VBE(replica), I R_E, the matched base drop and the branch PMOS's saturation voltage (4 kT/q, 87 mV at -20 C in weak inversion) just fits under 1.08 V. The noise branch keeps 176 mV.
 
-The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node, with its gate on EN, therefore feeds about 0.5 uA while EN is low and is off while EN is high. An operating point of the whole macro with stage 1 alone enabled (scratch copy of the bias bench, schematic, tt) gives 1.1 uA in each disabled noise stage and 1.3 uA in each disabled gain stage. No switch sits in the branch or in the signal path.
+The enable is handled at the replica node. irefdist turns a branch off at its gate, so a disabled stage would sit at zero current, where the npn13G2 self-heating network stalls the simulator. A long PMOS from VCC to the replica node therefore feeds about 0.5 uA while the stage's branch is off. Its gate takes the branch's on node from irefdist, which is high only while EN is high and PD is low, so power-down leaves the same current (bias notes, section 8). An operating point of the whole macro with stage 1 alone enabled (scratch copy of the bias bench, schematic, tt) gives 1.1 uA in each disabled noise stage and 1.3 uA in each disabled gain stage. No switch sits in the branch or in the signal path.
 
 With the 20 fixed-seed mismatch samples at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER`, schematic, HBT, MOS and resistor mismatch), the stages ran from 0.85 to 1.21 of nominal, and one sigma of a stage's current was 3.4 to 6.1 %. The instance counts alone predict 7.1 % (noise) and 8.2 % (gain), so the matched base drop and the replica's degeneration suppress the area mismatch by a factor of about 1.5. The first cut's single-instance replicas spread the gain stages from 0.87 to 1.30 at tt. The window margin over those samples is given in the bias notes, section 5.
 
