@@ -9,9 +9,9 @@ NutGbandAmp power-down current and wake-up of every stage
 * Supplies and reference
 *-------------------------------------------------------------------------------
 * The supplies and the reference ramp up from zero with PD already high, so
-* the operating point is solved with every block unpowered. With full
-* supplies every stage starts at its keep-alive current and the operating
-* point needs the transient fallback.
+* the operating point is solved with every block unpowered. The self-test
+* bench needed the transient fallback with full supplies, where every stage
+* starts at its keep-alive current.
 VCC        vcc      0        pwl(0 0 100n {vdd})
 VDD        vdd      0        pwl(0 0 100n {vdd})
 VIREF      iref     iref_snk 0

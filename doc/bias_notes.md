@@ -176,7 +176,7 @@ The table lists the earlier runs at all four corners, made before steps 0, 8 and
 
 ## 8. Power-down
 
-PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 7 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns).
+PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 7 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns). The model bench at tt, whose block decks take irefdist with the new ports, gives the model's S21 within 0.058 dB of the chain's 16.06 dB, as in the datasheet's tables.
 
 In power-down the reference diode still carries the 50 uA of the IREF sink, and the rest of the VCC current is drawn by blocks that no enable switches. The table lists the parts at tt from a scratch copy of the power-down bench with 0 V sources in series with the detector's cascode divider, one gain stage's supply feed-forward and two keep-alives, read 1.9 us into power-down (schematic blocks with the extracted ncore).
 
