@@ -54,7 +54,11 @@ XNP    pdb   PD    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.2
 * 1.2 times its replica's nominal current, and the stage's bias loop sinks
 * the excess.
 
-* stage 1, 0.6 mA
+* The ports ON1 to ON6 and OND are the nodes on1 to on6 and onD themselves,
+* because ngspice folds case. They drive the keep-alives of the stages and the
+* detector, so a branch turned off by PD leaves no replica at zero current.
+
+* stage 1, 0.75 mA
 XPA1  off1  EN1   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB1  off1  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA1  off1  EN1   mid1  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u

@@ -78,6 +78,8 @@ XER6     E6      VSS     eret
 *-------------------------------------------------------------------------------
 * noise stages 1 to 3
 *-------------------------------------------------------------------------------
+* Each keep-alive and the detector's fold switch take their branch's own on
+* node from irefdist, not the EN or DEN pin, so they follow PD as well.
 XCORE    B1 B2 B3 C1 C2 C3 E1 E2 E3 VCC1 VCC2 VCC3 IB1 IB2 IB3
 +        ON1 ON2 ON3 VCC VSS ncore
 

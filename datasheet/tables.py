@@ -51,6 +51,8 @@ PARAMETERS = {
     "stage_ratio_low":       "lowest stage current over nominal",
     "stage_ratio_high":      "highest stage current over nominal",
     "kick_ring":             "ring-down after a 2 ps kick",
+    "pd_current":            "VCC current in power-down, IREF excluded",
+    "pd_wake":               "wake-up to 98 % after PD falls, slowest stage",
     "model_s21":             "model S21 at 180 GHz against the chain",
     "model_s21_180":         "S21 at 180 GHz, model",
     "seq_bench":             "sequencer bench failures",
