@@ -51,7 +51,7 @@ XNP    pdb   PD    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.2
 * A branch is on when its enable is high and PD is low. Its gate then joins the
 * gate bus through a transmission gate; otherwise the gate is pulled to
 * VCC. No switch sits in series with a branch drain. A stage branch carries
-* 1.2 times its replica's nominal current, and the stage's bias loop sinks
+* 1.5 times its replica's nominal current, and the stage's bias loop sinks
 * the excess.
 
 * The ports ON1 to ON6 and OND are the nodes on1 to on6 and onD themselves,
@@ -70,7 +70,7 @@ XNT1  g1    on1   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU1  g1    on1   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB1  IB1   g1    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 2, 0.6 mA
+* stage 2, 0.75 mA
 XPA2  off2  EN2   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB2  off2  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA2  off2  EN2   mid2  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -82,7 +82,7 @@ XNT2  g2    on2   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU2  g2    on2   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB2  IB2   g2    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 3, 0.6 mA
+* stage 3, 0.75 mA
 XPA3  off3  EN3   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB3  off3  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA3  off3  EN3   mid3  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -94,7 +94,7 @@ XNT3  g3    on3   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU3  g3    on3   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB3  IB3   g3    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 4, 0.9 mA
+* stage 4, 0.75 mA
 XPA4  off4  EN4   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB4  off4  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA4  off4  EN4   mid4  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -106,7 +106,7 @@ XNT4  g4    on4   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU4  g4    on4   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB4  IB4   g4    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 5, 0.9 mA
+* stage 5, 0.75 mA
 XPA5  off5  EN5   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB5  off5  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA5  off5  EN5   mid5  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
@@ -118,7 +118,7 @@ XNT5  g5    on5   bus   VSS  sg13_lv_nmos w=5u    l=0.13u ng=1 ad=1.7p   as=1.7p
 XPU5  g5    on5   VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMB5  IB5   g5    VCC   VCC  sg13_lv_pmos w=20u   l=1u    ng=2 ad=3.8p   as=6.8p   pd=20.76u ps=41.36u m=300
 
-* stage 6, 0.9 mA
+* stage 6, 0.75 mA
 XPA6  off6  EN6   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XPB6  off6  pdb   VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
 XNA6  off6  EN6   mid6  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u

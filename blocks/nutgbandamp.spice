@@ -93,9 +93,8 @@ XG6      B6  C6  E6  VCC6  IB6  ON6  VCC  VSS  gstage
 *-------------------------------------------------------------------------------
 * bias loops
 *-------------------------------------------------------------------------------
-* Each sink is limited to about 0.3 of its stage's replica current at the
-* nominal corner: enough for every corner and crossing, not enough to hold a
-* stage whose replica has opened.
+* Each loop holds its stage's sense drop at REF by sinking part of the
+* branch current from the replica node.
 XBL1     VCC1 REF IB1 ON1 VBN VCC VSS bloop
 XBL2     VCC2 REF IB2 ON2 VBN VCC VSS bloop
 XBL3     VCC3 REF IB3 ON3 VBN VCC VSS bloop

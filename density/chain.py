@@ -198,6 +198,7 @@ def extraction_deck(corner, port):
         f".param vdd={settings['vdd']}",
         ".include ncore.spice", ".include gstage.spice",
         f".include {ROOT}/blocks/det.spice", f".include {ROOT}/blocks/irefdist.spice",
+        f".include {ROOT}/blocks/bloop.spice",
         f".include {ROOT}/blocks/passives.spice",
         "VCC vcc 0 {vdd}", "VEN en 0 {vdd}", "IREF iref 0 DC 50u",
         "RIBT vcc ibt 10k",
@@ -208,7 +209,8 @@ def extraction_deck(corner, port):
         "XDET din det dtap IBD en vcc 0 det",
         "CDET det 0 100f",
         "XREF iref en en en en en en en 0 0 IB1 IB2 IB3 IB4 IB5 IB6 IBD ibt"
-        " on1 on2 on3 on4 on5 on6 ond vcc 0 irefdist",
+        " on1 on2 on3 on4 on5 on6 ond ref vbn vcc 0 irefdist",
+        *[f"XBL{k} VCC{k} ref IB{k} on{k} vbn vcc 0 bloop" for k in range(1, 7)],
         *ports,
         ".control",
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

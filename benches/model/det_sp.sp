@@ -12,7 +12,7 @@ NutGbandAmp model: detector input alone, Y and Cy at 180 GHz
 * Detector branch on. The others are off and held by 1 Mohm, so no node floats.
 VCC       vcc    0      {vdd}
 IREF_SINK iref   0      DC 50u
-XREF      iref 0 0 0 0 0 0 vcc 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond vcc 0 irefdist
+XREF      iref 0 0 0 0 0 0 vcc 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond ref vbn vcc 0 irefdist
 RIB1      ib1    0      1meg
 RIB2      ib2    0      1meg
 RIB3      ib3    0      1meg

@@ -13,7 +13,7 @@ NutGbandAmp model: rails of the gain stages, Y and Cy at 180 GHz
 * Branches 4 to 6 on. The others are off and held by 1 Mohm, so no node floats.
 VCC       vcc    0      {vdd}
 IREF_SINK iref   0      DC 50u
-XREF      iref 0 0 0 vcc vcc vcc 0 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond vcc 0 irefdist
+XREF      iref 0 0 0 vcc vcc vcc 0 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond ref vbn vcc 0 irefdist
 RIB1      ib1    0      1meg
 RIB2      ib2    0      1meg
 RIB3      ib3    0      1meg
@@ -29,6 +29,13 @@ XG6       b6  c6  e6  vcc6  ib6  vcc  vcc  0  gstage
 XER4      e4     0      eret
 XER5      e5     0      eret
 XER6      e6     0      eret
+
+*-------------------------------------------------------------------------------
+* bias loops of stages 4 to 6
+*-------------------------------------------------------------------------------
+XBL4      vcc4 ref ib4 on4 vbn vcc 0 bloop
+XBL5      vcc5 ref ib5 on5 vbn vcc 0 bloop
+XBL6      vcc6 ref ib6 on6 vbn vcc 0 bloop
 
 *-------------------------------------------------------------------------------
 * collector feeds

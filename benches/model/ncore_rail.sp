@@ -13,7 +13,7 @@ NutGbandAmp model: rails of the noise stages, Y and Cy at 180 GHz
 * Branches 1 to 3 on. The others are off and held by 1 Mohm, so no node floats.
 VCC       vcc    0      {vdd}
 IREF_SINK iref   0      DC 50u
-XREF      iref vcc vcc vcc 0 0 0 0 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond vcc 0 irefdist
+XREF      iref vcc vcc vcc 0 0 0 0 0 0 ib1 ib2 ib3 ib4 ib5 ib6 ibd ibt on1 on2 on3 on4 on5 on6 ond ref vbn vcc 0 irefdist
 RIB4      ib4    0      1meg
 RIB5      ib5    0      1meg
 RIB6      ib6    0      1meg
@@ -28,6 +28,13 @@ XCORE     b1 b2 b3 c1 c2 c3 e1 e2 e3 vcc1 vcc2 vcc3 ib1 ib2 ib3
 XER1      e1     0      eret
 XER2      e2     0      eret
 XER3      e3     0      eret
+
+*-------------------------------------------------------------------------------
+* bias loops of stages 1 to 3
+*-------------------------------------------------------------------------------
+XBL1      vcc1 ref ib1 on1 vbn vcc 0 bloop
+XBL2      vcc2 ref ib2 on2 vbn vcc 0 bloop
+XBL3      vcc3 ref ib3 on3 vbn vcc 0 bloop
 
 *-------------------------------------------------------------------------------
 * collector feeds
