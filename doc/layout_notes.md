@@ -54,13 +54,13 @@ The table lists the result of `signoff run signoff/ncore.toml` on the drawn core
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS | match |
 | wiring capacitance | 431.5 fF in total (ncore.wiring_fF) |
-| stage_current, tt | 0.985 |
-| stage_current, slow_cold | 1.064 |
-| stage_current, slow_hot | 0.976 |
-| stage_current, fast_cold | 0.967 |
+| stage_current, tt | 1.037 |
+| stage_current, slow_cold | 0.977 |
+| stage_current, slow_hot | 1.001 |
+| stage_current, fast_cold | 1.068 |
 | fault_layout | caught by LVS |
 
-The stage_current row takes each stage's collector current with 0.5 mA fed into its IB pin from an ideal source and reports the stage furthest from 4.0 mA over 4.0 mA, with bounds of 0.9 and 1.1. The three stages read the same value at every corner. The bench is DC, so the schematic (`signoff sim signoff/ncore.toml ncore_bias --corner CORNER --schematic`) gives the same figures.
+The stage_current row reports the collector current of the stage furthest from 4.0 mA, over 4.0 mA, with bounds of 0.9 and 1.1. Each stage is fed from its own 0.75 mA branch of irefdist (50 uA reference, branches 1 to 3 enabled, PD low) under its bias loop, and each collector is loaded by its network of the chain: the input network with RFIN on 50 ohm, and the interstages 1 to 2, 2 to 3 and 3 to 4, with stage 4's input taken as its 603 fF coupling cap into 50 ohm. Every emitter returns through its eret model. VCC and the reference ramp up over 100 ns, and each current is the mean over the last 0.2 us of a 1.6 us transient, by which time the loops have settled at every corner. The current is read at the collector pin rather than in the collector coil, because each collector also draws DC from its rail through the next base coil and the interstage line. irefdist and the loops are schematics and ncore is the extracted cell. The three stages agree within 0.01 % at every corner, and the schematic of ncore (`signoff sim signoff/ncore.toml ncore_bias --corner CORNER --schematic`) gives the same figures to four digits.
 
 The planted fault fault_layout lands the replica bases on the amplifier base run in place of the replica base run. `signoff run signoff/ncore.toml --only faults` reports it caught by LVS, which finds 6 npn13G2 devices in the layout against 15 in the schematic, counting parallel ones as one.
 
