@@ -36,12 +36,17 @@ XMPU   xo    ON    VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.3
 * second stage and sink
 *-------------------------------------------------------------------------------
 * Miller-compensated second stage. XM2 matches the load diode at half the
-* tail current, so the first stage balances with no systematic offset. The
-* long always-on NMOS holds the sink gate at VSS while PD removes VBN.
+* tail current, so the first stage balances with no systematic offset.
 XM2    yo    xo    VCC   VCC  sg13_lv_pmos w=12u   l=2u    ng=2 ad=2.28p  as=4.08p  pd=12.76u ps=25.36u
 XML    yo    VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
-XMLK   yo    VCC   VSS   VSS  sg13_lv_nmos w=0.15u l=20u   ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-XCM    xo    yo    cap_cmim w=11.5u l=11.5u
+XCM    xo    yo    cap_cmim w=10u l=10u
+
+* The sink gate is clamped to VSS while the stage is off. Without the clamp
+* the Miller cap coupled the supply ramp into it, and the sink drained the
+* keep-alive current from the replica through power-down.
+XPI    onb   ON    VCC   VCC  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u  ps=2.92u
+XNI    onb   ON    VSS   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u  ps=2.16u
+XMYC   yo    onb   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * The 800 ohm source resistor sets the sink's transconductance near 1.2 mS
 * whatever its current, so the loop's bandwidth moves little over corners.

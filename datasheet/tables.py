@@ -48,6 +48,7 @@ PARAMETERS = {
     "bias_window_slow_hot":  "least window margin, 20 mismatch samples",
     "bias_window_fast_cold": "least window margin, 20 mismatch samples",
     "bias_corners":          "least window margin, no mismatch",
+    "loop_settle":           "bias loop settling after an enable",
     "stage_ratio_low":       "lowest stage current over nominal",
     "stage_ratio_high":      "highest stage current over nominal",
     "kick_ring":             "ring-down after a 2 ps kick",
