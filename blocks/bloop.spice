@@ -29,8 +29,11 @@ XMP2   xo    sa    VCC   VCC  sg13_lv_pmos w=12u   l=2u    ng=2 ad=2.28p  as=4.0
 * output alone, and PD removes VBN.
 XMT    tail  VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=4
 
-* off: first stage output at VCC, so the sink is off
-XMPU   xo    ON    VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* While the stage is off the first stage's output is held at the mirror
+* diode, where the second stage balances, so the loop starts from its
+* working point and not from the rail.
+XMPN   xo    onb   sa    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XMPP   xo    ON    sa    VCC  sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 *-------------------------------------------------------------------------------
 * second stage and sink
@@ -39,7 +42,7 @@ XMPU   xo    ON    VCC   VCC  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.3
 * tail current, so the first stage balances with no systematic offset.
 XM2    yo    xo    VCC   VCC  sg13_lv_pmos w=12u   l=2u    ng=2 ad=2.28p  as=4.08p  pd=12.76u ps=25.36u
 XML    yo    VBN   VSS   VSS  sg13_lv_nmos w=2u    l=4u    ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u m=2
-XCM    xo    yo    cap_cmim w=10u l=10u
+XCM    xo    yo    cap_cmim w=14u l=14u
 
 * The sink gate is clamped to VSS while the stage is off. Without the clamp
 * the Miller cap coupled the supply ramp into it, and the sink drained the

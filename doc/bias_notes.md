@@ -10,8 +10,9 @@ The 50 uA reference sunk from IREF flows through a cascoded PMOS diode of 20 uni
 | copy of IREF, cascoded from the IREF pin | internal | 20 and 20 | 50 uA | NMOS diode of the bus driver |
 | bus driver | internal | NMOS 1:8 with output cascode, 160-unit PMOS diode | 400 uA | gate bus |
 | cascode bias | internal | 2 | 5 uA | two stacked NMOS diodes |
-| stages 1 to 3 | IB1 to IB3 | 200 each | 0.5 mA | replica node in ncore |
-| stages 4 to 6 | IB4 to IB6 | 300 each | 0.75 mA | replica node in gstage |
+| stages 1 to 6 | IB1 to IB6 | 300 each | 0.75 mA | replica node in ncore or gstage, less its bias loop's sink |
+| loop reference | REF (sink) | 40 | 0.1 mA | cascoded NMOS 1:1 under the 20-unit reference string |
+| loop bias | VBN | 1 | 2.5 uA | NMOS diode, tails of the six loops |
 | detector replica | IBD | 160 | 0.4 mA | replica in det |
 | ladder | IBT (sink) | 40 | 0.1 mA | cascoded NMOS 1:1 into the wcmp ladder |
 
@@ -19,7 +20,7 @@ The branch gates add up to some 34,000 um2 of gate area, so the gate bus is not 
 
 The reference is two stacked PMOS diodes, and the copy of IREF is cascoded by a device whose gate is the IREF pin. The copy therefore sits at the same source-drain voltage as the reference at every corner, which the first cut's copy did not: there the NMOS diode stack under it left 0.13 V at slow_cold against the reference's 0.44 V, and every branch read 0.89 of nominal. The IREF pin sits two source-gate voltages below VCC, about 0.13 V at slow_cold and 0.57 V at fast_cold, and the bench's sink must comply down to that voltage. The 1:8 NMOS mirror takes its output cascode gate from two stacked diodes fed with 5 uA, so its output device sits at the drain voltage of its input diode. The 160-unit bus diode carries a 2 um by 2 um rppd between its drain and the bus, which lowers its source-drain voltage by about 0.1 V towards that of the branches.
 
-The table lists each branch current over its nominal value from scratch runs of irefdist alone on the schematic, with the replica nodes held at the voltages that the bias bench reads (0.85 and 0.94 V at tt, 0.90 and 0.98 V at slow_cold, 0.82 and 0.93 V at slow_hot, 0.88 and 0.95 V at fast_cold).
+The table lists each branch current over its nominal value from scratch runs of irefdist alone on the schematic, made before the bias loops with the stage branches at 200 and 300 units, with the replica nodes held at the voltages that the bias bench reads (0.85 and 0.94 V at tt, 0.90 and 0.98 V at slow_cold, 0.82 and 0.93 V at slow_hot, 0.88 and 0.95 V at fast_cold).
 
 | branch | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -34,6 +35,26 @@ A gain branch sits 87 mV below VCC at slow_cold, which is 4 kT/q at -20 C, so it
 Each branch is switched at its gate. When its enable is high and PD is low, a transmission gate (20 um PMOS, 5 um NMOS) joins its gate to the bus, and otherwise a PMOS pulls the gate to VCC. No switch sits in a branch drain. The enable logic is a NAND of the enable and the inverted PD with an inverter, built from sg13_lv devices. PD also turns off the bus driver. The ladder sink is a cascoded NMOS mirror with stacked input diodes, so its bottom devices see equal drain voltages and its PMOS branch sits near the source-drain voltage of the stage branches. A plain two-device mirror in the same place read 8.7 % high in a scratch run at tt.
 
 Wire-load estimates are placed as capacitors on IREF (40 fF), the bus (200 fF) and each branch output (40 to 60 fF). Every MOS carries its junction areas and perimeters.
+
+### Bias loops (bloop)
+
+Each stage's current is held by a slow loop of its own. The stage's branch feeds its replica node 0.75 mA, about 1.5 times what the replica needs at tt, and the loop sinks the excess until the stage's sense drop equals the drop of REF. REF hangs 20 rsil units of the 2 mA unit below VCC at one twentieth of the unit current, so it is the nominal sense drop V_N, and the stage current becomes a count of rsil units times an IREF ratio. The replica keeps its place in front of the loop, diode-connected through 8 R_B with its rhigh and rsil degeneration, and still feeds the stage's base through rppd, but its drop only sets the loop's starting point. The replica of the gain stage carries 1.8 times the degeneration it had without the loop, so its 0.42 mA at tt leaves the branch room for the highest corner. The loop therefore holds whatever moves the stage against the replica: the hbt corner against the resistor corner, self-heating, supply and the instances' area mismatch. The gain stage's supply feed-forward (a rhigh current from VCC into the replica) is removed.
+
+The loop amplifier takes SENSE (the stage's rail VCCk) and REF through matched NMOS followers (20 um by 8 um), as the comparator does, because both sit within 0.1 V of VCC. Its first stage is an NMOS pair (20 um by 4 um) at 10 uA with a PMOS mirror load (12 um by 2 um), and its second stage a PMOS (12 um by 2 um) at half the tail current into a VBN-biased load, so that the first stage balances with no systematic offset. A 0.15 pF Miller cap sets the dominant pole. The second stage drives an NMOS sink (20 um by 0.5 um) from the replica node with 800 ohm of rppd in its source, which holds the sink's transconductance near 1.2 mS over its range, so the loop's bandwidth moves little with the corner. While the stage is off, its on node (ONk from irefdist) holds the first stage's output at VCC and clamps the sink gate to VSS, so the keep-alive current reaches the replica, in power-down too. The amplifier stays biased while its stage is off, because floating follower and tail nodes stopped the operating point at -20 C. A loop draws about 45 uA, and the six loops, REF and VBN together about 0.4 mA.
+
+The sink has no hard limit. A stage whose replica opens is then held by the loop through its own base feed and reads nominal, and the notes on fault coverage count that case as an escape.
+
+The loop's start-up and settling are shown by the loop testbench (benches/loop.sp): stage 6 runs, stage 1 is enabled at 1 us and stage 4 at 2 us, and the post script reads each stage's settled ratio, its time from the enable until it stays within 2 % and its peak over the settled value. It refuses a stage that still moves by 0.5 % in the last 0.2 us before the next enable, so a ringing loop fails the run. At enable the sink is off and the replica takes the whole branch, so the stage overshoots to 1.3 to 2.0 times its current before the loop takes it back. The self-test samples its comparator 320 ns after each enable at 25 MHz, when the stage has settled within a few per cent.
+
+Two candidates were compared before the loop was kept. The table lists their figures. The loop's figures come from `signoff sim signoff/crossed.toml bias` and the mismatch rows of the sign-off (schematic blocks with the extracted ncore). The same-density replica was run in a scratch deck of one noise and one gain stage with ideal branch currents (schematic), one npn13G2 Nx = 1 at the stage's own density fed through N R_B, with rsil in its emitter for the stage's 0.5 ohm return. It holds the crossings without a loop but passes its single instance's 10 % area draw to its stage, and it costs 3.6 mW at tt.
+
+| candidate | hbt_fast_res_slow | hbt_slow_res_fast | one sigma over 20 samples | DC power at tt |
+|---|---|---|---|---|
+| replica at 1/m density, no loop (before) | 1.47 to 1.60 | 0.73 to 0.78 | 3.3 to 5.8 % | 43.77 mW |
+| replica at the stage's density, no loop | 1.068 (noise), 1.081 (gain) | 0.992 | 10.4 % (noise), 10.0 % (gain), at tt | about 47.4 mW |
+| replica at 1/m density with a bias loop (kept) | 1.072 to 1.074 | 0.997 to 0.999 | LOOP_SIGMA | LOOP_POWER |
+
+The kept loop costs LOOP_COST over the design without it: the 0.25 mA more in each noise branch and the six loops with REF and VBN. That is more than the 2 mW that was budgeted for a new mirror, because the branches must carry the replica current of the highest corner while the loop sinks the rest.
 
 ## 2. Detector (det)
 
