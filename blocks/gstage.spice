@@ -18,17 +18,15 @@ Cwc      C        VSS      3f
 * base feed, one rppd unit (R_B)
 XRb      base     IB       VSS      rppd w=0.5u l=2u b=0
 
-* Replica of three separate Nx = 1 instances at 0.25 mA each, an eighth of the
-* stage's density (m = 8). The layout interleaves them with XQ1 to XQ3.
+* Replica of three separate Nx = 1 instances, about 0.14 mA each at tt, in
+* front of the stage's bias loop.
 XQr1     IB       rbase    remit1   VSS      npn13G2 Nx=1
 XQr2     IB       rbase    remit2   VSS      npn13G2 Nx=1
 XQr3     IB       rbase    remit3   VSS      npn13G2 Nx=1
 
-* Each replica emitter carries rhigh, which follows the stage's emitter
-* resistance over corners, and rsil, whose temperature coefficient is close to
-* PTAT, for the Vt ln m share. The rhigh part is 112 ohm, below (m - 1) R_E,
-* because the stage's self-heating at 2 mA/Nx takes back part of its own
-* ohmic drop, and that part does not follow R_E.
+* Each replica emitter carries rhigh and rsil, 1.8 times the drop that set the
+* stage without its loop, so the replica needs about 0.42 mA of its 0.75 mA
+* branch at tt and the branch still covers the corner that needs the most.
 XRh1     remit1   rdeg1    VSS      rhigh w=10u l=1.26u b=0
 XRd1     rdeg1    VSS      VSS      rsil w=0.5u l=50u b=0
 XRh2     remit2   rdeg2    VSS      rhigh w=10u l=1.26u b=0
