@@ -1,6 +1,6 @@
 # NutGbandAmp
 
-NutGbandAmp is a broadband G-band low-noise amplifier hard macro for 140 to 220 GHz receivers on IHP SG13G2. Six single-ended common-emitter npn13G2 stages are AC-coupled through cap_cmim and biased by their own replica mirrors. Stages 1 to 3 run at the current density of least NFmin and stages 4 to 6 at the density of peak Gmax, and stagger-tuned interstage networks set the band. A square-law detector on the last collector gives a DC level that rises with input power, and a DC self-test lets a production tester check every stage and the detector without sub-THz instruments.
+NutGbandAmp is a broadband G-band low-noise amplifier hard macro for 140 to 220 GHz receivers on IHP SG13G2. Six single-ended common-emitter npn13G2 stages are AC-coupled through cap_cmim and biased by their own replica mirrors, each held by a slow loop on its own sense drop. Stages 1 to 3 run at the current density of least NFmin and stages 4 to 6 at the density of peak Gmax, and stagger-tuned interstage networks set the band. A square-law detector on the last collector gives a DC level that rises with input power, and a DC self-test lets a production tester check every stage and the detector without sub-THz instruments.
 
 Every block is a hand-written SPICE subcircuit on the kit's npn13G2, rppd, rsil, rhigh, cap_cmim and sg13_lv MOS models. The noise core (ncore, stages 1 to 3 with their mirrors) is drawn by a Magic Tcl script from the kit's device cells, and its extracted netlist (capacitance only) replaces its schematic in every bench of the macro. The lines and coils are lumped models with a stated Q and sit outside the blocks. The self-test sequencer is synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the macro takes its parameters from runs of each block alone at the corner and is held against the transistors on S21 at 180 GHz. The datasheet is doc/datasheet.rst.
 
@@ -14,6 +14,7 @@ The signal path runs along the top and the test path underneath.
             B1 VCC1   B2 VCC2   B3 VCC3   B4 VCC4   B5 VCC5   B6 VCC6 det -- DET
             \________ ncore ________/     \_______ gstage x3 _______/ |
  IREF -- irefdist -- IB1..IB6, IBD, IBT     VCC1..VCC6, DTAP -- smux -- wcmp -- INLO, INHI
+          REF, VBN -- bloop x6 (VCCk against REF, sinks from IBk)
                                             seq (TCK, TRST_N, TEST, PD) -- EN, DEN, SEL, CEN, FLAG, DONE
 ```
 
@@ -24,7 +25,8 @@ The table lists the blocks and their files.
 | ncore | blocks/ncore.spice, layout/ncore.tcl | noise stages 1 to 3 with their mirrors, sense resistors and rail decoupling, drawn and extracted |
 | gstage | blocks/gstage.spice | one gain stage with its mirror, used for stages 4 to 6 |
 | det | blocks/det.spice | class-AB square-law detector on the last collector, folding only its current above a matched replica into a VSS-referenced load |
-| irefdist | blocks/irefdist.spice | weak-inversion PMOS distribution of IREF, branches switched at the gate |
+| irefdist | blocks/irefdist.spice | weak-inversion PMOS distribution of IREF, branches switched at the gate, the bias loops' reference string |
+| bloop | blocks/bloop.spice | bias loop of one stage, holding its sense drop at the reference by sinking part of its replica's branch current |
 | smux | blocks/smux.spice | seven PMOS pass switches onto the sense node |
 | wcmp | blocks/wcmp.spice | rsil threshold ladder and two continuous-time comparators |
 | seq | rtl/seq.sv | self-test sequencer, clocked by the tester |

@@ -40,7 +40,7 @@ Wire-load estimates are placed as capacitors on IREF (40 fF), the bus (200 fF) a
 
 Each stage's current is held by a slow loop of its own. The stage's branch feeds its replica node 0.75 mA, about 1.5 times what the replica needs at tt, and the loop sinks the excess until the stage's sense drop equals the drop of REF. REF hangs 20 rsil units of the 2 mA unit below VCC at one twentieth of the unit current, so it is the nominal sense drop V_N, and the stage current becomes a count of rsil units times an IREF ratio. The replica keeps its place in front of the loop, diode-connected through 8 R_B with its rhigh and rsil degeneration, and still feeds the stage's base through rppd, but its drop only sets the loop's starting point. The replica of the gain stage carries 1.8 times the degeneration it had without the loop, so its 0.42 mA at tt leaves the branch room for the highest corner. The loop therefore holds whatever moves the stage against the replica: the hbt corner against the resistor corner, self-heating, supply and the instances' area mismatch. The gain stage's supply feed-forward (a rhigh current from VCC into the replica) is removed.
 
-The loop amplifier takes SENSE (the stage's rail VCCk) and REF through matched NMOS followers (20 um by 8 um), as the comparator does, because both sit within 0.1 V of VCC. Its first stage is an NMOS pair (20 um by 4 um) at 10 uA with a PMOS mirror load (12 um by 2 um), and its second stage a PMOS (12 um by 2 um) at half the tail current into a VBN-biased load, so that the first stage balances with no systematic offset. A 0.15 pF Miller cap sets the dominant pole. The second stage drives an NMOS sink (20 um by 0.5 um) from the replica node with 800 ohm of rppd in its source, which holds the sink's transconductance near 1.2 mS over its range, so the loop's bandwidth moves little with the corner. While the stage is off, its on node (ONk from irefdist) holds the first stage's output at VCC and clamps the sink gate to VSS, so the keep-alive current reaches the replica, in power-down too. The amplifier stays biased while its stage is off, because floating follower and tail nodes stopped the operating point at -20 C. A loop draws about 45 uA, and the six loops, REF and VBN together about 0.4 mA.
+The loop amplifier takes SENSE (the stage's rail VCCk) and REF through matched NMOS followers (20 um by 8 um), as the comparator does, because both sit within 0.1 V of VCC. Its first stage is an NMOS pair (20 um by 4 um) at 10 uA with a PMOS mirror load (12 um by 2 um), and its second stage a PMOS of the load's size at half the tail current into a VBN-biased load, so that the first stage balances with no systematic offset. A 0.3 pF Miller cap sets the dominant pole. The second stage drives an NMOS sink (20 um by 0.5 um) from the replica node with 800 ohm of rppd in its source, which holds the sink's transconductance near 1.2 mS over its range, so the loop's bandwidth moves little with the corner. While the stage is off, its on node (ONk from irefdist) clamps the sink gate to VSS, so the keep-alive current reaches the replica, in power-down too, and a transmission gate holds the first stage's output at the mirror diode, where the second stage balances, so the loop starts from its working point rather than from the rail. The amplifier stays biased while its stage is off, because floating follower and tail nodes stopped the operating point at -20 C. A loop draws about 45 uA, and the six loops, REF and VBN together about 0.4 mA.
 
 The sink has no hard limit. A stage whose replica opens is then held by the loop through its own base feed and reads nominal, and the notes on fault coverage count that case as an escape.
 

@@ -149,3 +149,7 @@ Every row comes from scratch decks of the whole macro (the bias bench's netlist 
 | With a 20 uA tail the loop latched with every stage off (tt, operating point). | The PMOS loads (6 um by 4 um) needed 0.76 V at 10 uA, which left the input pair in triode, so the pair's other side took the tail and kept the sink on. | Loads of 12 um by 2 um and a 10 uA tail. |
 | The operating point failed at -20 C with one stage on (slow_cold, scratch deck), and the bias bench's trip sweep failed at slow_cold_high with every stage off. | Switching the loop amplifier's tails off left its follower and tail nodes floating, and with every bipolar near zero current the npn13G2 thermal network stalls. | The amplifier stays biased while its stage is off and only its output is gated. The bias bench runs another stage while it reads a state's trip points. |
 | The stages read 1.8 to 2.7 % above REF at tt and fast_cold with the two-stage amplifier. | The second stage's PMOS, on a weak fixed load, sat at another gate voltage than the mirror diode, and the first stage has a gain of only about 30. | XM2 matches the mirror diode and carries half the tail current from a VBN-biased load. |
+| With a 0.15 pF Miller cap the noise stage's loop kept oscillating at 13 MHz, 5 % peak to peak, at hbt_fast_res_slow (`signoff sim signoff/crossed.toml loop`). | At ff and -20 C the input pair's transconductance and the replica's gain from sink current to stage current are highest, which put the loop's crossover near 25 to 50 MHz, close to the follower and mirror poles. | A 0.3 pF Miller cap on every loop. |
+| With a 0.6 pF Miller cap the gain stage sat at 1.26 of nominal for 400 ns after its enable at slow_cold and took 800 ns to settle (loop bench). | Its loop started with the first stage's output at VCC, and a 25 % error drives only a quarter of the tail current, which slewed that output to the second stage's threshold slowly. | A transmission gate holds the first stage's output at the mirror diode while the stage is off, and the 0.3 pF cap. |
+| The gate that was to hold the first stage's output at the mirror diode left it at 1.03 V at slow_cold. | One 1 um NMOS with its source near 0.53 V and body at VSS barely conducted against the mirror's current. | A transmission gate of 2 um devices. |
+| In power-down every replica node fell to 0.16 V and every stage to zero current at slow_cold (pd bench). | The Miller cap coupled the supply ramp into the sink gate, whose weak pull-down then left the sink on for microseconds, draining the keep-alive current. | The sink gate is clamped to VSS through a switch while the stage is off; the replicas then sit at 0.68 V in power-down. |
