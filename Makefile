@@ -80,7 +80,7 @@ networks:
 # crossed corners, one run of each bench at each
 CROSSED_CORNERS := slow_cold_high fast_hot_low hbt_slow_res_fast hbt_fast_res_slow \
                    hbt_slow_res_slow_cap_fast mos_sf_cold mos_fs_hot
-CROSSED_BENCHES := sparam noise bias power kick selftest tone
+CROSSED_BENCHES := sparam noise bias power kick selftest tone loop pd model
 CROSSED_RUNS    := $(foreach corner,$(CROSSED_CORNERS),\
                      $(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench).$(corner).log))
 
@@ -90,11 +90,11 @@ crossed: $(CROSSED_RUNS)
 	@echo "crossed corners: build/crossed/summary.txt"
 
 # A bench that fails at a crossed corner is recorded, not fatal: the log holds
-# why. Run without -j, because runs of one bench share their signoff folder.
+# why. Each run has a folder of its own, so make -j can run them side by side.
 build/crossed/%.log: build/rtl/seq_cosim.vvp build/layout/ncore.gds crossed/crossed.toml
 	@mkdir -p build/crossed
 	-$(SIGNOFF) sim crossed/crossed.toml $(word 1,$(subst ., ,$*)) \
-	  --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
+	  --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 --out build/crossed/$* > $@ 2>&1
 
 #-------------------------------------------------------------------------------
 # datasheet: plots, tables and Touchstone files

@@ -86,7 +86,7 @@ The table lists the make targets.
 | `make layout` | draws ncore from layout/ncore.tcl into build/layout/ncore.gds |
 | `make density` | the current-density sweep and the stage-by-stage cascade of the design notes, section 1, and the detector junction sweep of section 6 |
 | `make networks` | the network search of the design notes, section 3 |
-| `make crossed` | every bench once at each crossed corner of crossed/crossed.toml (run without -j), recorded in the design notes, section 7 |
+| `make crossed` | every bench once at each crossed corner of crossed/crossed.toml (make -j runs them side by side), recorded in the design notes, section 7 |
 | `make seq_flow` | the stock OpenROAD flow of the sequencer into build/seq_flow, as the seq_flow bench runs it |
 | `make datasheet` | the datasheet's plots, its tables from the last `signoff run` and the Touchstone file of each corner in build/datasheet (run without -j, about 17 minutes) |
 
