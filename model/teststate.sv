@@ -19,17 +19,17 @@ module nutgbandamp_teststate (
   // ---------------------------------------------------------------------------
   // V_N and the trip points come from the plain runs of the bias bench (bias
   // notes, section 5), stage 1's trip points over V_N with the comparator's
-  // offset included. The latest stage decision and the sink's decision at tt
-  // and slow_cold come from the self-test deck (bias notes, section 7). At
-  // slow_hot and fast_cold the stage decision is from the earlier self-test
-  // runs of that section and the sink's from the wcmp and smux runs (bias
-  // notes, section 4). The sink pulls SNS to VSS, so its drop is the supply.
+  // offset included. The latest stage decision comes from the self-test deck
+  // with the bias loops (bias notes, section 7), the sink's decision at tt and
+  // slow_cold from the same deck before the loops and at slow_hot and
+  // fast_cold from the wcmp and smux runs (bias notes, section 4). The sink
+  // pulls SNS to VSS, so its drop is the supply.
 
   string corner     = "tt";
   real v_n_mv       = 64.4;   // drop of one rsil unit at 2 mA
-  real lo_ratio     = 0.654;  // trip points over V_N
-  real hi_ratio     = 1.380;
-  real t_decide_ns  = 57.2;   // latest comparator decision after a step begins
+  real lo_ratio     = 0.655;  // trip points over V_N
+  real hi_ratio     = 1.376;
+  real t_decide_ns  = 150.5;  // latest comparator decision after a step begins
   real t_sink_ns    = 40.7;   // INHI fall after the select is released
   real sink_drop_mv = 1200.0;
 
@@ -37,10 +37,10 @@ module nutgbandamp_teststate (
   // compared in turn.
   task automatic use_corner(input string name);
     //                                            V_N   low    high   decide sink  supply
-    if (name == "tt")             set_corner(name, 64.4, 0.654, 1.380,  57.2, 40.7, 1200.0);
-    else if (name == "slow_cold") set_corner(name, 61.7, 0.616, 1.303, 143.4, 54.1, 1080.0);
-    else if (name == "slow_hot")  set_corner(name, 85.3, 0.625, 1.340,  76.0, 62.1, 1080.0);
-    else if (name == "fast_cold") set_corner(name, 48.5, 0.670, 1.412,  52.0, 25.4, 1320.0);
+    if (name == "tt")             set_corner(name, 64.4, 0.655, 1.376, 150.5, 40.7, 1200.0);
+    else if (name == "slow_cold") set_corner(name, 61.7, 0.615, 1.295, 273.9, 54.1, 1080.0);
+    else if (name == "slow_hot")  set_corner(name, 85.3, 0.625, 1.335, 203.8, 62.1, 1080.0);
+    else if (name == "fast_cold") set_corner(name, 48.5, 0.676, 1.415, 115.2, 25.4, 1320.0);
     else $fatal(1, "nutgbandamp_teststate: no figures for corner %s", name);
   endtask
 
