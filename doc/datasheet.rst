@@ -12,7 +12,10 @@ NutGbandAmp: datasheet
 
 NutGbandAmp is a broadband low-noise amplifier hard macro for 140 to 220 GHz
 receivers on IHP SG13G2. Six single-ended common-emitter npn13G2 stages are
-AC-coupled through cap_cmim and biased by their own replica mirrors. Stages 1
+AC-coupled through cap_cmim and biased by their own replica mirrors, and a
+slow loop per stage holds each stage's sense drop at a reference drop of the
+same resistor units, so every stage current is a unit ratio times the
+reference current at every process corner and crossing. Stages 1
 to 3 (the noise core, ncore) run at the current density of least NFmin and
 stages 4 to 6 at the density of peak Gmax, and stagger-tuned interstage
 networks set the band. A square-law detector on the last collector gives a DC
@@ -36,6 +39,7 @@ shows the signal path on top and the test path underneath.
               B1 VCC1   B2 VCC2   B3 VCC3   B4 VCC4   B5 VCC5   B6 VCC6 det -- DET
               \________ ncore ________/     \_______ gstage x3 _______/ |
    IREF -- irefdist -- IB1..IB6, IBD, IBT     VCC1..VCC6, DTAP -- smux -- wcmp -- INLO, INHI
+            REF, VBN -- bloop x6 (VCCk against REF, sinks from IBk)
                                               seq (TCK, TRST_N, TEST, PD) -- EN, DEN, SEL, CEN, FLAG, DONE
 
 The blocks are listed in the table below.
@@ -48,7 +52,9 @@ The blocks are listed in the table below.
    ncore     noise stages 1 to 3 with their mirrors, sense resistors and rail decoupling, drawn
    gstage    one gain stage with its mirror, used for stages 4 to 6
    det       class-AB square-law detector on the last collector, with a subtracting fold
-   irefdist  weak-inversion PMOS distribution of IREF, each branch switched at its gate
+   irefdist  weak-inversion PMOS distribution of IREF, each branch switched at its gate, and
+             the bias loops' reference string
+   bloop     bias loop of one stage, sinking part of its replica's branch current
    smux      seven PMOS pass switches onto the sense node
    wcmp      rsil threshold ladder and two continuous-time comparators
    seq       self-test sequencer in SystemVerilog, clocked by the tester
