@@ -35,7 +35,7 @@ The table lists the blocks and their files.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone of revision 7c95f05 (CI wall time 1421 s on 8 cores). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
+The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone of revision REV_CI (CI wall time CI_TIME s on 8 cores, with other design runs beside it). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ The table lists the model's figures beside the whole chain's from the same run o
 | routing and DRC violations | 0 | 0 | | | | routed sequencer |
 | worst slack, slow and fast corners with 5 % derate | at least 0 ns | 0.268 ns | | | | routed sequencer |
 
-The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, 20,750 um2 and 431.5 fF of wiring, its stage current within 0.97 to 1.06 of nominal at the four corners, and the planted layout fault caught by LVS. The three planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, which moves the model's S21 with the chain's (s21_180_reach), and each flag latched from INLO alone (seq_bench).
+Every stage's current is held by its bias loop against a reference drop of the same rsil units, so the stage ratios sit at the reference string's own irefdist ratio (0.97 to 1.07 of nominal) at every corner. The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The same rows on the bias, loop and self-test benches hold at seven crossings of the resistor, capacitor and bipolar corners with supply and temperature in `signoff run signoff/crossed.toml`, which `make test` runs as well (CROSSED_LINE). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, its stage current within NCORE_RANGE of nominal at the four corners with ncore fed from irefdist under its loops and each collector loaded by its networks, and the planted layout fault caught by LVS. The four planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, once against the chain's S21 (s21_180) and once against the model's own (model_s21_180), and each flag latched from INLO alone (seq_bench).
 
-S21 and the noise figure at 180 GHz at slow_hot are beyond six common-emitter stages of this kit: the stages hold 11.5 dB of available gain at 180 GHz and 4.9 dB at 205 GHz there before any network loss (design notes, sections 1 and 6), and three recorded attempts are in the design failures, section 5. The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). The crossed corners of the design notes, section 7, move the mirrors out of the window where the bipolar and resistor corners cross.
+S21 and the noise figure at 180 GHz at slow_hot are out of reach of six common-emitter stages of this kit and marked so in the specification's limits on three recorded attempts (design failures, section 5): with lossless networks six unilateralised stages hold 15.13 dB at 180 GHz and 6.46 dB at 205 GHz there, which the droop row caps at 9.46 dB (design notes, sections 1 and 6, from `make density`). The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). It stays open until the networks are re-centred on realistic passive models.
 
 The datasheet, doc/datasheet.rst, gives the pins, the self-test procedure, the characteristics at every corner, the model and the layout.
 

@@ -102,7 +102,7 @@ The error raises every sense drop as the comparator sees it, so it moves the win
 
 ## 5. Bias bench
 
-The bias testbench steps the whole macro through the self-test's own states. For each step it enables one stage (or the detector) with its branch, the ladder and the comparator, selects its rail, and sweeps a bench current drawn from that rail by DC analysis from -0.9 to +0.8 of the stage's nominal current in steps of 1 %. The sense drop at which INLO and INHI flip are that sample's own trip points, comparator offset included, and the margin of each edge is its distance from the drop at zero probe current, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d) and window_margin_pct, the least edge of all seven states. It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A state whose drop lies beyond a flip over the whole probe range is bounded by the end of the range, so a dead or runaway stage still gives a negative margin. A run takes 35 s at tt and up to 60 s at fast_cold, so the four corners with 20 samples each cost about 60 CPU minutes.
+The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Another stage runs during the sweep, because with every bipolar near zero current the operating point failed at slow_cold_high. The bench then enables the stage (or the detector) with its branch and loop, reads its sense drop at no probe current from an operating point, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A plain run takes about 70 s at tt.
 
 The table lists the plain runs of the sign-off (bias_corners in `signoff run signoff/nutgbandamp.toml` of `make test` in a fresh clone of revision 7c95f05, schematic blocks with the extracted ncore), with the sense sink of section 4.
 
@@ -169,6 +169,20 @@ The planted fault of the sign-off, fault_circuit, wires the emitter of one gain 
 The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns. Steps 1 to 9 last 10 cycles (400 ns) each, so DONE rises at 4.10 us and the run ends at 4.41 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
 
 The flag of a step is latched at the TCK edge that ends it, from a two-flop synchroniser, so the first flop samples INLO and INHI two cycles earlier, 320 ns after the step began. The bench prints, for each step, the last crossing of INLO or INHI before that sampling edge (decision_ns, from the step's start) and the time left to the edge (latch_slack_ns). It prints the same pair for step 8 (zero_decision_ns) and for step 9 (sink_decision_ns, the later of INLO rising and INHI falling as the sink pulls SNS down).
+
+The table lists the runs with the bias loops (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER -j 1`, schematic blocks with the extracted ncore, revisions 8c651bc and 38faffe, whose circuits are the same). None printed a note of the transient fallback. With the loops a stage overshoots after its enable until its loop has taken it back (section 1), and its comparator output settles with it, so the stage decisions come later than before the loops. The slowest, 273.9 ns in stage 2 at slow_cold, leaves 45.6 ns to the sampling edge at 25 MHz, and at a slower TCK the margin grows with the step. Each run took about 15 CPU minutes.
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| flags_pass | 7 | 7 | 7 | 7 |
+| latest decision, noise stages | 145.6 ns | 273.9 ns | 203.8 ns | 114.8 ns |
+| latest decision, gain stages | 150.5 ns | 95.5 ns | 54.8 ns | 115.2 ns |
+| step 8 decision | 16.7 ns | 18.2 ns | 21.3 ns | 13.7 ns |
+| step 9 decision | 40.7 ns | 54.1 ns | 62.9 ns | 27.2 ns |
+| least latch slack | 169.0 ns | 45.6 ns | 115.8 ns | 204.3 ns |
+| DONE | 4.096 us | 4.098 us | 4.098 us | 4.095 us |
+
+The tables below are the earlier runs without the bias loops.
 
 The table lists the runs with the sense sink and step 9 (`signoff sim signoff/nutgbandamp.toml selftest --corner CORNER`, schematic blocks with the extracted ncore), made while the sequencer still began with a 4-cycle step 0, which shifted every step by 160 ns and changed no decision. Neither printed a note of the transient fallback. A run at tt without step 0 gave the same flags, decisions within 0.1 ns (step 9 at 40.68 ns, 281.56 ns of slack) and DONE at 4.096 us. The sign-off runs the bench at every corner.
 

@@ -153,3 +153,4 @@ Every row comes from scratch decks of the whole macro (the bias bench's netlist 
 | With a 0.6 pF Miller cap the gain stage sat at 1.26 of nominal for 400 ns after its enable at slow_cold and took 800 ns to settle (loop bench). | Its loop started with the first stage's output at VCC, and a 25 % error drives only a quarter of the tail current, which slewed that output to the second stage's threshold slowly. | A transmission gate holds the first stage's output at the mirror diode while the stage is off, and the 0.3 pF cap. |
 | The gate that was to hold the first stage's output at the mirror diode left it at 1.03 V at slow_cold. | One 1 um NMOS with its source near 0.53 V and body at VSS barely conducted against the mirror's current. | A transmission gate of 2 um devices. |
 | In power-down every replica node fell to 0.16 V and every stage to zero current at slow_cold (pd bench). | The Miller cap coupled the supply ramp into the sink gate, whose weak pull-down then left the sink on for microseconds, draining the keep-alive current. | The sink gate is clamped to VSS through a switch while the stage is off; the replicas then sit at 0.68 V in power-down. |
+| Four of the seven self-test runs of the crossed configuration stopped at signoff's 30-minute limit (`make test` in a fresh clone, with `make crossed` running beside it). | Each run of the whole macro under the sequencer takes about 15 CPU minutes, and seven of them shared the machine with the other benches and the crossed runs. | The self-test bench may run for 60 minutes in both configurations. |
