@@ -176,13 +176,17 @@ foreach k 1 2 3 4 5 6 7
   setplot const
 
   * state k: stage k (or the detector) with its branch, loop, ladder and
-  * comparator, no probe current
-  alter VEN$&other dc = 0
+  * comparator, no probe current. The other stage keeps running while the
+  * detector's tap is read, because with every stage off one mismatch sample
+  * found no operating point at slow_cold.
   if $k < 7
+    alter VEN$&other dc = 0
     alter VEN$k dc = $&vsup
   else
     alter VDEN dc = $&vsup
   end
+  let drop0 = -999
+  let vd = -999
   op
   if $k < 7
     let drop0 = v(vcc) - v(xdut.vcc$k)
@@ -202,7 +206,7 @@ foreach k 1 2 3 4 5 6 7
 
   * A stage far off nominal still gives both edges, one of them negative.
   * A missing flip means a broken comparator or ladder, and fails the run.
-  let bad = (vn eq -999) + (trip_lo eq -999) + (trip_hi eq -999)
+  let bad = (vn eq -999) + (trip_lo eq -999) + (trip_hi eq -999) + (drop0 eq -999)
   if bad > 0
     echo bias: state $k has a flip missing from the probe range
     set state_edge = -1000
@@ -259,6 +263,7 @@ foreach k 1 2 3 4 5 6 7
     alter VEN$k dc = 0
   else
     alter VDEN dc = 0
+    alter VEN$&other dc = 0
   end
   alter VSEL$k dc = 0
 end
