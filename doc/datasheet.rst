@@ -226,6 +226,46 @@ decision and the synchroniser's sampling edge was 176.1 ns (step 5 at
 slow_cold).
 
 
+
+3.3 Self-test coverage
+----------------------
+
+Each stage's bias loop holds its sense drop at the reference whatever its own
+devices do, so a fault that the loop absorbs reads nominal and passes the
+self-test. The coverage of the window is given in Table 3.4. Each fault was
+applied to a scratch copy of the macro and read by the bias bench at each
+corner (``signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples
+0``), the ncore faults on the schematic (``--schematic``) and the others with
+the extracted ncore. A fault is caught where its reading lies outside the
+window by more than three sigma of a healthy stage's spread, taken from the
+20-sample mismatch run at the same corner (extracted ncore), or the largest measured spread where that run was
+not completed (slow_hot). Otherwise the
+table gives its escape rate, the share of faulty parts whose reading still
+lies inside the window. A gain-stage fault is applied to stages 4 to 6 and
+read at stage 4 (Bias, detector and self-test path: design notes, section 7).
+
+.. table:: Table 3.4. Self-test coverage
+
+   ==================================  ======  =========  ========  =========
+   Fault                               tt      slow_cold  slow_hot  fast_cold
+   ==================================  ======  =========  ========  =========
+   noise stage, two of four instances  passes  passes     passes    passes
+   noise stage, one instance lost      passes  passes     passes    passes
+   gain stage, one instance lost       passes  passes     passes    passes
+   noise stage, base feed open         caught  caught     caught    caught
+   gain stage, base feed open          caught  caught     caught    caught
+   noise stage, replica open           caught  caught     caught    passes
+   gain stage, replica open            caught  1.3 %      caught    passes
+   detector, one junction of two dead  4.5 %   2.6 %      7.0 %     9.1 %
+   ==================================  ======  =========  ========  =========
+
+A fault marked as passing reads inside the window in more than 99.99 % of
+parts. No lost amplifier instance is detected, because the loop restores the
+stage's current. An open base feed is caught at every corner. An open replica
+is caught at tt and slow_hot, and at slow_cold in the noise stages alone,
+while at fast_cold the loop absorbs it.
+
+
 4. Electrical characteristics
 =============================
 

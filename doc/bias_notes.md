@@ -47,7 +47,7 @@ Seven sg13_lv PMOS pass switches (4 um by 0.13 um) connect VCC1 to VCC6 and DTAP
 
 The ladder is 27 rsil units of the project's unit (2 um by 8 um) in series from VCC, carrying the 0.1 mA of IBT. The low threshold is taken 13 units down and the high threshold at the bottom of the ladder, the IBT pin itself. One twentieth of the 2 mA unit current through 13 and 27 units gives drops of 0.65 V_N and 1.35 V_N, so the half-width is w = 0.35 and both edges are ratios of unit counts and of branch counts in irefdist.
 
-The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.3 to 5.8 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 8). A window of w = 0.40 would give the detector more room, but a noise stage that has lost half of its instances reads 0.55 to 0.58 of nominal and would then pass. A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
+The half-width stays at w = 0.35, set from the spread that the bias bench measured (section 5). Over 20 mismatch samples a stage's current spreads by 3.3 to 5.8 % (one sigma) at the four corners, so three sigma is at most 18 %. The largest corner offset of a stage is 7 % (0.93 of nominal, gain stages at slow_cold), and the trip points, comparator offset included, spread by 0.9 to 1.2 mV (one sigma) over the same samples, which is 6 % of V_N at three sigma at fast_cold. Those add up to 31 %, inside 35 %. The detector's tap spreads further (section 10). A window of w = 0.40 would give the detector more room. Before the bias loops it would also have passed a noise stage that had lost half of its instances (0.55 to 0.58 of nominal), and with the loops that stage reads nominal whatever the window (section 7). A window of w = 0.30 would leave the stages no margin at three sigma. The taps can move without other changes (w = 0.30 is 14 and 26 units, w = 0.45 is 11 and 29 units).
 
 Both inputs sit within 0.1 V of VCC, which is too high for an NMOS pair with PMOS loads and out of reach of a PMOS pair. Three matched NMOS source followers (40 um by 2 um) therefore shift SNS and both thresholds down by one gate-source voltage. Each comparator is an NMOS pair (40 um by 2 um) with a PMOS mirror load (10 um by 2 um), a PMOS common-source second stage and a NOR with the inverted CEN, so INLO and INHI are CMOS levels and are forced low while CEN is low. INLO is high when SNS is below the low threshold, and INHI is high when SNS is above the high threshold. A rppd resistor sets a 16 uA reference that CEN switches, and the followers, tails and second stages mirror it. The comparators draw about 0.1 mA while CEN is high.
 
@@ -130,6 +130,8 @@ The stages spread far less than in the first cut, whose gain stages ran from 0.8
 
 ## 6. Faults that the window catches
 
+The figures of this section were read before the bias loops were added. Section 7 gives the coverage of the present design.
+
 Each fault below was planted in a scratch copy and read by the plain bias bench (schematic), before the sense sink was added. The sink adds 0.4 to 0.7 mV to every reading, which moves a low stage about 1 % of V_N towards the window (the noise stage with half its instances from -4.5 % to about -3.8 % at slow_cold, by arithmetic, not rerun). A fault is claimed as caught at three sigma only where its edge lies outside the window by more than three sigma of a healthy stage's spread at that corner (at most 18 %).
 
 | fault | current over nominal | least edge | caught |
@@ -143,7 +145,76 @@ Each fault below was planted in a scratch copy and read by the plain bias bench 
 
 The planted fault of the sign-off, fault_circuit, wires the emitter of one gain replica instance to VSS past its degeneration. The gain stages then run at 0.24 of nominal, and bias_corners reads -41.5 % at tt (`signoff sim signoff/nutgbandamp.toml bias --corner tt --samples 0` in a patched scratch copy).
 
-## 7. Self-test bench
+## 7. Self-test coverage
+
+Each stage's bias loop holds its sense drop at REF whatever the stage's own devices do, as long as the loop can reach REF. The loop lowers a stage's current by sinking more of its branch current, and it can raise it only until the sink is off and the replica takes the whole branch, 1.5 times its nominal current. A fault that the loop absorbs therefore reads nominal and passes the self-test at every corner, whatever the half-width of the window. The window sees a stage fault only where the loop loses control. The detector has no loop, so its tap reads its junction current directly.
+
+The faults are listed in the table below. Each is a patch of one block, kept with the test cases as an analysis input, and was applied to a scratch copy of the design, one copy and one run folder per fault. A fault made in gstage applies to stages 4 to 6 at once, and stage 4 is read.
+
+| fault | block | instances removed | state read |
+|---|---|---|---|
+| noise stage with two of its four instances | ncore | XQ13, XQ14 of stage 1 | stage 1 |
+| noise stage with one instance lost | ncore | XQ14 of stage 1 | stage 1 |
+| gain stage with one instance lost | gstage | XQ3 | stage 4 |
+| noise stage with its base feed open | ncore | XRb1 | stage 1 |
+| gain stage with its base feed open | gstage | XRb | stage 4 |
+| noise stage with its replica open | ncore | XQr11 to XQr14 | stage 1 |
+| gain stage with its replica open | gstage | XQr1 to XQr3 | stage 4 |
+| one of the two detector junctions dead | det | XQD2 | detector |
+
+Every copy was run by the plain bias bench at the four corners (`signoff sim signoff/nutgbandamp.toml bias --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 2`). The ncore faults were run with `--schematic`, because the simulated ncore is otherwise its extracted layout and would not take the edit. The other faults were run with the extracted ncore. The healthy design was run both ways, and the two runs gave the same ratios and edges to four digits, as a capacitance-only extraction must at DC. None of these runs printed a note of the transient fallback.
+
+The spread of a healthy stage is one sigma of its ic_ratio (of dtap_ratio for the detector) over the 20 fixed-seed samples of the sign-off's mismatch run at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 20 -j 2`, schematic blocks with the extracted ncore). A fault is caught at three sigma where its reading lies beyond the nearer trip point by more than three sigma of the faulty stage's healthy spread at that corner. Otherwise its escape rate is the probability that a reading drawn from a normal distribution, with the faulty reading as mean and the healthy sigma, lies between the two trip points of the same run. With the edges e_lo and e_hi in units of V_N, that is Phi(e_lo/sigma) + Phi(e_hi/sigma) - 1, where Phi is the standard normal distribution function. The method gives a faulty stage the spread of a healthy one, so it leaves out the wider spread of a stage with fewer instances. The mismatch run at slow_hot was not completed, so the verdicts there take the largest sigma measured at the other corners.
+
+The table lists the healthy spread at each corner. At slow_cold, sample 9 found no operating point in the detector's state (gmin stepping, source stepping and the transient fallback all failed), so the sign-off counts that run as failed and the row bias_window_slow_cold is not measured on this design. Its spread is taken over the other 19 samples.
+
+| corner | samples | stage 1 | stages 1 to 3 | stage 4 | stages 4 to 6 | dtap_ratio | least window_margin_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 20 | 2.4 % | 1.7 to 2.4 % | 2.1 % | 2.1 to 2.4 % | 6.3 % | 25.7 % |
+| slow_cold | 19 | 2.5 % | 1.5 to 2.5 % | 2.1 % | 2.1 to 2.4 % | 5.6 % | 23.3 % |
+| slow_hot | not run | | | | | | |
+| fast_cold | 20 | 3.0 % | 2.2 to 3.0 % | 2.7 % | 2.7 to 3.1 % | 6.8 % | 22.6 % |
+
+A stage spreads by 1.5 to 3.1 % and the detector's tap by 5.6 to 6.8 % (one sigma). The stages spread less than the 3.3 to 5.8 % measured before the bias loops (section 5).
+
+The table lists each state's reading over V_N, with its low and high edges in % of V_N in parentheses (negative outside the window), for the healthy design and for each fault. The ncore faults come from schematic runs and the others from runs with the extracted ncore.
+
+| state | ncore | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| healthy, stage 1 | both | 1.037 (+38.2, +33.9) | 0.977 (+36.1, +31.9) | 1.001 (+37.6, +33.4) | 1.068 (+39.3, +34.7) |
+| healthy, stage 4 | both | 1.038 (+38.2, +33.8) | 0.976 (+36.1, +31.9) | 1.001 (+37.6, +33.4) | 1.070 (+39.5, +34.5) |
+| healthy, detector | both | 1.014 (+36.0, +36.4) | 0.934 (+31.7, +36.3) | 0.962 (+33.7, +37.5) | 1.072 (+40.1, +33.8) |
+| noise stage, two of four instances | schematic | 1.029 (+37.4, +34.6) | 0.971 (+35.6, +32.4) | 0.996 (+37.1, +34.0) | 1.058 (+38.2, +35.7) |
+| noise stage, one instance lost | schematic | 1.035 (+37.9, +34.1) | 0.975 (+36.0, +32.0) | 1.000 (+37.5, +33.6) | 1.065 (+39.0, +35.0) |
+| gain stage, one instance lost | extracted | 1.034 (+37.9, +34.1) | 0.916 (+30.0, +38.0) | 0.994 (+36.9, +34.1) | 1.067 (+39.2, +34.8) |
+| noise stage, base feed open | schematic | 0.000 (-65.5, +137.5) | 0.000 (-61.5, +129.5) | 0.000 (-62.5, +133.5) | 0.000 (-67.5, +141.5) |
+| gain stage, base feed open | extracted | 0.000 (-65.5, +137.5) | 0.000 (-61.5, +129.5) | 0.000 (-62.5, +133.5) | 0.000 (-67.5, +141.5) |
+| noise stage, replica open | schematic | 6.696 (+604.5, -531.6) | 4.061 (+344.6, -276.6) | 4.071 (+344.9, -273.2) | 1.090 (+41.4, +32.5) |
+| gain stage, replica open | extracted | 2.512 (+185.6, -113.6) | 1.344 (+72.7, -4.7) | 1.497 (+87.5, -15.7) | 1.085 (+41.0, +32.7) |
+| detector, one junction of two dead | extracted | 0.548 (-10.7, +83.0) | 0.508 (-10.9, +78.9) | 0.525 (-10.0, +81.2) | 0.580 (-9.1, +83.0) |
+
+The table lists the verdict of each fault at each corner, caught at three sigma or its escape rate, against the healthy spread of the table above.
+
+| fault | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| noise stage, two of four instances | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) |
+| noise stage, one instance lost | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) |
+| gain stage, one instance lost | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) | escapes (above 99.99 %) |
+| noise stage, base feed open | caught | caught | caught | caught |
+| gain stage, base feed open | caught | caught | caught | caught |
+| noise stage, replica open | caught | caught | caught | escapes (above 99.99 %) |
+| gain stage, replica open | caught | escape 1.3 % | caught | escapes (above 99.99 %) |
+| detector, one junction of two dead | escape 4.5 % | escape 2.6 % | escape 7.0 % | escape 9.1 % |
+
+The loop absorbs every lost amplifier instance. A noise stage with two of its four instances reads within 0.011 of the healthy stage at every corner, and with one instance lost within 0.003, because the loop raises the replica node (from 0.853 V to 0.886 V at tt with two instances) until the stage carries its nominal current again. A gain stage with one of its three instances lost reads within 0.007 of the healthy stage except at slow_cold, where the loop no longer reaches REF and the stage reads 0.916 against 0.976, with its replica node at 1.036 V, 44 mV below VCC. Every one of these parts passes with at least 30 % of V_N to either edge, so the self-test detects no lost instance at any corner, and no half-width that keeps three sigma of a healthy stage inside the window could. Their effect on gain and noise is not covered by these runs.
+
+An open base feed leaves the stage without base current. It reads zero at every corner, 61.5 to 67.5 % of V_N below the low trip point, and is caught.
+
+An open replica takes the stage out of the loop's reach except at fast_cold. The noise stage then runs at 4.06 to 6.70 of nominal at tt, slow_cold and slow_hot, and the gain stage at 2.51 at tt and 1.50 at slow_hot, all caught. At slow_cold the gain stage reads 1.344, only 4.7 % of V_N above the high trip point, which is 2.2 sigma, so 1.3 % of such parts pass there. At fast_cold the loop still reaches REF through the stage's own base feed, and both stages read close to nominal (1.090 and 1.085) and pass.
+
+One dead detector junction of two halves the tap current. The tap reads 0.508 to 0.580 of V_N, 9.1 to 10.9 % of V_N below the low trip point, which is only 1.3 to 1.9 sigma of the detector's healthy spread, so 2.6 to 9.1 % of such parts pass. Of the faults listed, only the open base feeds are caught at three sigma at every corner.
+
+## 8. Self-test bench
 
 The self-test bench runs the whole macro with the sequencer (d_cosim on Icarus, behind the kit's buffers) at a TCK of 25 MHz with 2 ns edges. VCC, VDD and IREF ramp up from zero over 100 ns, so the operating point is solved with every block unpowered. With full supplies it needed ngspice's transient fallback at every corner in the first cut, because the sequencer's outputs start low and every stage then sits at its keep-alive current. TRST_N rises at 200 ns and TEST at 400 ns. Steps 1 to 9 last 10 cycles (400 ns) each, so DONE rises at 4.10 us and the run ends at 4.41 us. Both thresholds of the adc bridges sit at half the supply, because an input between two thresholds reads as unknown and Icarus counts 0 to X and X to 1 as two rising edges. With the usual 0.4 and 0.6 thresholds the steps shrank to 5 and 6 cycles at slow_cold and every flag failed.
 
@@ -174,9 +245,9 @@ The table lists the earlier runs at all four corners, made before steps 0, 8 and
 | least latch slack | 262 ns | 175 ns | 244 ns | 268 ns |
 | run time | 6.1 min | 6.2 min | 5.5 min | 5.8 min |
 
-## 8. Power-down
+## 9. Power-down
 
-PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 7 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns). The model bench at tt, whose block decks take irefdist with the new ports, gives the model's S21 within 0.058 dB of the chain's 16.06 dB, as in the datasheet's tables.
+PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 8 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns). The model bench at tt, whose block decks take irefdist with the new ports, gives the model's S21 within 0.058 dB of the chain's 16.06 dB, as in the datasheet's tables.
 
 In power-down the reference diode still carries the 50 uA of the IREF sink, and the rest of the VCC current is drawn by blocks that no enable switches. The table lists the parts at tt from a scratch copy of the power-down bench with 0 V sources in series with the detector's cascode divider, one gain stage's supply feed-forward and two keep-alives, read 1.9 us into power-down (schematic blocks with the extracted ncore).
 
@@ -215,11 +286,12 @@ The wake-up is set by the bus driver, which PD stops by pulling the gate of the 
 
 The keep-alives turn off as PD falls, about 200 ns before the branches conduct. In the same run the replica node of stage 1 sags from 0.61 V to 0.49 V at 175 ns, which by the diode law cuts the replica's current about a hundredfold. No run stalled, but the margin at -20 C against the self-heating stall in that interval was not explored further.
 
-## 9. Open items
+## 10. Open items
 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
 - The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
-- A noise stage that has lost half of its instances falls outside the window at nominal at every corner, but by 4.5 % at slow_cold before the sense sink (about 3.8 % with it, by arithmetic), which is less than three sigma.
+- The bias loops absorb a lost amplifier instance, so the self-test passes a noise stage with half of its instances and any stage with one instance lost, at every corner. An open replica is absorbed at fast_cold, a gain stage's open replica escapes 1.3 % at slow_cold, and one dead detector junction of two escapes at every corner (section 7).
+- One mismatch sample of the bias bench (slow_cold, sample 9) finds no operating point in the detector's state, so the row bias_window_slow_cold is not measured on this design (section 7).
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
 - The macro draws 23 to 43 uA from VCC in power-down besides IREF, well above what the keep-alives need (about 11 uA with the stages that they hold). The detector's cascode divider (14.6 uA at tt) is on in every mode and the gain stages' supply feed-forward (6.2 uA) too. A switch on OND in the divider would remove the larger part. It was not tried, because the divider sets the detector's cascode gate and the detector's rise rows are tight.
-- The bus driver restarts from zero after PD, which sets the wake-up (section 8). A slower bias loop adds to it directly.
+- The bus driver restarts from zero after PD, which sets the wake-up (section 9). A slower bias loop adds to it directly.
