@@ -225,8 +225,6 @@ sequencer: design notes, section 1), TEST rises at 400 ns and DONE at
 decision and the synchroniser's sampling edge was 176.1 ns (step 5 at
 slow_cold).
 
-
-
 3.3 Self-test coverage
 ----------------------
 
@@ -238,8 +236,7 @@ corner (``signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples
 0``), the ncore faults on the schematic (``--schematic``) and the others with
 the extracted ncore. A fault is caught where its reading lies outside the
 window by more than three sigma of a healthy stage's spread, taken from the
-20-sample mismatch run at the same corner (extracted ncore), or the largest measured spread where that run was
-not completed (slow_hot). Otherwise the
+20-sample mismatch run at the same corner (extracted ncore). Otherwise the
 table gives its escape rate, the share of faulty parts whose reading still
 lies inside the window. A gain-stage fault is applied to stages 4 to 6 and
 read at stage 4 (Bias, detector and self-test path: design notes, section 7).
@@ -256,7 +253,7 @@ read at stage 4 (Bias, detector and self-test path: design notes, section 7).
    gain stage, base feed open          caught  caught     caught    caught
    noise stage, replica open           caught  caught     caught    passes
    gain stage, replica open            caught  1.3 %      caught    passes
-   detector, one junction of two dead  4.5 %   2.6 %      7.0 %     9.1 %
+   detector, one junction of two dead  4.5 %   2.6 %      4.1 %     9.1 %
    ==================================  ======  =========  ========  =========
 
 A fault marked as passing reads inside the window in more than 99.99 % of

@@ -164,7 +164,7 @@ The faults are listed in the table below. Each is a patch of one block, kept wit
 
 Every copy was run by the plain bias bench at the four corners (`signoff sim signoff/nutgbandamp.toml bias --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 2`). The ncore faults were run with `--schematic`, because the simulated ncore is otherwise its extracted layout and would not take the edit. The other faults were run with the extracted ncore. The healthy design was run both ways, and the two runs gave the same ratios and edges to four digits, as a capacitance-only extraction must at DC. None of these runs printed a note of the transient fallback.
 
-The spread of a healthy stage is one sigma of its ic_ratio (of dtap_ratio for the detector) over the 20 fixed-seed samples of the sign-off's mismatch run at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 20 -j 2`, schematic blocks with the extracted ncore). A fault is caught at three sigma where its reading lies beyond the nearer trip point by more than three sigma of the faulty stage's healthy spread at that corner. Otherwise its escape rate is the probability that a reading drawn from a normal distribution, with the faulty reading as mean and the healthy sigma, lies between the two trip points of the same run. With the edges e_lo and e_hi in units of V_N, that is Phi(e_lo/sigma) + Phi(e_hi/sigma) - 1, where Phi is the standard normal distribution function. The method gives a faulty stage the spread of a healthy one, so it leaves out the wider spread of a stage with fewer instances. The mismatch run at slow_hot was not completed, so the verdicts there take the largest sigma measured at the other corners.
+The spread of a healthy stage is one sigma of its ic_ratio (of dtap_ratio for the detector) over the 20 fixed-seed samples of the sign-off's mismatch run at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 20 -j 2`, schematic blocks with the extracted ncore). A fault is caught at three sigma where its reading lies beyond the nearer trip point by more than three sigma of the faulty stage's healthy spread at that corner. Otherwise its escape rate is the probability that a reading drawn from a normal distribution, with the faulty reading as mean and the healthy sigma, lies between the two trip points of the same run. With the edges e_lo and e_hi in units of V_N, that is Phi(e_lo/sigma) + Phi(e_hi/sigma) - 1, where Phi is the standard normal distribution function. The method gives a faulty stage the spread of a healthy one, so it leaves out the wider spread of a stage with fewer instances.
 
 The table lists the healthy spread at each corner. At slow_cold, sample 9 found no operating point in the detector's state (gmin stepping, source stepping and the transient fallback all failed), so the sign-off counts that run as failed and the row bias_window_slow_cold is not measured on this design. Its spread is taken over the other 19 samples.
 
@@ -172,10 +172,10 @@ The table lists the healthy spread at each corner. At slow_cold, sample 9 found 
 |---|---|---|---|---|---|---|---|
 | tt | 20 | 2.4 % | 1.7 to 2.4 % | 2.1 % | 2.1 to 2.4 % | 6.3 % | 25.7 % |
 | slow_cold | 19 | 2.5 % | 1.5 to 2.5 % | 2.1 % | 2.1 to 2.4 % | 5.6 % | 23.3 % |
-| slow_hot | not run | | | | | | |
+| slow_hot | 20 | 1.9 % | 1.4 to 1.9 % | 1.7 % | 1.7 to 1.9 % | 5.8 % | 24.5 % |
 | fast_cold | 20 | 3.0 % | 2.2 to 3.0 % | 2.7 % | 2.7 to 3.1 % | 6.8 % | 22.6 % |
 
-A stage spreads by 1.5 to 3.1 % and the detector's tap by 5.6 to 6.8 % (one sigma). The stages spread less than the 3.3 to 5.8 % measured before the bias loops (section 5).
+A stage spreads by 1.4 to 3.1 % and the detector's tap by 5.6 to 6.8 % (one sigma). The stages spread less than the 3.3 to 5.8 % measured before the bias loops (section 5).
 
 The table lists each state's reading over V_N, with its low and high edges in % of V_N in parentheses (negative outside the window), for the healthy design and for each fault. The ncore faults come from schematic runs and the others from runs with the extracted ncore.
 
@@ -204,7 +204,7 @@ The table lists the verdict of each fault at each corner, caught at three sigma 
 | gain stage, base feed open | caught | caught | caught | caught |
 | noise stage, replica open | caught | caught | caught | escapes (above 99.99 %) |
 | gain stage, replica open | caught | escape 1.3 % | caught | escapes (above 99.99 %) |
-| detector, one junction of two dead | escape 4.5 % | escape 2.6 % | escape 7.0 % | escape 9.1 % |
+| detector, one junction of two dead | escape 4.5 % | escape 2.6 % | escape 4.1 % | escape 9.1 % |
 
 The loop absorbs every lost amplifier instance. A noise stage with two of its four instances reads within 0.011 of the healthy stage at every corner, and with one instance lost within 0.003, because the loop raises the replica node (from 0.853 V to 0.886 V at tt with two instances) until the stage carries its nominal current again. A gain stage with one of its three instances lost reads within 0.007 of the healthy stage except at slow_cold, where the loop no longer reaches REF and the stage reads 0.916 against 0.976, with its replica node at 1.036 V, 44 mV below VCC. Every one of these parts passes with at least 30 % of V_N to either edge, so the self-test detects no lost instance at any corner, and no half-width that keeps three sigma of a healthy stage inside the window could. Their effect on gain and noise is not covered by these runs.
 
@@ -290,7 +290,7 @@ The keep-alives turn off as PD falls, about 200 ns before the branches conduct. 
 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
 - The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
-- The bias loops absorb a lost amplifier instance, so the self-test passes a noise stage with half of its instances and any stage with one instance lost, at every corner. An open replica is absorbed at fast_cold, a gain stage's open replica escapes 1.3 % at slow_cold, and one dead detector junction of two escapes at every corner (section 7).
+- The bias loops absorb a lost amplifier instance, so the self-test passes a noise stage with half of its instances and any stage with one instance lost, at every corner. An open replica is absorbed at fast_cold, a gain stage's open replica escapes 1.3 % at slow_cold, and one dead detector junction of two escapes 2.6 to 9.1 % (section 7).
 - One mismatch sample of the bias bench (slow_cold, sample 9) finds no operating point in the detector's state, so the row bias_window_slow_cold is not measured on this design (section 7).
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
 - The macro draws 23 to 43 uA from VCC in power-down besides IREF, well above what the keep-alives need (about 11 uA with the stages that they hold). The detector's cascode divider (14.6 uA at tt) is on in every mode and the gain stages' supply feed-forward (6.2 uA) too. A switch on OND in the divider would remove the larger part. It was not tried, because the divider sets the detector's cascode gate and the detector's rise rows are tight.
