@@ -20,7 +20,7 @@ module nutgbandamp_teststate (
   // V_N and the trip points come from the plain runs of the bias bench (bias
   // notes, section 5), stage 1's trip points over V_N with the comparator's
   // offset included. The latest stage decision comes from the self-test deck
-  // with the bias loops (bias notes, section 7), the sink's decision at tt and
+  // with the bias loops (bias notes, section 8), the sink's decision at tt and
   // slow_cold from the same deck before the loops and at slow_hot and
   // fast_cold from the wcmp and smux runs (bias notes, section 4). The sink
   // pulls SNS to VSS, so its drop is the supply.

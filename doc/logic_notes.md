@@ -56,8 +56,8 @@ The bench runs every case once with each corner's comparator figures, which the 
 | V_N | 64.4 mV | 61.7 mV | 85.3 mV | 48.5 mV | plain runs of the bias bench (bias notes, section 5) |
 | low trip point over V_N | 0.655 | 0.615 | 0.625 | 0.676 | same runs, with the trip points read with the stage off |
 | high trip point over V_N | 1.376 | 1.295 | 1.335 | 1.415 | same runs |
-| latest stage decision | 150.5 ns | 273.9 ns | 203.8 ns | 115.2 ns | self-test deck with the bias loops (bias notes, section 7) |
-| sink decision, INHI fall | 40.7 ns | 54.1 ns | 62.1 ns | 25.4 ns | self-test deck at tt and slow_cold (bias notes, section 7), wcmp and smux alone at slow_hot and fast_cold (bias notes, section 4) |
+| latest stage decision | 150.5 ns | 273.9 ns | 203.8 ns | 115.2 ns | self-test deck with the bias loops (bias notes, section 8) |
+| sink decision, INHI fall | 40.7 ns | 54.1 ns | 62.1 ns | 25.4 ns | self-test deck at tt and slow_cold (bias notes, section 8), wcmp and smux alone at slow_hot and fast_cold (bias notes, section 4) |
 | sense drop with no rail selected | 1200 mV | 1080 mV | 1080 mV | 1320 mV | the corner's supply, because the sink holds SNS within 0.2 mV of VSS (bias notes, section 4) |
 
 The stage decisions grew with the bias loops from 57.2 ns (tt) and 143.4 ns (slow_cold), because a stage now overshoots after its enable and its comparator output settles when the loop has taken it back into the window. A healthy stage reads exactly V_N in the model at every corner, so the stage currents of the bias bench (0.97 to 1.07 of nominal over the corners) are not carried. The slowest decision, 273.9 ns at slow_cold, still comes before the first synchroniser flop samples the comparator 320 ns into a step at 25 MHz. A scratch copy with the slow_cold decision set to 330 ns, past that sample, printed `failures = 7` (plain `bash tb/seq_sim.sh seq_bench` run), so the bench does see the decision time. The bench prints one line per case and corner and then `failures = N`, which the seq_bench row holds at zero.
