@@ -176,14 +176,18 @@ foreach k 1 2 3 4 5 6 7
   setplot const
 
   * state k: stage k (or the detector) with its branch, loop, ladder and
-  * comparator, no probe current. The other stage keeps running while the
-  * detector's tap is read, because with every stage off one mismatch sample
-  * found no operating point at slow_cold.
+  * comparator, no probe current. Every stage runs while the detector's tap
+  * is read, because with the stages off one mismatch sample found no
+  * operating point at slow_cold. The tap carries the detector's current
+  * alone, so the stages do not move it.
   if $k < 7
     alter VEN$&other dc = 0
     alter VEN$k dc = $&vsup
   else
     alter VDEN dc = $&vsup
+    foreach j 1 2 3 4 5 6
+      alter VEN$j dc = $&vsup
+    end
   end
   let drop0 = -999
   let vd = -999
@@ -263,7 +267,9 @@ foreach k 1 2 3 4 5 6 7
     alter VEN$k dc = 0
   else
     alter VDEN dc = 0
-    alter VEN$&other dc = 0
+    foreach j 1 2 3 4 5 6
+      alter VEN$j dc = 0
+    end
   end
   alter VSEL$k dc = 0
 end
