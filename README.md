@@ -35,39 +35,40 @@ The table lists the blocks and their files.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone of revision REV_CI (CI wall time CI_TIME s on 8 cores, with other design runs beside it). Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
+The figures below come from one `signoff run signoff/nutgbandamp.toml`, the last step of `make test` in a fresh clone of revision 349da2e, read from its bench logs, with other design runs beside it on the same 8 cores. The self-test at slow_hot comes from `signoff sim signoff/nutgbandamp.toml selftest --corner slow_hot` of revision 38faffe, whose circuits are the same. The 20-sample mismatch rows hold the least window margin to at least 9.7 % at tt in that run (one sample's detector tap), and 23.3 %, 24.5 % and 22.6 % at slow_cold, slow_hot and fast_cold in separate 20-sample runs of revision d619d33, whose loop has the same operating point. The power-down rows are in the bias notes, section 9. The bias bench of later revisions reads the detector's tap with every stage running (design failures, section 9), which leaves the stages' figures as they are. Every transistor bench simulates the extracted netlist of ncore (capacitance only) with every other block as its schematic and the lines and coils as lumped models, so those figures are from the extracted core and the schematics together. The model's figures come from the real-number model with parameters from block runs at the same corner, the logic's from the RTL in Icarus and from the routed sequencer. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -20 C), slow_hot (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C). Rows not yet met are listed in `signoff/pending`. The table lists the transistor figures.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 180 GHz | at least 10 dB | 16.06 dB | 10.11 dB | 0.01 dB (unmet) | 31.61 dB | sparam |
-| S21 droop below the peak, 150 to 205 GHz | at most 3 dB | 2.16 dB | 2.80 dB | 2.51 dB | 2.72 dB | sparam |
-| S21 droop below the peak, 140 to 220 GHz (stretch) | at most 3 dB | 5.21 dB | 5.93 dB | 5.12 dB | 5.10 dB | sparam |
-| worst S11, 150 to 205 GHz | at most -7 dB | -11.02 dB | -10.70 dB | -9.74 dB | -11.31 dB | sparam |
-| least mu, 1 to 300 GHz | at least 1.05 | 1.148 | 1.143 | 1.143 | 1.156 | sparam |
-| noise figure at 180 GHz, a .noise estimate | at most 10 dB at slow_hot | 9.52 dB (stretch of 8 dB unmet) | | 16.11 dB (unmet) | | noise |
-| DC power | at most 50 mW at tt | 43.77 mW | | | | power |
-| tone gain at 180 GHz, -35 dBm from 50 ohm | at least 10 dB at tt | 15.62 dB | | | | tone |
-| detector rise at -35 dBm | at least 10 mV | 92.3 mV | 23.6 mV | 1.38 mV (unmet) | 817.1 mV | tone |
+| S21 at 180 GHz | at least 10 dB | 16.30 dB | 10.08 dB | 0.37 dB (unmet) | 32.06 dB | sparam |
+| S21 droop below the peak, 150 to 205 GHz | at most 3 dB | 2.30 dB | 2.91 dB | 2.77 dB | 2.44 dB | sparam |
+| S21 droop below the peak, 140 to 220 GHz (stretch) | at most 3 dB | 5.38 dB | 6.04 dB | 5.45 dB | 5.35 dB | sparam |
+| worst S11, 150 to 205 GHz | at most -7 dB | -10.90 dB | -10.76 dB | -9.67 dB | -11.32 dB | sparam |
+| least mu, 1 to 300 GHz | at least 1.05 | 1.140 | 1.136 | 1.137 | 1.144 | sparam |
+| noise figure at 180 GHz, a .noise estimate | at most 10 dB at slow_hot | 9.45 dB (stretch of 8 dB unmet) | | 15.78 dB (unmet) | | noise |
+| DC power | at most 50 mW at tt | 45.09 mW | | | | power |
+| tone gain at 180 GHz, -35 dBm from 50 ohm | at least 10 dB at tt | 15.84 dB | | | | tone |
+| detector rise at -35 dBm | at least 10 mV | 97.1 mV | 23.4 mV | 2.73 mV (unmet) | 819.4 mV | tone |
 | self-test flags passing | all 7 | 7 | 7 | 7 | 7 | selftest |
-| least window margin, 20 mismatch samples | at least 0 % | 20.3 % | 17.4 % | 20.2 % | 21.2 % | bias |
-| least window margin, no mismatch | at least 0 % | 33.2 % | 28.3 % | 33.2 % | 34.2 % | bias |
-| ring-down after a 2 ps kick | at most -20 dB | -144.9 dB | -145.8 dB | -126.5 dB | -163.0 dB | kick |
+| least window margin, no mismatch | at least 0 % | 34.7 % | 31.7 % | 33.7 % | 33.8 % | bias |
+| stage currents over nominal, no mismatch | 0.9 to 1.1 | 1.027 to 1.028 | 0.969 to 0.970 | 0.995 to 0.996 | 1.054 to 1.055 | bias |
+| bias loop settling after an enable | at most 500 ns | 266 ns | 447 ns | 308 ns | 253 ns | loop |
+| ring-down after a 2 ps kick | at most -20 dB | -145.2 dB | -146.3 dB | -134.0 dB | -153.9 dB | kick |
 
 The table lists the model's figures beside the whole chain's from the same run of the model bench, and the logic's figures.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| model S21 at 180 GHz against the chain's | within 1.5 dB | 0.058 dB | 0.060 dB | 0.067 dB | 0.057 dB | model and extracted core |
-| S21 at 180 GHz, model | | 16.12 dB | 10.17 dB | 0.08 dB | 31.66 dB | model |
-| NF at 180 GHz, model | | 9.48 dB | 10.54 dB | 15.91 dB | 6.36 dB | model |
-| detector rise at -35 dBm, model | | 104.4 mV | 27.95 mV | 1.60 mV | 828.7 mV | model |
-| sequencer bench failures (19 cases) | 0 | 0 | | | | RTL around the model |
+| model S21 at 180 GHz against the chain's | within 1.5 dB | 0.055 dB | | | | model and extracted core, `signoff sim signoff/nutgbandamp.toml model --corner tt` of revision 8c651bc |
+| S21 at 180 GHz, model | at least 10 dB at tt, slow_cold, fast_cold | 16.35 dB | | | | model |
+| NF at 180 GHz, model | | 9.43 dB | | | | model |
+| detector rise at -35 dBm, model | | 110.0 mV | | | | model |
+| sequencer bench failures (73 cases, four corners' comparator figures) | 0 | 0 | | | | RTL around the model |
 | stuck-decision bench failures (project row) | 0 | 0 | | | | RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | | RTL |
 | routing and DRC violations | 0 | 0 | | | | routed sequencer |
-| worst slack, slow and fast corners with 5 % derate | at least 0 ns | 0.268 ns | | | | routed sequencer |
+| worst slack, slow and fast corners with 5 % derate | at least 0 ns | 0.268 ns | | | | routed sequencer, flow of revision 7c95f05 (the sequencer is unchanged since) |
 
-Every stage's current is held by its bias loop against a reference drop of the same rsil units, so the stage ratios sit at the reference string's own irefdist ratio (0.97 to 1.07 of nominal) at every corner. The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The same rows on the bias, loop and self-test benches hold at seven crossings of the resistor, capacitor and bipolar corners with supply and temperature in `signoff run signoff/crossed.toml`, which `make test` runs as well (CROSSED_LINE). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, its stage current within NCORE_RANGE of nominal at the four corners with ncore fed from irefdist under its loops and each collector loaded by its networks, and the planted layout fault caught by LVS. The four planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, once against the chain's S21 (s21_180) and once against the model's own (model_s21_180), and each flag latched from INLO alone (seq_bench).
+Every stage's current is held by its bias loop against a reference drop of the same rsil units, so the stage ratios sit at the reference string's own irefdist ratio (0.97 to 1.06 of nominal) at every locked corner. The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The same rows on the bias, loop and self-test benches hold at seven crossings of the resistor, capacitor and bipolar corners with supply and temperature in `signoff run signoff/crossed.toml`, which `make test` runs as well (seven flags, stage currents of 0.99 to 1.07 of nominal, at least 31.5 % of window margin and loop settling within 383 ns at every crossing, revision 349da2e). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, its stage current within 0.977 to 1.068 of nominal at the four corners with ncore fed from irefdist under its loops and each collector loaded by its networks, and the planted layout fault caught by LVS. The four planted faults of the macro are caught in the same run's faults check: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, once against the chain's S21 (s21_180) and once against the model's own (model_s21_180), and each flag latched from INLO alone (seq_bench).
 
 S21 and the noise figure at 180 GHz at slow_hot are out of reach of six common-emitter stages of this kit and marked so in the specification's limits on three recorded attempts (design failures, section 5): with lossless networks six unilateralised stages hold 15.13 dB at 180 GHz and 6.46 dB at 205 GHz there, which the droop row caps at 9.46 dB (design notes, sections 1 and 6, from `make density`). The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). It stays open until the networks are re-centred on realistic passive models.
 
