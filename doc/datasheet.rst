@@ -137,9 +137,9 @@ The macro has three modes, listed in Table 3.1.
                                                             mux off (EN and DEN high, SEL and CEN low)
    power-down  PD high                                      every branch of the bias distribution off, each stage
                                                             and the detector replica held at a keep-alive current
-                                                            by a PMOS, 23.2 to 43.2 uA from VCC besides IREF,
-                                                            every stage within 2 % of its current at most 608 ns
-                                                            after PD falls
+                                                            by a PMOS, the bias loops' sinks clamped off, 18.8 to
+                                                            33.8 uA from VCC besides IREF, every stage within 2 %
+                                                            of its current at most 847 ns after PD falls
    self-test   a rising edge of TEST with PD low            one stage or the detector on at a time, its rail selected,
                                                             comparator and ladder on
    ==========  ===========================================  ==========================================================
@@ -149,15 +149,17 @@ keep their last values. PD turns the bias distribution off directly, so the
 macro powers down whatever the sequencer's state, and PD also aborts a running
 self-test. The figures of power-down come from the power-down bench at each
 corner (``signoff sim signoff/nutgbandamp.toml pd --corner CORNER``, schematic
-blocks with the extracted ncore), with EN1 to EN6 and DEN high and the 50 uA
-IREF sink applied. The sink's current still flows through the reference diode
-in power-down and is not counted in the figure. The macro draws 32.9 uA at tt,
-23.2 uA at slow_cold, 26.4 uA at slow_hot and 43.2 uA at fast_cold, and the
-slowest stage settles within 2 % of its final current 419, 608, 495 and 376 ns
-after PD falls. A tester must therefore wait 1 us after PD falls before it
-measures gain or starts the self-test. Both figures are rows of the sign-off
-(pd_current and pd_wake), which Table 4.2 does not hold yet, because it comes
-from a whole run made before they were added.
+blocks with the extracted ncore, revision 29db8c9, whose loops had a 0.15 pF
+Miller cap and started from the rail; the sign-off's rows pd_current and
+pd_wake hold the present loops to the same limits), with EN1 to EN6 and DEN
+high and the 50 uA IREF sink applied. The sink's current still flows through
+the reference diode in power-down and is not counted in the figure. The macro
+draws 24.5 uA at tt, 18.8 uA at slow_cold, 18.8 uA at slow_hot and 33.8 uA at
+fast_cold, and the slowest stage settles within 2 % of its final current 741,
+847, 832 and 808 ns after PD falls: the bus driver restarts first, and each
+stage's bias loop then takes its stage back from the overshoot of the full
+branch current. A tester must therefore wait 1.5 us after PD falls before it
+measures gain or starts the self-test.
 
 3.2 Self-test procedure
 -----------------------
@@ -227,9 +229,11 @@ bias_window and bias_corners).
 In the self-test bench (``signoff sim signoff/nutgbandamp.toml selftest
 --corner CORNER``, schematic blocks with the extracted ncore, Self-test
 sequencer: design notes, section 1), TEST rises at 400 ns and DONE at
-4.096 us with TCK at 25 MHz at tt. The least time left between a comparator
-decision and the synchroniser's sampling edge was 176.1 ns (step 5 at
-slow_cold).
+4.096 us with TCK at 25 MHz at tt. A stage overshoots after its enable until
+its bias loop has taken it back, and the latest comparator decision came
+273.9 ns into a step (stage 2 at slow_cold), which left 45.6 ns before the
+synchroniser's sampling edge at 25 MHz (Bias, detector and self-test path:
+design notes, section 8).
 
 3.3 Self-test coverage
 ----------------------
