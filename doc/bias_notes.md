@@ -52,9 +52,9 @@ Two candidates were compared before the loop was kept. The table lists their fig
 |---|---|---|---|---|
 | replica at 1/m density, no loop (before) | 1.47 to 1.60 | 0.73 to 0.78 | 3.3 to 5.8 % | 43.77 mW |
 | replica at the stage's density, no loop | 1.068 (noise), 1.081 (gain) | 0.992 | 10.4 % (noise), 10.0 % (gain), at tt | about 47.4 mW |
-| replica at 1/m density with a bias loop (kept) | 1.072 to 1.074 | 0.997 to 0.999 | LOOP_SIGMA | LOOP_POWER |
+| replica at 1/m density with a bias loop (kept) | 1.072 to 1.074 | 0.997 to 0.999 | 1.7 to 3.0 %, every corner | 45.09 mW |
 
-The kept loop costs LOOP_COST over the design without it: the 0.25 mA more in each noise branch and the six loops with REF and VBN. That is more than the 2 mW that was budgeted for a new mirror, because the branches must carry the replica current of the highest corner while the loop sinks the rest.
+The kept loop costs 1.32 mW over the design without it (power bench at tt in `make test` of revision 349da2e): the 0.25 mA more in each noise branch and the six loops with REF and VBN, less the gain stages' supply feed-forward. The spread of the kept loop comes from the 20-sample runs of the self-test coverage section (section 7).
 
 ## 2. Detector (det)
 

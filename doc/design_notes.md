@@ -263,6 +263,8 @@ Over the same 20 operating points of det alone, DTAP spreads by 3.98 mV (one sig
 
 ## 5. Results at every corner
 
+The table below was made before the bias loops, with the stages on their replica mirrors alone. The figures with the loops, from `make test` of revision 349da2e, are in the README, section 2: S21(180) 16.30, 10.08, 0.37 and 32.06 dB, the droop 2.30, 2.91, 2.77 and 2.44 dB, and the detector rise 97.1, 23.4, 2.73 and 819.4 mV at tt, slow_cold, slow_hot and fast_cold, and NF(180) 15.78 dB at slow_hot with the noiseless output load. S21 at slow_cold then holds the row by 0.08 dB and its droop by 0.09 dB.
+
 The table lists the figures of the whole macro with ncore extracted (capacitance only) and irefdist, gstage, det, smux and wcmp as schematics. Each figure comes from `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER` from the project root, one run of a bench at a time (the tone runs at slow_cold and fast_cold in a copy of the project at the same commit, so that three could run side by side). The tone bench starts its 180 GHz tone at 0.8 ns and runs to 3.6 ns in 0.2 ps steps (27.8 points a cycle, 18,000 points), which covers five of the detector's slowest time constants. At tt it took 4 min 50 s to 5 min 20 s of wall time on a shared machine. The coarser step reads low: in the first cut a run at 0.1 ps gave 0.39 dB more tone gain and 9 % more rise than one at 0.2 ps.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | bench |
