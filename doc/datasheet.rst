@@ -285,7 +285,10 @@ The tables are written again by ``make datasheet``, which reads the values of
 the last whole ``signoff run signoff/nutgbandamp.toml``
 (build/signoff/nutgbandamp/spec/values.csv) unless DATASHEET_VALUES names
 other files. The tables above come from the run of ``make test`` in a fresh
-clone of revision 7c95f05 (CI wall time 1421 s on 8 cores).
+clone of revision 7c95f05 (CI wall time 1421 s on 8 cores), before the bias
+loops, as do the plots of this section. The figures with the loops are in the
+README, section 2, and the rows they add (stage ratios, loop settling,
+power-down, the model's own S21) are held by the sign-off.
 
 4.2 S-parameters
 ----------------
