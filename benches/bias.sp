@@ -125,6 +125,15 @@ let det_margin = 1000
 let ratio_min = 1000
 let ratio_max = -1000
 
+* Every stage runs in every state, and only the state's own stage is turned
+* off while its trip points are read. With the other stages near zero current
+* single mismatch samples found no operating point at slow_cold and slow_hot.
+* A rail carries its own stage's current alone, so the other stages do not
+* move its reading.
+foreach j 1 2 3 4 5 6
+  alter VEN$j dc = $&vsup
+end
+
 foreach k 1 2 3 4 5 6 7
 
   * probe range up to 1.6 of the nominal current, which holds both flips
@@ -144,14 +153,9 @@ foreach k 1 2 3 4 5 6 7
   * on, and a bench current drawn through its sense resistor. The stage's bias
   * loop would cancel a probe on a running stage, so the edges are read here,
   * through the same resistor, switch and comparator of the same sample.
-  * Another stage runs meanwhile, because with every bipolar near zero current
-  * the operating point failed at slow_cold_high.
-  if $k < 6
-    let other = $k + 1
-  else
-    let other = 1
+  if $k < 7
+    alter VEN$k dc = 0
   end
-  alter VEN$&other dc = $&vsup
   alter VSEL$k dc = $&vsup
   dc IX$k 0 $&ihi $&istep
   if $k < 7
@@ -176,18 +180,11 @@ foreach k 1 2 3 4 5 6 7
   setplot const
 
   * state k: stage k (or the detector) with its branch, loop, ladder and
-  * comparator, no probe current. Every stage runs while the detector's tap
-  * is read, because with the stages off one mismatch sample found no
-  * operating point at slow_cold. The tap carries the detector's current
-  * alone, so the stages do not move it.
+  * comparator, no probe current
   if $k < 7
-    alter VEN$&other dc = 0
     alter VEN$k dc = $&vsup
   else
     alter VDEN dc = $&vsup
-    foreach j 1 2 3 4 5 6
-      alter VEN$j dc = $&vsup
-    end
   end
   let drop0 = -999
   let vd = -999
@@ -263,13 +260,8 @@ foreach k 1 2 3 4 5 6 7
     let det_margin = $state_edge
   end
 
-  if $k < 7
-    alter VEN$k dc = 0
-  else
+  if $k > 6
     alter VDEN dc = 0
-    foreach j 1 2 3 4 5 6
-      alter VEN$j dc = 0
-    end
   end
   alter VSEL$k dc = 0
 end
