@@ -10,8 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from nutmeas import MeasurementError, require_finite, run_post
-from nutmeas.wrdata import need, read_table, run_file
-from benches.post_pd import check_time, wake_time, window_mean, worst
+from benches.post_pd import read_run, wake_time, window_mean, worst
 
 # stages stepped by loop.sp, with the rail of each
 STAGES = (1, 4)
@@ -79,14 +78,7 @@ def main():
     if not 0 < arguments.settled < arguments.span:
         raise MeasurementError("the settled window must be positive and shorter than the span")
 
-    path = run_file("loop.dat")
-    columns = read_table(path, min_rows=3)
-
-    def vector(name):
-        return need(path, columns, name, complex_valued=False)
-
-    time = vector("time")
-    check_time(time)
+    vector, time = read_run("loop.dat")
     supply = vector("v(vcc)")
     drop_nominal = vector("v(gsup)") - vector("v(gauge)")
     if not np.all(drop_nominal[time > 0.5 * time[-1]] > 0):

@@ -35,6 +35,19 @@ def check_time(time):
         raise MeasurementError("time does not rise")
 
 
+def read_run(name):
+    """Reader of one wrdata table in the run folder, and its checked time axis."""
+    path = run_file(name)
+    columns = read_table(path, min_rows=3)
+
+    def vector(column):
+        return need(path, columns, column, complex_valued=False)
+
+    time = vector("time")
+    check_time(time)
+    return vector, time
+
+
 def window_mean(time, values, t_start, t_stop):
     """Time-weighted mean over one window, ends interpolated.
 
@@ -144,14 +157,7 @@ def main():
     if not (arguments.idle > 0 and arguments.final > 0):
         raise MeasurementError("window lengths must be positive")
 
-    path = run_file("pd.dat")
-    columns = read_table(path, min_rows=3)
-
-    def vector(name):
-        return need(path, columns, name, complex_valued=False)
-
-    time = vector("time")
-    check_time(time)
+    vector, time = read_run("pd.dat")
     supply = vector("v(vcc)")
     drop_nominal = vector("v(gsup)") - vector("v(gauge)")
     # ngspice gives a source's current into its positive node

@@ -61,7 +61,7 @@ STABILITY_BAND = (150e9, 180e9)
 # sense resistor and coil drop
 VCE_BELOW_SUPPLY = 0.07
 
-# lossless feedback search: base-collector element, emitter-lead element
+# lossless feedback search: base-collector element, emitter-return element
 EMBEDDING_KINDS = [("coil", "cap"), ("coil", "coil"), ("cap", "coil"), ("cap", "cap")]
 EMBEDDING_RANGE = {"coil": (10e-12, 1e-9), "cap": (1e-15, 1e-12)}
 EMBEDDING_SEED = 11
@@ -332,17 +332,17 @@ def ceiling(results):
 #-------------------------------------------------------------------------------
 def embedded_s(y, kinds, values):
     omega = 2 * np.pi * FREQUENCIES
-    feedback_kind, lead_kind = kinds
-    feedback_value, lead_value = values
+    feedback_kind, return_kind = kinds
+    feedback_value, return_value = values
     feedback = (1j * omega * feedback_value if feedback_kind == "cap"
                 else 1 / (1j * omega * feedback_value))
-    lead = 1j * omega * lead_value if lead_kind == "coil" else 1 / (1j * omega * lead_value)
-    return skrf.network.y2s(twoport.embed_y(y, feedback, lead), twoport.Z0)
+    emitter = 1j * omega * return_value if return_kind == "coil" else 1 / (1j * omega * return_value)
+    return skrf.network.y2s(twoport.embed_y(y, feedback, emitter), twoport.Z0)
 
 
 def embedding_search(results, geometry):
     """Best MAG at slow_hot and 205 GHz from one base-collector element and one
-    emitter-lead element, both lossless, with K at fast_cold nowhere below the
+    emitter-return element, both lossless, with K at fast_cold nowhere below the
     bare stage's own from 150 to 205 GHz and K at slow_hot at least 1."""
     row = DENSITIES.index(CHOSEN[geometry])
     hot = results["slow_hot", geometry]["y"][row]
@@ -402,7 +402,7 @@ def embedding(results):
             f"{kind} {value * (1e12 if kind == 'coil' else 1e15):.1f} "
             f"{'pH' if kind == 'coil' else 'fF'} {place}"
             for kind, value, place in zip(found["kinds"], found["values"],
-                                          ("base to collector", "in the emitter lead")))
+                                          ("base to collector", "in the emitter return")))
         sums += CHAIN.count(geometry) * found["mag_db"][columns]
         rows.append([geometry, elements,
                      " / ".join(f"{bare[n]:.2f}" for n in columns),

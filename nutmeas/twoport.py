@@ -87,7 +87,7 @@ def y_matrix(network_or_s, z0=Z0):
 
 def embed_y(y, feedback_admittance, common_impedance):
     """Y of a two-port with an admittance from port 1 to port 2 and an
-    impedance in its common lead, both of shape (...) like Y's leading axes."""
+    impedance in its common return, both of shape (...) like Y's leading axes."""
     y = np.asarray(y, dtype=complex)
     feedback = np.asarray(feedback_admittance, dtype=complex)[..., None, None]
     common = np.asarray(common_impedance, dtype=complex)[..., None, None]

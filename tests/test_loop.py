@@ -2,13 +2,12 @@
 # test_loop.py  bias loop settling figures and their post script
 #-------------------------------------------------------------------------------
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from nutmeas import MeasurementError
+from tests import postrun
 from benches.post_loop import rising_edge, settled_ratio, step_response
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -118,22 +117,14 @@ def write_run(folder, stage1=(1.6, 1.02), stage4=(1.3, 0.98)):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, os.path.join(ROOT, "benches", "post_loop.py"), *ARGUMENTS],
-        capture_output=True, text=True, env=environment)
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines())}
+    return postrun.run_post("post_loop.py", ARGUMENTS, folder)
 
 
 def test_post_prints_known_figures(tmp_path):
     write_run(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = postrun.figures(result.stdout)
     assert values["loop_ratio_1"] == pytest.approx(1.02, rel=1e-6)
     assert values["loop_ratio_4"] == pytest.approx(0.98, rel=1e-6)
     assert values["loop_settle_ns_1"] == pytest.approx(1e9 * expected_settle(1.6, 1.02), abs=0.5)
@@ -143,7 +134,7 @@ def test_post_prints_known_figures(tmp_path):
 
 def test_post_worst_in_the_other_order(tmp_path):
     write_run(tmp_path, stage1=(1.3, 0.98), stage4=(1.6, 1.02))
-    values = figures(run_post(tmp_path).stdout)
+    values = postrun.figures(run_post(tmp_path).stdout)
     assert values["loop_settle_ns"] == pytest.approx(values["loop_settle_ns_4"])
     assert values["loop_settle_ns_4"] > values["loop_settle_ns_1"]
 

@@ -4,13 +4,12 @@
 import importlib.util
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from nutmeas import MeasurementError
+from tests import postrun
 from benches.post_pd import falling_edge, final_value, idle_mean, wake_time, window_mean, worst
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -138,15 +137,7 @@ def test_empty_worst_fails():
 #-------------------------------------------------------------------------------
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, os.path.join(ROOT, "benches", "post_pd.py"), *ARGUMENTS],
-        capture_output=True, text=True, env=environment)
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines())}
+    return postrun.run_post("post_pd.py", ARGUMENTS, folder)
 
 
 def use_case(folder, name):
@@ -157,7 +148,7 @@ def test_post_prints_known_figures(tmp_path):
     use_case(tmp_path, "pd_wake.dat")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = postrun.figures(result.stdout)
     assert values["pd_ua"] == pytest.approx(1e6 * CASE.OWN_IDLE, rel=1e-6)
     assert values["pd_vcc_ua"] == pytest.approx(1e6 * (CASE.OWN_IDLE + CASE.IREF), rel=1e-6)
     assert values["pd_replica_v_min"] == pytest.approx(0.60)

@@ -167,14 +167,14 @@ def test_embed_y_feedback_by_hand():
     assert twoport.embed_y(UNILATERAL_Y, 0.01j, 0) == pytest.approx(expected)
 
 
-def test_embed_y_common_lead_by_hand():
+def test_embed_y_common_return_by_hand():
     # Z = [[50, 0], [-500, 50]], plus 10 ohm in each entry, inverted by hand
     expected = np.array([[60, -10], [490, 60]]) / (60 * 60 + 4900)
     assert twoport.embed_y(UNILATERAL_Y, 0, 10) == pytest.approx(expected)
 
 
-def test_embed_y_order_of_feedback_and_common_lead_is_one_circuit():
-    # the feedback element joins the port nodes, so it may go on either side of the lead
+def test_embed_y_order_of_feedback_and_common_return_is_one_circuit():
+    # the feedback element joins the port nodes, so it may go on either side of the common return
     degenerated = twoport.embed_y(UNILATERAL_Y, 0, 5j)
     assert twoport.embed_y(UNILATERAL_Y, 0.004j, 5j) == pytest.approx(
         degenerated + 0.004j * np.array([[1, -1], [-1, 1]]))

@@ -64,12 +64,12 @@ The next table gives K and mu of the bare stages at fast_cold.
 | noise, 0.5 mA/Nx | 0.82 / 0.89 | 0.87 / 0.92 | 0.92 / 0.95 | 0.95 / 0.97 | 0.97 / 0.98 |
 | gain, 2.0 mA/Nx | 0.87 / 0.90 | 0.93 / 0.94 | 0.98 / 0.99 | 1.01 / 1.01 | 1.03 / 1.03 |
 
-The sweep also searches one lossless element from base to collector and one in the emitter lead of each stage, a coil or a cap in each place (40 starts from a fixed seed for each pair). It seeks the most MAG at slow_hot and 205 GHz while K at fast_cold stays nowhere below the bare stage's own from 150 to 205 GHz. The table gives the best pair.
+The sweep also searches one lossless element from base to collector and one in the emitter return of each stage, a coil or a cap in each place (40 starts from a fixed seed for each pair). It seeks the most MAG at slow_hot and 205 GHz while K at fast_cold stays nowhere below the bare stage's own from 150 to 205 GHz. The table gives the best pair.
 
 | stage | elements | MAG at slow_hot, 180 / 205 GHz, bare | embedded | least K at slow_hot | least K at fast_cold (bare) |
 |---|---|---|---|---|---|
-| noise | 77.4 pH coil base to collector, 280.4 fF cap in the emitter lead | 1.19 / 0.14 dB | 1.85 / 0.20 dB | 1.70 | 0.82 (0.82) |
-| gain | 203.4 pH coil base to collector, 173.1 fF cap in the emitter lead | 2.66 / 1.48 dB | 3.76 / 1.98 dB | 1.66 | 0.87 (0.87) |
+| noise | 77.4 pH coil base to collector, 280.4 fF cap in the emitter return | 1.19 / 0.14 dB | 1.85 / 0.20 dB | 1.70 | 0.82 (0.82) |
+| gain | 203.4 pH coil base to collector, 173.1 fF cap in the emitter return | 2.66 / 1.48 dB | 3.76 / 1.98 dB | 1.66 | 0.87 (0.87) |
 
 Six embedded stages hold 16.84 dB at 180 GHz and 6.55 dB at 205 GHz, a ceiling of 9.55 dB. At 205 GHz the search ends near each stage's U.
 
