@@ -23,7 +23,8 @@ VEN3       en3_src  0        0
 VEN4       en4_src  0        0
 VEN5       en5_src  0        0
 VEN6       en6_src  0        0
-VDEN       den_src  0        0
+* DEN rises only in the transient that enters the detector's state (below)
+VDEN       den_src  0        DC 0 PWL(0 0 20n 0 30n {vdd})
 VCEN       cen_src  0        {vdd}
 VPD        pd_src   0        0
 VSEL1      sel1_src 0        0
@@ -180,21 +181,40 @@ foreach k 1 2 3 4 5 6 7
   setplot const
 
   * state k: stage k (or the detector) with its branch, loop, ladder and
-  * comparator, no probe current
-  if $k < 7
-    alter VEN$k dc = $&vsup
-  else
-    alter VDEN dc = $&vsup
-  end
+  * comparator, no probe current, entered from the solved trip-point state.
+  * A plain operating point of the detector's state failed from scratch at
+  * hbt_slow_res_slow_cap_fast and in one mismatch sample at slow_cold, and a
+  * DC sweep of DEN lost its point on the way up in that sample.
   let drop0 = -999
   let vd = -999
-  op
   if $k < 7
-    let drop0 = v(vcc) - v(xdut.vcc$k)
-    let vd = v(xdut.ib$k)
+    * A stage's enable is swept up in 20 DC steps and the last step read;
+    * a sweep that stops short leaves the sentinels.
+    let estep = vsup/20
+    dc VEN$k 0 $&vsup $&estep
+    let last = length(v(vcc)) - 1
+    if last = 20
+      let drop0 = v(vcc)[last] - v(xdut.vcc$k)[last]
+      let vd = v(xdut.ib$k)[last]
+    end
+    alter VEN$k dc = $&vsup
   else
-    let drop0 = v(vcc) - v(xdut.dtap)
-    let vd = v(xdut.ibd)
+    * The detector has no loop: DEN rises at 20 ns in a transient and the
+    * drop is read at 990 ns, where it must lie within 0.1 mV of its value at
+    * 790 ns, or the sentinels stay. It settles with about 70 ns at slow_cold.
+    tran 1n 1u
+    let dtr = v(vcc) - v(xdut.dtap)
+    let ibdt = v(xdut.ibd)
+    let d_a = -999
+    let d_b = 999
+    let vd_b = -999
+    meas tran d_a find dtr at=790n
+    meas tran d_b find dtr at=990n
+    meas tran vd_b find ibdt at=990n
+    if abs(d_b - d_a) < 1e-4
+      let drop0 = d_b
+      let vd = vd_b
+    end
   end
   set drop0_v = $&drop0
   set vd_v = $&vd
@@ -206,10 +226,11 @@ foreach k 1 2 3 4 5 6 7
   let vd = $vd_v
 
   * A stage far off nominal still gives both edges, one of them negative.
-  * A missing flip means a broken comparator or ladder, and fails the run.
+  * A missing flip means a broken comparator or ladder, and a drop that did
+  * not settle a state that was not reached; either fails the run.
   let bad = (vn eq -999) + (trip_lo eq -999) + (trip_hi eq -999) + (drop0 eq -999)
   if bad > 0
-    echo bias: state $k has a flip missing from the probe range
+    echo bias: state $k has a flip missing from the probe range or no settled drop
     set state_edge = -1000
   else
     let edge_lo = 100*(drop0 - trip_lo)/vn
@@ -260,9 +281,6 @@ foreach k 1 2 3 4 5 6 7
     let det_margin = $state_edge
   end
 
-  if $k > 6
-    alter VDEN dc = 0
-  end
   alter VSEL$k dc = 0
 end
 

@@ -102,7 +102,7 @@ The error raises every sense drop as the comparator sees it, so it moves the win
 
 ## 5. Bias bench
 
-The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, reads its sense drop at no probe current from an operating point, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A plain run takes about 70 s at tt.
+The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, starting from the solved trip-point state, reads its sense drop at no probe current, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A stage is enabled by a DC sweep of its EN pin from 0 V to the supply in 20 steps, and the drop is read at the last step. The detector is enabled in a transient in which DEN rises at 20 ns, and its drop is read at 990 ns, where it must lie within 0.1 mV of its value at 790 ns (it settles with a time constant of about 70 ns in sample 9 at slow_cold). A plain operating point of the detector's state, solved from scratch, failed at hbt_slow_res_slow_cap_fast in CI and in mismatch sample 9 at slow_cold (gmin stepping, source stepping and the transient start all failed), and a DC sweep of DEN lost its point on the way up in that sample, while the transient reaches the state in both. A sweep that stops short of the full enable or a drop that has not settled keeps the sentinels, and the run fails. A plain run takes 6 to 8 minutes on one core (tt, slow_hot, fast_cold and hbt_slow_res_slow_cap_fast through signoff sim).
 
 The table lists the plain runs of the sign-off (bias_corners in `signoff run signoff/nutgbandamp.toml` of `make test` in a fresh clone of revision 7c95f05, schematic blocks with the extracted ncore), with the sense sink of section 4.
 
@@ -187,7 +187,7 @@ Every copy was run by the plain bias bench at the four corners (`signoff sim sig
 
 The spread of a healthy stage is one sigma of its ic_ratio (of dtap_ratio for the detector) over the 20 fixed-seed samples of the sign-off's mismatch run at each corner (`signoff sim signoff/nutgbandamp.toml bias --corner CORNER --samples 20 -j 2`, schematic blocks with the extracted ncore). A fault is caught at three sigma where its reading lies beyond the nearer trip point by more than three sigma of the faulty stage's healthy spread at that corner. Otherwise its escape rate is the probability that a reading drawn from a normal distribution, with the faulty reading as mean and the healthy sigma, lies between the two trip points of the same run. With the edges e_lo and e_hi in units of V_N, that is Phi(e_lo/sigma) + Phi(e_hi/sigma) - 1, where Phi is the standard normal distribution function. The method gives a faulty stage the spread of a healthy one, so it leaves out the wider spread of a stage with fewer instances.
 
-The table lists the healthy spread at each corner. At slow_cold, sample 9 found no operating point in the detector's state (gmin stepping, source stepping and the transient fallback all failed), so the sign-off counts that run as failed and the row bias_window_slow_cold is not measured on this design. Its spread is taken over the other 19 samples.
+The table lists the healthy spread at each corner. In these runs, made with an earlier bench that solved each state's operating point from scratch, sample 9 at slow_cold found no operating point in the detector's state (gmin stepping, source stepping and the transient fallback all failed), so its spread is taken over the other 19 samples. The present bench enters each state from the solved trip-point state (section 5), and that sample's deck, rerun alone with it, gives a least window margin of 27.3 % (dtap_ratio 0.877, stages 0.950 to 0.985 of nominal); the spreads were not recomputed with it.
 
 | corner | samples | stage 1 | stages 1 to 3 | stage 4 | stages 4 to 6 | dtap_ratio | least window_margin_pct |
 |---|---|---|---|---|---|---|---|
@@ -336,7 +336,7 @@ The keep-alives turn off as PD falls, about 200 ns before the branches conduct. 
 - The gain branch keeps 87 mV of source-drain voltage at slow_cold (82 mV in the worst mismatch sample), which is 4 kT/q at -20 C. A smaller base feed would lower the replica node but moves the stage's base network, which belongs to the RF chain.
 - The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
 - The bias loops absorb a lost amplifier instance, so the self-test passes a noise stage with half of its instances and any stage with one instance lost, at every corner. An open replica is absorbed at fast_cold, a gain stage's open replica escapes 1.3 % at slow_cold, and one dead detector junction of two escapes 2.6 to 9.1 % (section 7).
-- One mismatch sample of the bias bench (slow_cold, sample 9) finds no operating point in the detector's state, so the row bias_window_slow_cold is not measured on this design (section 7).
+- The bias bench reaches the detector's state only through a transient in one mismatch sample at slow_cold (sample 9), where a plain operating point and a DC sweep of DEN both failed (sections 5 and 7). The cause inside the detector's turn-on was not found.
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
 - The macro draws 23 to 43 uA from VCC in power-down besides IREF, well above what the keep-alives need (about 11 uA with the stages that they hold). The detector's cascode divider (14.6 uA at tt) is on in every mode and the gain stages' supply feed-forward (6.2 uA) too. A switch on OND in the divider would remove the larger part. It was not tried, because the divider sets the detector's cascode gate and the detector's rise rows are tight.
 - The bus driver restarts from zero after PD, which sets the wake-up (section 9). A slower bias loop adds to it directly.
