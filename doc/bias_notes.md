@@ -102,7 +102,7 @@ The error raises every sense drop as the comparator sees it, so it moves the win
 
 ## 5. Bias bench
 
-The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, starting from the solved trip-point state, reads its sense drop at no probe current, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A stage is enabled by a DC sweep of its EN pin from 0 V to the supply in 20 steps, and the drop is read at the last step. The detector is enabled in a transient in which DEN rises at 20 ns, and its drop is read at 990 ns, where it must lie within 0.1 mV of its value at 790 ns (it settles with a time constant of about 70 ns in sample 9 at slow_cold). A plain operating point of the detector's state, solved from scratch, failed at hbt_slow_res_slow_cap_fast in CI and in mismatch sample 9 at slow_cold (gmin stepping, source stepping and the transient start all failed), and a DC sweep of DEN lost its point on the way up in that sample, while the transient reaches the state in both. A sweep that stops short of the full enable or a drop that has not settled keeps the sentinels, and the run fails. A plain run takes 6 to 8 minutes on one core (tt, slow_hot, fast_cold and hbt_slow_res_slow_cap_fast through signoff sim).
+The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, starting from the solved trip-point state, reads its sense drop at no probe current, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. Each state is entered in a 2 us transient from the trip-point state, in which the state's EN pin (or DEN) rises at 20 ns, and the drop is read at 1.95 us, where it must lie within 0.1 mV of its value at 1.6 us; the loops settle within about 0.45 us at slow_cold (loop bench), and the detector with a time constant of about 70 ns. A plain operating point of the detector's state, solved from scratch, failed at hbt_slow_res_slow_cap_fast in CI and in mismatch sample 9 at slow_cold (gmin stepping, source stepping and the transient start all failed). DC sweeps of the enable in 20 steps then lost their point on the way up for DEN in sample 9 at slow_cold and for EN6 in sample 9 at slow_hot, while the transient reaches every state in both samples. A drop that has not settled keeps the sentinels, and the run fails. The transient reads the same stage and tap ratios as the operating points of the earlier bench to five digits (tt plain, and samples 1 and 2 at slow_cold and slow_hot, against the .ci/run of revision 9646660 in a fresh clone). The trip points of those runs moved by up to 0.33 mV (0.5 % of V_N) at slow_cold and 0.13 mV at tt, because each trip sweep starts from an operating point solved after the previous state, and a flip is resolved to a 1 % probe step; so the edges repeat to about half a percent of V_N. A run takes 3 to 5 minutes on one core (signoff sim, tt plain and sample 9 at slow_hot and slow_cold), about half the time of the DC entry.
 
 The table lists the plain runs of the sign-off (bias_corners in `signoff run signoff/nutgbandamp.toml` of `make test` in a fresh clone of revision 7c95f05, schematic blocks with the extracted ncore), with the sense sink of section 4.
 

@@ -86,11 +86,11 @@ Every figure in this section is from `signoff extract signoff/ncore.toml ncore` 
 
 ## 5. S21 and NF at slow_hot: recorded attempts
 
-The specification's rows s21_180 and nf_180 stay unmet at slow_hot. The stages' own reach is in the RF design notes, section 1, and the argument from the droop row in section 6. Each attempt below changed one lever in a scratch copy of the project, searched the networks again with density/chain.py at all four corners, and was then run on the schematic with `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` in that copy. The kept design gives -0.54 dB and 15.87 dB at slow_hot on the same benches.
+The specification's rows s21_180 and nf_180 stay unmet at slow_hot. The stages' own reach is in the RF design notes, section 1, and the argument from the droop row in section 6. Each attempt below changed one lever in a scratch copy of the project, searched the networks again with density/chain.py at all four corners, and was then run on the schematic with `signoff sim signoff/nutgbandamp.toml BENCH --corner CORNER --samples 0` in that copy. The design kept at the time gave -0.54 dB and 15.87 dB at slow_hot on the same benches. Each attempt's full record is a document of its own, titled 'S21 and NF at slow_hot, recorded attempt N' with the attempt's lever, so that the three records can be named one by one.
 
-1. Networks optimised for slow_hot gain with the droop relaxed. The search's droop limit was raised from 2.4 dB to 8 dB at every corner and the weight on S21(180) at slow_hot tripled, with every other term and the stages unchanged. At slow_hot S21(180) rose to 2.59 dB and NF fell to 14.18 dB, with a droop of 8.05 dB there and 8.0 to 8.1 dB at the other corners (S21(180) 19.33 dB at tt, 11.70 dB at slow_cold, 36.16 dB at fast_cold, mu at least 1.16). Without the droop row the networks can favour 150 to 180 GHz, and slow_hot still stays 7.4 dB short of 10 dB, because each stage holds only 1.2 to 2.7 dB of MAG at 180 GHz and seven networks of Q 10 to 15 lose most of it.
-2. Noise stages at the density of least noise measure. Stages 1 to 3 ran at 1.1 mA/Nx (8.8 mA each, 440 irefdist units per branch instead of 200), near the least M_min of section 1, and the networks were searched again with the droop held. The specification places the noise stages at the NFmin density and the stage currents stay in the kept design, so this stays a measured alternative. At slow_hot S21(180) rose to 1.78 dB and NF fell to 14.40 dB with a droop of 2.88 dB. At tt S21(180) is 18.74 dB, NF 8.60 dB and the DC power 61.1 mW, over the specification's 50 mW. The noise stages then hold 2.3 dB of MAG each instead of 1.2 dB, but their NFmin rises by 0.6 dB and the later stages still add their noise, so NF stays 4.4 dB over the row.
-3. A reactive embedding in the gain stages. A 150 pH coil (Q 12) in series with a 12 um cap_cmim joins the B and C pins of each gain stage and neutralises part of its base-collector capacitance. At 180 GHz and slow_hot it raises a gain stage's MAG from 2.9 to 3.8 dB (stage runs with the embedding, cascade tool), while K falls below 1 at 150 GHz at tt, slow_cold and fast_cold (0.53, 0.81 and 0.22). The networks were searched again with the droop held. At slow_hot S21(180) is -0.54 dB and NF 16.32 dB, no better than the kept design. At slow_cold S21(180) rose to 9.86 dB, but the droop at fast_cold reached 3.18 dB, over the specification's 3 dB, and mu at fast_cold fell to 1.11. The embedding raises a gain stage's MAG at 150 GHz by more than at 180 GHz (3.4 dB against 0.9 dB at slow_hot), which the droop row then takes back, so the kept design has no embedding. A milder 200 pH coil, searched the same way on 2.5 GHz steps, held the droop in the cascade but gave only 9.47 dB at slow_cold and -0.66 dB at slow_hot there, so it was not run on the benches.
+1. Networks optimised for slow_hot gain with the droop relaxed to 8 dB: S21(180) 2.59 dB and NF 14.18 dB at slow_hot, with a droop of 8.05 dB.
+2. Noise stages at the density of least noise measure, 1.1 mA/Nx: S21(180) 1.78 dB and NF 14.40 dB at slow_hot, and 61.1 mW at tt.
+3. A reactive base-collector embedding in each gain stage: S21(180) -0.54 dB and NF 16.32 dB at slow_hot, and a droop of 3.18 dB at fast_cold.
 
 ## 6. Detector rise at slow_hot: recorded attempts
 
@@ -155,4 +155,4 @@ Every row comes from scratch decks of the whole macro (the bias bench's netlist 
 | In power-down every replica node fell to 0.16 V and every stage to zero current at slow_cold (pd bench). | The Miller cap coupled the supply ramp into the sink gate, whose weak pull-down then left the sink on for microseconds, draining the keep-alive current. | The sink gate is clamped to VSS through a switch while the stage is off; the replicas then sit at 0.68 V in power-down. |
 | Four of the seven self-test runs of the crossed configuration stopped at signoff's 30-minute limit (`make test` in a fresh clone, with `make crossed` running beside it). | Each run of the whole macro under the sequencer takes about 15 CPU minutes, and seven of them shared the machine with the other benches and the crossed runs. | The self-test bench may run for 60 minutes in both configurations. |
 | One of the 20 mismatch samples at slow_cold (sample 9) found no operating point in the detector's state of the bias bench, so the row bias_window_slow_cold gave no value, and the bench printed the previous state's drop as the detector's. | With every stage off, stage 2's amplifier instances near zero current stalled the npn13G2 thermal network at -20 C, and the variable kept its old value after the failed operating point. | Every stage runs while the detector's tap is read, and the drop starts from a sentinel before each operating point; sample 9 then reads 29.7 % (its deck rerun alone). The macro's own check then found the same stall in sample 9 at slow_hot with stage 5 alone on, so every other stage now runs in every state of the bench, and only the state's own stage is off while its trip points are read. |
-| The crossed configuration's bias run at hbt_slow_res_slow_cap_fast gave no value in CI, so its three rows were not measured (CI of 73b2d59). | The operating point of the detector's state, solved from scratch with every stage running, failed gmin stepping, source stepping and the transient start; the six stage states and the detector's trip sweep before it had solved. | Each state is entered from the solved trip-point state: a stage by a DC sweep of its EN pin in 20 steps, the detector by a 1 us transient in which DEN rises, because in mismatch sample 9 at slow_cold both the plain operating point and a DC sweep of DEN failed (a sweep in 200 steps too). A sweep that stops short or a drop that has not settled leaves the run without its figures. |
+| The crossed configuration's bias run at hbt_slow_res_slow_cap_fast gave no value in CI, so its three rows were not measured (CI of 73b2d59). | The operating point of the detector's state, solved from scratch with every stage running, failed gmin stepping, source stepping and the transient start; the six stage states and the detector's trip sweep before it had solved. | Each state is entered from the solved trip-point state in a 2 us transient in which its enable rises, and a drop that has not settled leaves the run without its figures. A DC sweep of the enable in 20 steps, tried first, lost its point for DEN in mismatch sample 9 at slow_cold (in 200 steps too) and for EN6 in sample 9 at slow_hot (.ci/run of 9646660 in a fresh clone). |
