@@ -16,15 +16,15 @@ IREF_SINK  iref     0        DC 50u
 * Control pins
 *-------------------------------------------------------------------------------
 * One source a pin, so that the control block can set each self-test state.
-* Every pin reaches the macro through 50 ohm and a kit buffer. The enables
-* carry a waveform too, which the transient that enters each state sets.
-VEN1       en1_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VEN2       en2_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VEN3       en3_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VEN4       en4_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VEN5       en5_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VEN6       en6_src  0        DC 0 PWL(0 0 20n 0 30n 0)
-VDEN       den_src  0        DC 0 PWL(0 0 20n 0 30n 0)
+* Every pin reaches the macro through 50 ohm and a kit buffer.
+VEN1       en1_src  0        0
+VEN2       en2_src  0        0
+VEN3       en3_src  0        0
+VEN4       en4_src  0        0
+VEN5       en5_src  0        0
+VEN6       en6_src  0        0
+* DEN rises only in the transient that enters the detector's state (below)
+VDEN       den_src  0        DC 0 PWL(0 0 20n 0 30n {vdd})
 VCEN       cen_src  0        {vdd}
 VPD        pd_src   0        0
 VSEL1      sel1_src 0        0
@@ -133,7 +133,6 @@ let ratio_max = -1000
 * move its reading.
 foreach j 1 2 3 4 5 6
   alter VEN$j dc = $&vsup
-  alter VEN$j pwl = [ 0 $&vsup 20n $&vsup 30n $&vsup ]
 end
 
 foreach k 1 2 3 4 5 6 7
@@ -182,43 +181,40 @@ foreach k 1 2 3 4 5 6 7
   setplot const
 
   * state k: stage k (or the detector) with its branch, loop, ladder and
-  * comparator, no probe current, entered in a transient from the solved
-  * trip-point state: its enable rises at 20 ns, and the drop is read at
-  * 1.95 us, where it must lie within 0.1 mV of its value at 1.6 us, or the
-  * sentinels stay. The loops settle within about 0.45 us at slow_cold. A
-  * plain operating point of the detector's state failed from scratch at
-  * hbt_slow_res_slow_cap_fast and in one mismatch sample at slow_cold, and
-  * DC sweeps of an enable lost their point on the way up in single samples.
+  * comparator, no probe current, entered from the solved trip-point state.
+  * A plain operating point of the detector's state failed from scratch at
+  * hbt_slow_res_slow_cap_fast and in one mismatch sample at slow_cold, and a
+  * DC sweep of DEN lost its point on the way up in that sample.
   let drop0 = -999
   let vd = -999
   if $k < 7
-    alter VEN$k pwl = [ 0 0 20n 0 30n $&vsup ]
-  else
-    alter VDEN pwl = [ 0 0 20n 0 30n $&vsup ]
-  end
-  tran 10n 2u
-  if $k < 7
-    let dtr = v(vcc) - v(xdut.vcc$k)
-    let vdt = v(xdut.ib$k)
-  else
-    let dtr = v(vcc) - v(xdut.dtap)
-    let vdt = v(xdut.ibd)
-  end
-  let d_a = -999
-  let d_b = 999
-  let vd_b = -999
-  meas tran d_a find dtr at=1.6u
-  meas tran d_b find dtr at=1.95u
-  meas tran vd_b find vdt at=1.95u
-  if abs(d_b - d_a) < 1e-4
-    let drop0 = d_b
-    let vd = vd_b
-  end
-  if $k < 7
-    alter VEN$k pwl = [ 0 $&vsup 20n $&vsup 30n $&vsup ]
+    * A stage's enable is swept up in 20 DC steps and the last step read;
+    * a sweep that stops short leaves the sentinels.
+    let estep = vsup/20
+    dc VEN$k 0 $&vsup $&estep
+    let last = length(v(vcc)) - 1
+    if last = 20
+      let drop0 = v(vcc)[last] - v(xdut.vcc$k)[last]
+      let vd = v(xdut.ib$k)[last]
+    end
     alter VEN$k dc = $&vsup
   else
-    alter VDEN pwl = [ 0 0 20n 0 30n 0 ]
+    * The detector has no loop: DEN rises at 20 ns in a transient and the
+    * drop is read at 990 ns, where it must lie within 0.1 mV of its value at
+    * 790 ns, or the sentinels stay. It settles with about 70 ns at slow_cold.
+    tran 1n 1u
+    let dtr = v(vcc) - v(xdut.dtap)
+    let ibdt = v(xdut.ibd)
+    let d_a = -999
+    let d_b = 999
+    let vd_b = -999
+    meas tran d_a find dtr at=790n
+    meas tran d_b find dtr at=990n
+    meas tran vd_b find ibdt at=990n
+    if abs(d_b - d_a) < 1e-4
+      let drop0 = d_b
+      let vd = vd_b
+    end
   end
   set drop0_v = $&drop0
   set vd_v = $&vd
