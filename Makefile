@@ -55,11 +55,14 @@ test: build layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# signoff 1.6c stops the macro's spec check at the locked out_of_reach
+# sentences, so the stand-in judges the rows and faults that it left.
 signoff: build layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+	$(PYTHON) signoff/standin.py $(CONFIG) build/signoff/nutgbandamp
 
 # stock OpenROAD flow of the sequencer, in build/seq_flow
 seq_flow:
