@@ -188,12 +188,13 @@ foreach k 1 2 3 4 5 6 7
   let drop0 = -999
   let vd = -999
   if $k < 7
-    * A stage's enable is swept up in 20 DC steps and the last step read;
-    * a sweep that stops short leaves the sentinels.
-    let estep = vsup/20
+    * A stage's enable is swept up in 100 DC steps and the last step read;
+    * a sweep that stops short leaves the sentinels. In 20 steps one
+    * mismatch sample at slow_hot lost its point at EN6 = 0.59 V.
+    let estep = vsup/100
     dc VEN$k 0 $&vsup $&estep
     let last = length(v(vcc)) - 1
-    if last = 20
+    if last = 100
       let drop0 = v(vcc)[last] - v(xdut.vcc$k)[last]
       let vd = v(xdut.ib$k)[last]
     end

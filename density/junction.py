@@ -20,10 +20,12 @@ OUT = ROOT / "build" / "junction"
 # sweep points
 CURRENTS = [3e-6, 4e-6, 10e-6, 25e-6, 100e-6]
 COUPLING = [14e-15, 40e-15, 107e-15]
-COILS = [0.0, 12e-12, 25e-12]
+COILS = [0.0, 12e-12, 25e-12, 40e-12, 60e-12, 90e-12]
+JUNCTIONS = [1, 2, 3]
 
 # The kit draws the area of every npn13G2 instance with 10 % one sigma,
-# whatever its Nx, so one junction's quiescent current spreads by 10 %.
+# whatever its Nx, so one junction's quiescent current spreads by 10 % and
+# n separate junctions by 10 % over the square root of n.
 AREA_SIGMA = 0.10
 
 # The rise is read over a late window of the tone, after the base has settled.
@@ -42,8 +44,8 @@ RREPB     rep    repb   5.8k
 CREP      rep    0      1p
 RFEED     rep    base   5.8k
 
-* junction with its collector held
-XQD       col    base   0      0      npn13G2 Nx=1
+* junctions with their collector held
+{junctions}
 VCOL      col    0      0.7
 
 * coupling
@@ -69,8 +71,12 @@ meas tran tone avg i(vcol) from={late_start} to={stop}
 def coupling_lines(cap, coil):
     if coil == 0:
         return f"CCOUP     in     base   {cap:.4g}"
-    return "\n".join([f"XLSER     in     mid    0      coil   l={coil:.4g} cp=2f",
+    return "\n".join([f"XLSER     in     mid    0      coil   l={coil:.4g}",
                       f"CCOUP     mid    base   {cap:.4g}"])
+
+
+def junction_lines(count):
+    return "\n".join(f"XQD{k}      col    base   0      0      npn13G2 Nx=1" for k in range(1, count + 1))
 
 
 def number(text, name):
@@ -81,13 +87,13 @@ def number(text, name):
 
 
 def run_point(job):
-    corner, amplitude, current, cap, coil = job
+    corner, amplitude, current, cap, coil, count = job
     settings = CORNERS[corner]
-    folder = OUT / corner / f"i{current * 1e6:g}u_c{cap * 1e15:g}f_l{coil * 1e12:g}p"
+    folder = OUT / corner / f"n{count}_i{current * 1e6:g}u_c{cap * 1e15:g}f_l{coil * 1e12:g}p"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(Path(SPICEINIT).read_text())
     deck = DECK.format(libs=corner_libs(corner), temp=settings["temp"], root=ROOT,
-                       current=current, coupling=coupling_lines(cap, coil),
+                       current=current, coupling=coupling_lines(cap, coil), junctions=junction_lines(count),
                        amplitude=amplitude, start=TONE_START, stop=STOP,
                        quiet_end=QUIET_END, late_start=LATE_START)
     (folder / "junction.sp").write_text(deck)
@@ -102,7 +108,7 @@ def run_point(job):
     conductance = number(text, "real(-i(vtone))")
     susceptance = number(text, "imag(-i(vtone))")
     relative = (tone - quiet) / quiet
-    return {"current": quiet, "cap": cap, "coil": coil, "relative": relative,
+    return {"current": quiet, "cap": cap, "coil": coil, "count": count, "relative": relative,
             "g": conductance, "b": susceptance}
 
 
@@ -110,13 +116,13 @@ def run_point(job):
 # table
 #-------------------------------------------------------------------------------
 def table(points, rise_mv):
-    lines = ["| I_Q | coupling | series coil | relative rise | rise over sigma | "
+    lines = ["| junctions | I_Q | coupling | series coil | relative rise | rise over sigma | "
              f"DET sigma for {rise_mv:g} mV | G_in | B_in | rise over sigma per mS |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for p in points:
-        ratio = p["relative"] / AREA_SIGMA
+        ratio = p["relative"] / (AREA_SIGMA / p["count"] ** 0.5)
         lines.append(
-            f"| {p['current'] * 1e6:.1f} uA | {p['cap'] * 1e15:g} fF | {p['coil'] * 1e12:g} pH "
+            f"| {p['count']} | {p['current'] * 1e6:.1f} uA | {p['cap'] * 1e15:g} fF | {p['coil'] * 1e12:g} pH "
             f"| {100 * p['relative']:.3f} % | {ratio:.4f} | {rise_mv / ratio:.0f} mV "
             f"| {p['g'] * 1e3:.2f} mS | {p['b'] * 1e3:.2f} mS | {ratio / (p['g'] * 1e3):.4f} |")
     return "\n".join(lines)
@@ -130,8 +136,8 @@ def main():
     parser.add_argument("--rise-mv", type=float, default=10.0)
     arguments = parser.parse_args()
 
-    jobs = [(arguments.corner, arguments.amplitude_mv * 1e-3, current, cap, coil)
-            for current, cap, coil in itertools.product(CURRENTS, COUPLING, COILS)]
+    jobs = [(arguments.corner, arguments.amplitude_mv * 1e-3, current, cap, coil, count)
+            for count, current, cap, coil in itertools.product(JUNCTIONS, CURRENTS, COUPLING, COILS)]
     # two simulator processes at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         points = list(pool.map(run_point, jobs))
