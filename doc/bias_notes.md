@@ -102,7 +102,7 @@ The error raises every sense drop as the comparator sees it, so it moves the win
 
 ## 5. Bias bench
 
-The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, starting from the solved trip-point state, reads its sense drop at no probe current, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A stage is enabled by a DC sweep of its EN pin from 0 V to the supply in 20 steps from the solved trip-point state, and the drop is read at the last step. The detector is enabled in a 1 us transient from that state in which DEN rises at 20 ns, and its drop is read at 990 ns, where it must lie within 0.1 mV of its value at 790 ns (it settles with a time constant of about 70 ns in sample 9 at slow_cold). A plain operating point of the detector's state, solved from scratch, failed at hbt_slow_res_slow_cap_fast in CI and in mismatch sample 9 at slow_cold (gmin stepping, source stepping and the transient start all failed), and a DC sweep of DEN lost its point on the way up in that sample, while the transient reaches the state in both. A sweep that stops short of the full enable or a drop that has not settled keeps the sentinels, and the run fails. In one .ci/run of revision 9646660 in a fresh clone this bench gave every figure in 90 of its 91 runs (four plain runs, 20 samples at each of the four corners, and the seven crossings); in sample 9 at slow_hot the sweep of EN6 lost its point, so the row bias_window_slow_hot had no value there (section 10). Entering every state by a 2 us transient instead solved that sample (29.6 %) but lost samples 10 and 11 at tt, where the transient stopped on a timestep too small during the enable's rise, so it was not kept. The transient reads the same tap ratio as the operating points of the earlier bench to five digits where both solve (tt plain). The trip points of one sample moved by up to 0.33 mV (0.5 % of V_N) between the two ways of entering the states (samples 1 and 2 at slow_cold, the .ci/run of 9646660 against runs of 97d3da2), with the stage and tap ratios equal to five digits, because each trip sweep starts from an operating point solved after the state before it and a flip is resolved to a 1 % probe step; the edges repeat to about half a percent of V_N. A run takes 6 to 8 minutes on one core (signoff sim, tt, slow_hot, fast_cold and hbt_slow_res_slow_cap_fast). Every run named in this paragraph simulates the extracted ncore (capacitance only) with every other block as its schematic.
+The bias testbench steps the whole macro through the self-test's own states. For each state it first reads the comparator's trip points: the rail is selected with its stage off, the ladder and comparator on, and a bench current drawn through the sense resistor is swept by DC analysis from zero to 1.6 times the stage's nominal current in steps of 1 %. The sense drops at which INLO and INHI flip are that sample's own trip points, comparator offset included, read through the same resistor, switch and comparator. The stage's bias loop would cancel a probe on a running stage, so the edges are read this way. Every other stage runs throughout, because with the other stages near their keep-alive current the operating point failed at slow_cold_high and in single mismatch samples at slow_cold and slow_hot. A rail carries its own stage's current alone, so the other stages do not move its reading. The bench then enables the stage (or the detector) with its branch and loop, starting from the solved trip-point state, reads its sense drop at no probe current, and takes the margin of each edge as its distance from that drop, in percent of V_N. V_N is the drop of a separate rsil unit that carries 2 mA in the bench. A run is one mismatch sample and keeps it through all seven states. The bench prints each edge, each stage's ic_ratio, the detector's dtap_ratio, each branch's drain voltage (vd_ib_1 to vd_ib_6, vd_ib_d), window_margin_pct (the least edge of all seven states) and the lowest and highest stage ratio (stage_ratio_min and stage_ratio_max). It sets rshunt=1e12, because one mismatch sample at tt otherwise failed gmin and source stepping at an off stage. A dead or runaway stage gives a negative edge, and a flip missing from the sweep, a broken comparator or ladder, leaves the run without its figures, which fails it. A stage is enabled by a DC sweep of its EN pin from 0 V to the supply in 100 steps from the solved trip-point state, and the drop is read at the last step. The detector is enabled in a 1 us transient from that state in which DEN rises at 20 ns, and its drop is read at 990 ns, where it must lie within 0.1 mV of its value at 790 ns (it settles with a time constant of about 70 ns in sample 9 at slow_cold). A plain operating point of the detector's state, solved from scratch, failed at hbt_slow_res_slow_cap_fast in CI and in mismatch sample 9 at slow_cold (gmin stepping, source stepping and the transient start all failed), and a DC sweep of DEN lost its point on the way up in that sample, while the transient reaches the state in both. A sweep that stops short of the full enable or a drop that has not settled keeps the sentinels, and the run fails. In one .ci/run of revision 9646660 in a fresh clone this bench gave every figure in 90 of its 91 runs (four plain runs, 20 samples at each of the four corners, and the seven crossings); in sample 9 at slow_hot the sweep of EN6, then in 20 steps, lost its point at EN6 = 0.59 V. In 100 steps every one of the 20 samples at slow_hot gives its figures (`signoff sim signoff/nutgbandamp.toml bias --corner slow_hot --samples 20`, least window margin 9.23 % in sample 2, 29.6 % in sample 9). Entering every state by a 2 us transient instead solved that sample (29.6 %) but lost samples 10 and 11 at tt, where the transient stopped on a timestep too small during the enable's rise, so it was not kept. The transient reads the same tap ratio as the operating points of the earlier bench to five digits where both solve (tt plain). The trip points of one sample moved by up to 0.33 mV (0.5 % of V_N) between the two ways of entering the states (samples 1 and 2 at slow_cold, the .ci/run of 9646660 against runs of 97d3da2), with the stage and tap ratios equal to five digits, because each trip sweep starts from an operating point solved after the state before it and a flip is resolved to a 1 % probe step; the edges repeat to about half a percent of V_N. A run takes 6 to 8 minutes on one core (signoff sim, tt, slow_hot, fast_cold and hbt_slow_res_slow_cap_fast). Every run named in this paragraph simulates the extracted ncore (capacitance only) with every other block as its schematic.
 
 The table lists the plain runs of the sign-off (bias_corners in `signoff run signoff/nutgbandamp.toml` of `make test` in a fresh clone of revision 7c95f05, schematic blocks with the extracted ncore), with the sense sink of section 4.
 
@@ -337,7 +337,7 @@ The keep-alives turn off as PD falls, about 200 ns before the branches conduct. 
 - The detector's tap sets the least margin at slow_hot. Its dtap_ratio reads 1.07 at fast_cold and spreads by 6.4 to 7.6 % (one sigma), so the highest sample reads 1.21 at fast_cold. It needs a drop within 0.95 to 1.05 of V_N at every corner and a spread of at most 6.5 % (one sigma) to keep 5 % to each edge at three sigma with w = 0.35.
 - The bias loops absorb a lost amplifier instance, so the self-test passes a noise stage with half of its instances and any stage with one instance lost, at every corner. An open replica is absorbed at fast_cold, a gain stage's open replica escapes 1.3 % at slow_cold, and one dead detector junction of two escapes 2.6 to 9.1 % (section 7).
 - The bias bench reaches the detector's state only through a transient in one mismatch sample at slow_cold (sample 9), where a plain operating point and a DC sweep of DEN both failed (sections 5 and 7). The cause inside the detector's turn-on was not found.
-- The bias bench finds no point in sample 9 at slow_hot, where the DC sweep of EN6 fails, so the row bias_window_slow_hot has no value and stands in signoff/pending (section 5). A transient entry solves that sample but fails two samples at tt. Each of the three ways of entering a state has failed in some sample, always while some npn13G2 passes near zero current, so the entry needs a path on which no bipolar of the macro is starved, or a design whose replicas keep a current through every enable's edge.
+- Each of the ways of entering a state has failed in some sample while some npn13G2 passed near zero current (a plain operating point, a DC sweep of DEN, a 20-step sweep of EN6, a transient enable). The 100-step sweep and the detector's transient solve every sample run so far, but a design whose replicas keep a current through every enable's edge would not depend on the bench's path.
 - The IREF pin sits about 0.13 V above VSS at slow_cold, so a reference generator must sink its current down to that voltage.
 - The macro draws 23 to 43 uA from VCC in power-down besides IREF, well above what the keep-alives need (about 11 uA with the stages that they hold). The detector's cascode divider (14.6 uA at tt) is on in every mode and the gain stages' supply feed-forward (6.2 uA) too. A switch on OND in the divider would remove the larger part. It was not tried, because the divider sets the detector's cascode gate and the detector's rise rows are tight.
 - The bus driver restarts from zero after PD, which sets the wake-up (section 9). A slower bias loop adds to it directly.

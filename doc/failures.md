@@ -156,4 +156,4 @@ Every row comes from scratch decks of the whole macro (the bias bench's netlist 
 | Four of the seven self-test runs of the crossed configuration stopped at signoff's 30-minute limit (`make test` in a fresh clone, with `make crossed` running beside it). | Each run of the whole macro under the sequencer takes about 15 CPU minutes, and seven of them shared the machine with the other benches and the crossed runs. | The self-test bench may run for 60 minutes in both configurations. |
 | One of the 20 mismatch samples at slow_cold (sample 9) found no operating point in the detector's state of the bias bench, so the row bias_window_slow_cold gave no value, and the bench printed the previous state's drop as the detector's. | With every stage off, stage 2's amplifier instances near zero current stalled the npn13G2 thermal network at -20 C, and the variable kept its old value after the failed operating point. | Every stage runs while the detector's tap is read, and the drop starts from a sentinel before each operating point; sample 9 then reads 29.7 % (its deck rerun alone). The macro's own check then found the same stall in sample 9 at slow_hot with stage 5 alone on, so every other stage now runs in every state of the bench, and only the state's own stage is off while its trip points are read. |
 | The crossed configuration's bias run at hbt_slow_res_slow_cap_fast gave no value in CI, so its three rows were not measured (CI of 73b2d59). | The operating point of the detector's state, solved from scratch with every stage running, failed gmin stepping, source stepping and the transient start; the six stage states and the detector's trip sweep before it had solved. | A stage's state is entered by a DC sweep of its EN pin in 20 steps from the solved trip-point state, and the detector's by a 1 us transient in which DEN rises, because a DC sweep of DEN lost its point in mismatch sample 9 at slow_cold (in 200 steps too). A sweep that stops short or a drop that has not settled leaves the run without its figures. |
-| The DC sweep of EN6 lost its point in sample 9 at slow_hot, so bias_window_slow_hot had no value (.ci/run of 9646660 in a fresh clone, 90 of 91 bias runs solved). | As above: an npn13G2 near zero current on the way up. | Not resolved. Entering every state by a 2 us transient solved that sample but stopped on a timestep too small during the enable's rise in samples 10 and 11 at tt (.ci/run of 97d3da2), so the DC entry stays and the row stays failed (bias notes, section 10). |
+| The DC sweep of EN6 lost its point in sample 9 at slow_hot, so bias_window_slow_hot had no value (.ci/run of 9646660 in a fresh clone, 90 of 91 bias runs solved). | As above: an npn13G2 near zero current on the way up. | Entering every state by a 2 us transient solved that sample but stopped on a timestep too small during the enable's rise in samples 10 and 11 at tt (.ci/run of 97d3da2), so the DC entry stays, in 100 steps: EN6 had lost its point at 0.59 V, and in 100 steps all 20 samples at slow_hot solve (sample 9 at 29.6 %, `signoff sim signoff/nutgbandamp.toml bias --corner slow_hot --samples 20`). |
