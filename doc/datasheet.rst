@@ -290,6 +290,12 @@ loops, as do the plots of this section. The figures with the loops are in the
 README, section 2, and the rows they add (stage ratios, loop settling,
 power-down, the model's own S21) are held by the sign-off.
 
+These figures rest on the schematic gain stage, ncore extracted for
+capacitance only, and coils and lines whose 180 GHz loss holds down to DC.
+With both stages drawn, their run resistance and inductance, and passive
+models from geometry, S21 at 180 GHz at slow_cold falls to about 6.5 dB after
+a network search, and mu to 1.01 at 1 GHz (Design failures, section 10).
+
 4.2 S-parameters
 ----------------
 

@@ -157,3 +157,14 @@ Every row comes from scratch decks of the whole macro (the bias bench's netlist 
 | One of the 20 mismatch samples at slow_cold (sample 9) found no operating point in the detector's state of the bias bench, so the row bias_window_slow_cold gave no value, and the bench printed the previous state's drop as the detector's. | With every stage off, stage 2's amplifier instances near zero current stalled the npn13G2 thermal network at -20 C, and the variable kept its old value after the failed operating point. | Every stage runs while the detector's tap is read, and the drop starts from a sentinel before each operating point; sample 9 then reads 29.7 % (its deck rerun alone). The macro's own check then found the same stall in sample 9 at slow_hot with stage 5 alone on, so every other stage now runs in every state of the bench, and only the state's own stage is off while its trip points are read. |
 | The crossed configuration's bias run at hbt_slow_res_slow_cap_fast gave no value in CI, so its three rows were not measured (CI of 73b2d59). | The operating point of the detector's state, solved from scratch with every stage running, failed gmin stepping, source stepping and the transient start; the six stage states and the detector's trip sweep before it had solved. | A stage's state is entered by a DC sweep of its EN pin in 20 steps from the solved trip-point state, and the detector's by a 1 us transient in which DEN rises, because a DC sweep of DEN lost its point in mismatch sample 9 at slow_cold (in 200 steps too). A sweep that stops short or a drop that has not settled leaves the run without its figures. |
 | The DC sweep of EN6 lost its point in sample 9 at slow_hot, so bias_window_slow_hot had no value (.ci/run of 9646660 in a fresh clone, 90 of 91 bias runs solved). | As above: an npn13G2 near zero current on the way up. | Entering every state by a 2 us transient solved that sample but stopped on a timestep too small during the enable's rise in samples 10 and 11 at tt (.ci/run of 97d3da2), so the DC entry stays, in 100 steps: EN6 had lost its point at 0.59 V, and in 100 steps all 20 samples at slow_hot solve (sample 9 at 29.6 %, `signoff sim signoff/nutgbandamp.toml bias --corner slow_hot --samples 20`). |
+
+## 10. Drawn stages and passive models from geometry
+
+The signed figures of this revision rest on the schematic gain stage with 3 fF wire-load estimates, the interleaved ncore without its run resistance and inductance, coils and lines whose 180 GHz loss holds down to DC with 2 fF on every coil, and ideal ground and supply. Each of the runs below replaces one of those with the drawn or modelled part. They were made on revisions that are not part of this one, so their figures name the revision, and every transistor run simulates ncore extracted (capacitance only) with the other blocks as schematics.
+
+| failure | cause | fix |
+|---|---|---|
+| With gstage drawn (76.6 by 90.6 um, DRC 0 and LVS match in its own sign-off configuration) and its extraction in the macro, S21(180) at slow_cold rose from 10.08 to 10.47 dB but the droop reached 4.64 dB, and with the runs of its base, collector and emitter (1.60, 1.19 and 0.12 ohm, 3.05, 2.81 and 1.84 pH) 8.86 dB and 5.72 dB (`signoff sim signoff/nutgbandamp.toml sparam --corner slow_cold` of revision 0a84df1, networks unchanged). | The drawn stage extracts 12.3 fF on its base, 6.8 fF on its collector and 7.0 fF on its emitter against the 3 fF estimates, and the runs were never part of the networks' search. | Not yet: the networks must be searched again on the drawn stages. |
+| With ncore redrawn as clustered stages (R R A A A A R R, 238.9 by 77.3 um, DRC 0 and LVS match in `signoff run signoff/ncore.toml`) and the runs of each stage (base 0.36 ohm and 2.83 pH, collector 0.50 ohm and 3.01 pH, emitter 0.33 ohm and 2.04 pH), S21(180) at slow_cold fell to 8.36 dB, the droop rose to 7.57 dB and S11 to -5.91 dB (same bench, revision fd3ce0a, networks unchanged). | The redrawn core adds 5 to 6 fF on each base and 8 to 9 fF on each collector, and the base and collector runs detune the interstage networks. | As above. |
+| With coils and lines from a stated geometry (DC resistance, a loss rising as the square root of frequency to the same Q at 180 GHz, shunt capacitance from their size), a ground network and the VCC pad, mu fell to 1.013 at 1 GHz at every corner, the droop rose to 3.58 dB at slow_cold and slow_hot, and six 300 pH chokes resonated at 180 to 186 GHz (`signoff sim signoff/nutgbandamp.toml sparam` at the four corners of revision 48132db, networks unchanged). | The RFIN and RFOUT shunt coils lose their loss below the band, so both ports see near shorts from 1 to 7 GHz, and a 300 pH spiral on TopMetal2 carries about 4.7 fF. | Not yet: the chokes need a geometry that resonates above the band and the ports a resistive path at low frequency. |
+| With both drawn stages and their runs, the network search (`python3 density/chain.py --search`, fixed-Q passive models, the drawn coupling caps held at their size) found at best S21(180) of 11.92 dB at tt, 6.50 dB at slow_cold and 25.41 dB at fast_cold, with the droop at 3.40 dB at slow_cold (cascade model, revision 707f063). With the emitter runs removed it gave 6.74 dB at slow_cold, and with the base-run resistance removed 7.59 dB. | The drawn loads and runs together cost about 3.5 dB of S21 at slow_cold after the search, and no single run holds most of it. | Not yet. The rows s21_180, s21_flat and mu hold in this revision on the models above it, and the redesign on the drawn stages continues (R33 to R36 of the design review stay open). |
