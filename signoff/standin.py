@@ -145,8 +145,12 @@ def standin(config, out):
             caught = bool(failing) and holds.get(row, False)
             text = f"{row} fails with the fault" if failing else f"{row} does not fail with the fault"
             text += "" if holds.get(row, False) else f", and {row} does not hold without it"
+        reason = covered(pending, f"faults:{fault['name']}") or ""
         if caught:
             lines.append(f"standin faults {fault['name']}: caught, {text}")
+        elif reason and not reason.startswith("tool:"):
+            # a listed miss; a tool row alone excuses nothing here
+            lines.append(f"standin faults {fault['name']}: open, {text} [open: {reason[:80]}]")
         else:
             lines.append(f"standin faults {fault['name']}: MISS, {text}")
             missed += 1

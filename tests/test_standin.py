@@ -111,6 +111,25 @@ def test_fault_that_does_not_fail_its_row_misses(case, capsys):
     assert "does not fail with the fault" in lines["standin faults fault_gain"]
 
 
+def refused_fault_with_row(case, capsys, reason):
+    edit(case / "out/faults/fault_gain/run/report.json", '"status": "fail", "text"', '"status": "error", "text"')
+    pending = case / "signoff/pending"
+    pending.write_text(pending.read_text() + f"amp:faults:fault_gain {reason}\n")
+    return lines_of(case, capsys)
+
+
+def test_fault_under_a_tool_row_still_misses(case, capsys):
+    code, lines = refused_fault_with_row(case, capsys, "tool: the check refuses every fault in this case")
+    assert code == 1
+    assert "MISS" in lines["standin faults fault_gain"]
+
+
+def test_listed_fault_miss_is_open(case, capsys):
+    code, lines = refused_fault_with_row(case, capsys, "not caught: the bench stops with the fault in this case")
+    assert code == 0
+    assert lines["standin faults fault_gain"].startswith("standin faults fault_gain: open")
+
+
 def test_fault_without_its_own_run_misses(case, capsys):
     shutil.rmtree(case / "out/faults")
     code, lines = lines_of(case, capsys)

@@ -120,6 +120,7 @@ Every figure in this section is from `signoff sim signoff/nutgbandamp.toml model
 | The model's S21 (model) read 0.70 to 0.86 dB above the chain's at the four corners, and its NF (model) 0.04 to 0.53 dB below. | Each network ran with its rail on AC ground, while in the chain the rail sits on its stage's 1.36 pF decoupling and sense resistors, an impedance that both coils of the network share. A scratch cascade of the same block runs at tt, with each rail closed by those elements, gave 16.12 dB (model arithmetic in Python) against the chain's 16.06 dB. | Each network's rail is its third port, closed by the rail admittance from a run of its stage block, now 0.06 to 0.07 dB. |
 | Icarus Verilog 13 refused the model's first draft. | It takes neither a replicated assignment pattern nor the assignment of a whole real array. | The defaults and copies are loops over the elements. |
 | The model gave a detector rise of 5.8 V for -35 dBm at fast_cold (model), against 817 mV from the tone bench (extracted core). | Its only detector point was a 10 mV tone, and the square law from there does not hold for the 240 mV that C6 swings at fast_cold. | A second tone run of det alone at the model's own C6 amplitude gives a power law above 10 mV, 829 mV at fast_cold (model). |
+| The planted fault fault_circuit_model_own (the gain stage's coupling cap drawn 2 um square) was not caught by model_s21_180 (.ci/run of revision 9099a57 in a fresh clone, the fault's own run read by signoff/standin.py). | With the cap the model bench stopped at tt with "the tone lasts 2.7 time constants, needs 3", so the row had an error and no failed value. | Not resolved: listed in signoff/pending as a miss. The model bench needs a tone long enough for the faulted chain, or a row that reads a refused measurement as a failure. |
 
 ## 8. Sequencer coverage and flow
 
@@ -168,3 +169,4 @@ The signed figures of this revision rest on the schematic gain stage with 3 fF w
 | With ncore redrawn as clustered stages (R R A A A A R R, 238.9 by 77.3 um, DRC 0 and LVS match in `signoff run signoff/ncore.toml`) and the runs of each stage (base 0.36 ohm and 2.83 pH, collector 0.50 ohm and 3.01 pH, emitter 0.33 ohm and 2.04 pH), S21(180) at slow_cold fell to 8.36 dB, the droop rose to 7.57 dB and S11 to -5.91 dB (same bench, revision fd3ce0a, networks unchanged). | The redrawn core adds 5 to 6 fF on each base and 8 to 9 fF on each collector, and the base and collector runs detune the interstage networks. | As above. |
 | With coils and lines from a stated geometry (DC resistance, a loss rising as the square root of frequency to the same Q at 180 GHz, shunt capacitance from their size), a ground network and the VCC pad, mu fell to 1.013 at 1 GHz at every corner, the droop rose to 3.58 dB at slow_cold and slow_hot, and six 300 pH chokes resonated at 180 to 186 GHz (`signoff sim signoff/nutgbandamp.toml sparam` at the four corners of revision 48132db, networks unchanged). | The RFIN and RFOUT shunt coils lose their loss below the band, so both ports see near shorts from 1 to 7 GHz, and a 300 pH spiral on TopMetal2 carries about 4.7 fF. | Not yet: the chokes need a geometry that resonates above the band and the ports a resistive path at low frequency. |
 | With both drawn stages and their runs, the network search (`python3 density/chain.py --search`, fixed-Q passive models, the drawn coupling caps held at their size) found at best S21(180) of 11.92 dB at tt, 6.50 dB at slow_cold and 25.41 dB at fast_cold, with the droop at 3.40 dB at slow_cold (cascade model, revision 707f063). With the emitter runs removed it gave 6.74 dB at slow_cold, and with the base-run resistance removed 7.59 dB. | The drawn loads and runs together cost about 3.5 dB of S21 at slow_cold after the search, and no single run holds most of it. | Not yet. The rows s21_180, s21_flat and mu hold in this revision on the models above it, and the redesign on the drawn stages continues (R33 to R36 of the design review stay open). |
+| With both drawn stages, their runs and the passive, ground and supply models, the network search (chokes held under 164.7 pH so that each resonates at 286 GHz or above, RFIN and RFOUT returned through 25 ohm of rsil bypassed by 296 fF) gave S21(180) of 10.35 dB at tt, 4.94 dB at slow_cold and 23.83 dB at fast_cold, with the droop at 3.40 dB at slow_cold and mu at least 1.12 from 1 GHz (`signoff sim signoff/nutgbandamp.toml sparam` at each corner of revision 2f6111e, extracted ncore and gstage). | At slow_cold the six drawn stages hold 25.8, 16.5 and 10.3 dB of MAG at 150, 180 and 205 GHz (cascade model, revision 2ff0625), and the networks dissipate 5.9 dB at 205 GHz, so S21(205) is at most about 4.4 dB and the 3 dB droop caps S21(180) near 7 dB. | Not yet. 10 dB at slow_cold needs each network under about 0.5 dB of loss at 205 GHz or about 2.6 dB more stage MAG there, which is a stage and layout change, not a network search. |
