@@ -292,9 +292,11 @@ power-down, the model's own S21) are held by the sign-off.
 
 These figures rest on the schematic gain stage, ncore extracted for
 capacitance only, and coils and lines whose 180 GHz loss holds down to DC.
-With both stages drawn, their run resistance and inductance, and passive
-models from geometry, S21 at 180 GHz at slow_cold falls to about 6.5 dB after
-a network search, and mu to 1.01 at 1 GHz (Design failures, section 10).
+With both stages drawn and extracted, their run resistance and inductance,
+and passive models from geometry, S21 at 180 GHz at slow_cold is 4.94 dB
+after a network search (sparam bench of revision 2f6111e), and mu falls to
+1.013 at 1 GHz with the present networks (sparam bench of revision 48132db,
+extracted ncore), as Design failures, section 10, records.
 
 4.2 S-parameters
 ----------------

@@ -23,9 +23,8 @@ class Garbled(Exception):
     pass
 
 
-def rows_and_faults(config):
-    """([[spec]] rows of the configuration and its includes, [[fault]] entries, corner names, name)."""
-    root = config.resolve().parent.parent
+def rows_and_faults(config, root):
+    """([[spec]] rows of the configuration and its includes, [[fault]] entries, [[corner]] entries, name)."""
     data = tomllib.loads(config.read_text())
     includes = data.get("include", [])
     specs, corners = list(data.get("spec", [])), list(data.get("corner", []))
@@ -108,9 +107,22 @@ def judge_row(row, values, corners):
     return True, f"{limit}: worst {worst:g} over {len(wanted)} values"
 
 
+def outcome(lines, kind, name, good, text, reason):
+    """Appends one verdict line; True for a miss. A reason is a listed miss."""
+    word = "pass" if kind == "spec" else "caught"
+    if good:
+        lines.append(f"standin {kind} {name}: {word}, {text}")
+    elif reason:
+        lines.append(f"standin {kind} {name}: open, {text} [open: {reason[:80]}]")
+    else:
+        lines.append(f"standin {kind} {name}: MISS, {text}")
+    return not good and not reason
+
+
 def standin(config, out):
-    specs, faults, corners, name = rows_and_faults(config)
-    pending = pending_keys(config.resolve().parent.parent, name)
+    root = config.resolve().parent.parent
+    specs, faults, corners, name = rows_and_faults(config, root)
+    pending = pending_keys(root, name)
     report = json.loads((out / "report.json").read_text())
     judged = items(report, "spec")
     values = read_values(out / "spec/values.csv")
@@ -122,13 +134,7 @@ def standin(config, out):
             holds[row["name"]] = judged[row["name"]]["status"] == "pass"
             continue
         holds[row["name"]], text = judge_row(row, values, corners)
-        if holds[row["name"]]:
-            lines.append(f"standin spec {row['name']}: pass, {text}")
-        elif reason := covered(pending, f"spec:{row['name']}"):
-            lines.append(f"standin spec {row['name']}: open, {text} [open: {reason[:80]}]")
-        else:
-            lines.append(f"standin spec {row['name']}: MISS, {text}")
-            missed += 1
+        missed += outcome(lines, "spec", row["name"], holds[row["name"]], text, covered(pending, f"spec:{row['name']}"))
     refused = items(report, "faults")
     for fault in faults:
         if refused.get(fault["name"], {}).get("status") == "pass":
@@ -145,15 +151,9 @@ def standin(config, out):
             caught = bool(failing) and holds.get(row, False)
             text = f"{row} fails with the fault" if failing else f"{row} does not fail with the fault"
             text += "" if holds.get(row, False) else f", and {row} does not hold without it"
+        # a tool row alone excuses nothing here, only a listed miss
         reason = covered(pending, f"faults:{fault['name']}") or ""
-        if caught:
-            lines.append(f"standin faults {fault['name']}: caught, {text}")
-        elif reason and not reason.startswith("tool:"):
-            # a listed miss; a tool row alone excuses nothing here
-            lines.append(f"standin faults {fault['name']}: open, {text} [open: {reason[:80]}]")
-        else:
-            lines.append(f"standin faults {fault['name']}: MISS, {text}")
-            missed += 1
+        missed += outcome(lines, "faults", fault["name"], caught, text, "" if reason.startswith("tool:") else reason)
     lines.append(f"STANDIN {'FAIL' if missed else 'PASS'} {name}: {len(lines)} judged, {missed} missed")
     return missed, lines
 

@@ -68,47 +68,21 @@ def test_samples_in_either_order(case, capsys):
 # misses
 #-------------------------------------------------------------------------------
 
-def test_min_row_under_its_limit_misses(case, capsys):
-    edit(case / "out/spec/values.csv", "gain,hot,12.5", "gain,hot,9.9")
+@pytest.mark.parametrize("path, old, new, key, expected", [
+    ("out/spec/values.csv", "gain,hot,12.5", "gain,hot,9.9", "standin spec gain", "MISS, min 10: 9.9 at hot"),
+    ("out/spec/values.csv", "gain,hot,12.5", "gain,hot,9.9", "standin faults fault_gain", "does not hold without it"),
+    ("out/spec/values.csv", "ripple,tt,2.5", "ripple,tt,3.5", "standin spec ripple", "MISS, max 3: 3.5 at tt"),
+    ("out/spec/values.csv", "window,hot sample 2,4.25,,layout\n", "", "standin spec window", "no value at hot sample 2"),
+    ("out/spec/values.csv", "spread,tt sample 2", "spread,hot sample 2", "standin spec spread", "no value at tt sample 2"),
+    ("signoff/pending", "amp:spec:reach", "amp:spec:other", "standin spec reach", "MISS, min 10: 4 at hot"),
+    ("out/faults/fault_gain/run/report.json", '"status": "fail", "text"', '"status": "pass", "text"',
+     "standin faults fault_gain", "MISS, gain does not fail with the fault"),
+])
+def test_misses(case, capsys, path, old, new, key, expected):
+    edit(case / path, old, new)
     code, lines = lines_of(case, capsys)
     assert code == 1
-    assert "MISS" in lines["standin spec gain"] and "9.9 at hot" in lines["standin spec gain"]
-    assert "does not hold without it" in lines["standin faults fault_gain"]
-
-
-def test_max_row_over_its_limit_misses(case, capsys):
-    edit(case / "out/spec/values.csv", "ripple,tt,2.5", "ripple,tt,3.5")
-    code, lines = lines_of(case, capsys)
-    assert code == 1
-    assert "MISS" in lines["standin spec ripple"]
-
-
-def test_missing_sample_misses(case, capsys):
-    edit(case / "out/spec/values.csv", "window,hot sample 2,4.25,,layout\n", "")
-    code, lines = lines_of(case, capsys)
-    assert code == 1
-    assert "no value at hot sample 2" in lines["standin spec window"]
-
-
-def test_sampled_row_without_corners_is_held_at_the_typical_corner(case, capsys):
-    edit(case / "out/spec/values.csv", "spread,tt sample 2", "spread,hot sample 2")
-    code, lines = lines_of(case, capsys)
-    assert code == 1
-    assert "no value at tt sample 2" in lines["standin spec spread"]
-
-
-def test_unlisted_out_of_limit_row_misses(case, capsys):
-    edit(case / "signoff/pending", "amp:spec:reach", "amp:spec:other")
-    code, lines = lines_of(case, capsys)
-    assert code == 1
-    assert "MISS" in lines["standin spec reach"]
-
-
-def test_fault_that_does_not_fail_its_row_misses(case, capsys):
-    edit(case / "out/faults/fault_gain/run/report.json", '"status": "fail", "text"', '"status": "pass", "text"')
-    code, lines = lines_of(case, capsys)
-    assert code == 1
-    assert "does not fail with the fault" in lines["standin faults fault_gain"]
+    assert expected in lines[key]
 
 
 def refused_fault_with_row(case, capsys, reason):

@@ -70,7 +70,7 @@ The table lists the model's figures beside the whole chain's from the same run o
 
 Every stage's current is held by its bias loop against a reference drop of the same rsil units, so the stage ratios sit at the reference string's own irefdist ratio (0.97 to 1.06 of nominal) at every locked corner. The window margins are read through the comparator's own trip points in each self-test state, and the mismatch rows hold at every corner (the locked row at tt, the project's own rows at the other three). The same rows on the bias, loop and self-test benches hold at seven crossings of the resistor, capacitor and bipolar corners with supply and temperature in `signoff run signoff/crossed.toml`, which `make test` runs as well (seven flags, stage currents of 0.99 to 1.07 of nominal, at least 31.5 % of window margin and loop settling within 383 ns at every crossing, revision 349da2e). The drawn core passes its own sign-off, `signoff run signoff/ncore.toml`: zero DRC errors, an LVS match, its stage current within 0.977 to 1.068 of nominal at the four corners with ncore fed from irefdist under its loops and each collector loaded by its networks, and the planted layout fault caught by LVS. The four planted faults of the macro are run by the same run's faults check, and each is read from its own run by `signoff/standin.py`: a gain replica's emitter wired past its degeneration (bias_corners), the gain stage's coupling cap drawn 2 um square instead of 20 um, once against the chain's S21 (s21_180) and once against the model's own (model_s21_180), and each flag latched from INLO alone (seq_bench). Three are caught in the .ci/run of revision 9099a57 in a fresh clone. The model's own row does not catch the cap: with it the model bench stops at tt, because its tone lasts 2.7 of the faulted chain's time constants where the bench needs 3, and a row that cannot be measured is an error and not a catch, so that fault is listed in `signoff/pending` as a miss.
 
-S21 and the noise figure at 180 GHz at slow_hot are out of reach of six common-emitter stages of this kit and marked so in the specification's limits on three recorded attempts (design failures, section 5): with lossless networks six unilateralised stages hold 15.13 dB at 180 GHz and 6.46 dB at 205 GHz there, which the droop row caps at 9.46 dB (design notes, sections 1 and 6, from `make density`). The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). It stays open until the networks are re-centred on realistic passive models. The figures of this revision rest on the schematic gain stage, the interleaved ncore without its runs, and coils and lines whose 180 GHz loss holds down to DC. With both stages drawn, their runs and passive models from geometry, a network search finds no more than about 6.5 dB of S21 at 180 GHz at slow_cold, and mu falls to 1.01 at 1 GHz (design failures, section 10), so the redesign on those models is still open.
+S21 and the noise figure at 180 GHz at slow_hot are out of reach of six common-emitter stages of this kit and marked so in the specification's limits on three recorded attempts (design failures, section 5): with lossless networks six unilateralised stages hold 15.13 dB at 180 GHz and 6.46 dB at 205 GHz there, which the droop row caps at 9.46 dB (design notes, sections 1 and 6, from `make density`). The detector's rise at slow_hot follows from the same gain: the last collector swings about 6.4 mV there, and with the kit's 10 % area spread of every npn13G2 instance a 10 mV rise carries about 116 mV of no-input spread even on the best junction (design notes, section 6), with four recorded attempts in the design failures, section 6 (best 7.90 mV from the tone bench at slow_hot, schematic, not kept). It stays open until the networks are re-centred on realistic passive models. The figures of this revision rest on the schematic gain stage, the interleaved ncore without its runs, and coils and lines whose 180 GHz loss holds down to DC. With the passive models from geometry and today's networks, mu falls to 1.013 at 1 GHz (`signoff sim signoff/nutgbandamp.toml sparam` of revision 48132db, extracted ncore). With both stages drawn and extracted, their runs and those models, the networks searched again give 4.94 dB of S21 at 180 GHz at slow_cold (the same bench of revision 2f6111e), and the drawn stages' MAG caps it near 7 dB under the droop row (cascade model, design failures, section 10), so the redesign on those models is still open.
 
 The datasheet, doc/datasheet.rst, gives the pins, the self-test procedure, the characteristics at every corner, the model and the layout.
 
