@@ -104,7 +104,8 @@ supply VDD, which is 1.2 V like VCC.
    =========  =========  ===============================  ==================================================================
    tck        in         CMOS, 1 to 25 MHz                tester clock
    trst_n     in         CMOS, low active, asynchronous   reset to normal mode, flags cleared
-   test       in         CMOS, synchronised to tck        self-test request, a rising edge starts the test
+   test       in         CMOS, synchronised to tck        self-test request; a rising edge, or a high level when TRST_N is
+                                                          released, starts the test
    pd         in         CMOS, synchronised to tck        power-down, aborts a running test
    inlo       in         from the macro's INLO            low comparator output, synchronised by two flops
    inhi       in         from the macro's INHI            high comparator output, synchronised by two flops
@@ -139,27 +140,28 @@ The macro has three modes, listed in Table 3.1.
                                                             and the detector replica held at a keep-alive current
                                                             by a PMOS, the bias loops' sinks clamped off, 18.8 to
                                                             33.8 uA from VCC besides IREF, every stage within 2 %
-                                                            of its current at most 847 ns after PD falls
-   self-test   a rising edge of TEST with PD low            one stage or the detector on at a time, its rail selected,
-                                                            comparator and ladder on
+                                                            of its current within 1.5 us after PD falls
+   self-test   a rising edge of TEST with PD low, or TEST   one stage or the detector on at a time, its rail selected,
+               high when TRST_N is released                 comparator and ladder on
    ==========  ===========================================  ==========================================================
 
 In normal mode the sequencer holds the macro as an amplifier and the flags
 keep their last values. PD turns the bias distribution off directly, so the
 macro powers down whatever the sequencer's state, and PD also aborts a running
-self-test. The figures of power-down come from the power-down bench at each
+self-test. The currents of power-down come from the power-down bench at each
 corner (``signoff sim signoff/nutgbandamp.toml pd --corner CORNER``, schematic
 blocks with the extracted ncore, revision 29db8c9, whose loops had a 0.15 pF
-Miller cap and started from the rail; the sign-off's rows pd_current and
-pd_wake hold the present loops to the same limits), with EN1 to EN6 and DEN
-high and the 50 uA IREF sink applied. The sink's current still flows through
-the reference diode in power-down and is not counted in the figure. The macro
-draws 24.5 uA at tt, 18.8 uA at slow_cold, 18.8 uA at slow_hot and 33.8 uA at
-fast_cold, and the slowest stage settles within 2 % of its final current 741,
-847, 832 and 808 ns after PD falls: the bus driver restarts first, and each
-stage's bias loop then takes its stage back from the overshoot of the full
-branch current. A tester must therefore wait 1.5 us after PD falls before it
-measures gain or starts the self-test.
+Miller cap and started from the rail; the sign-off's row pd_current holds the
+present loops to the same limit), with EN1 to EN6 and DEN high and the 50 uA
+IREF sink applied. The sink's current still flows through the reference diode
+in power-down and is not counted in the figure. The macro draws 24.5 uA at tt,
+18.8 uA at slow_cold, 18.8 uA at slow_hot and 33.8 uA at fast_cold. After PD
+falls the bus driver restarts first, and each stage's bias loop then takes its
+stage back from the overshoot of the full branch current. Every stage is
+within 2 % of its final current within 1.5 us after PD falls: the sign-off's
+row pd_wake holds the present loops, whose Miller cap is about 0.3 pF, to that
+limit at every corner, with the same bench. A tester must therefore wait 1.5 us
+after PD falls before it measures gain or starts the self-test.
 
 3.2 Self-test procedure
 -----------------------
@@ -167,7 +169,7 @@ measures gain or starts the self-test.
 The tester runs the self-test as follows:
 
 1. Apply VCC, VDD and the 50 uA IREF sink, and run TCK at 1 to 25 MHz.
-2. Pulse TRST_N low, then hold it high.
+2. With TEST low, pulse TRST_N low, then hold it high.
 3. Raise TEST with PD low, and hold TEST high until DONE rises.
 4. Read FLAG[6:0] once DONE is high. A set bit is a pass.
 

@@ -2,7 +2,7 @@
 
 ## 1. Sequencer (seq)
 
-The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of nine steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 8 and 9 read the comparator outputs in two states whose answer is known, so that a stuck output or a stuck decision cannot give a false pass. DONE rises after step 9, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once.
+The sequencer is synthesisable SystemVerilog on sg13g2_stdcell, clocked by the tester's TCK at 1 to 25 MHz. In normal mode every stage and the detector are on and the comparator, ladder and mux are off. A rising TEST, seen through a two-flop synchroniser and an edge detector, starts a run of nine steps. Steps 1 to 7 are the stage and detector steps of the architecture. Steps 8 and 9 read the comparator outputs in two states whose answer is known, so that a stuck output or a stuck decision cannot give a false pass. DONE rises after step 9, every stage returns on, and the flags hold until TRST_N or the next rising TEST. TEST falling or PD rising during a run aborts it to normal mode with every flag cleared and DONE low. TRST_N clears everything at once, the synchroniser and the edge detector included, so a TEST held high when TRST_N is released is taken for a rising edge two TCK cycles later and starts a run. With TEST low, pulse TRST_N low, then hold it high, to clear the flags and return to normal mode without a run.
 
 The table lists the ports.
 
