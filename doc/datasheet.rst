@@ -139,8 +139,8 @@ The macro has three modes, listed in Table 3.1.
    power-down  PD high                                      every branch of the bias distribution off, each stage
                                                             and the detector replica held at a keep-alive current
                                                             by a PMOS, the bias loops' sinks clamped off, 18.8 to
-                                                            33.8 uA from VCC besides IREF, every stage within 2 %
-                                                            of its current within 1.5 us after PD falls
+                                                            33.9 uA from VCC besides IREF, every stage within 2 %
+                                                            of its current at most 974 ns after PD falls
    self-test   a rising edge of TEST with PD low, or TEST   one stage or the detector on at a time, its rail selected,
                high when TRST_N is released                 comparator and ladder on
    ==========  ===========================================  ==========================================================
@@ -148,20 +148,19 @@ The macro has three modes, listed in Table 3.1.
 In normal mode the sequencer holds the macro as an amplifier and the flags
 keep their last values. PD turns the bias distribution off directly, so the
 macro powers down whatever the sequencer's state, and PD also aborts a running
-self-test. The currents of power-down come from the power-down bench at each
-corner (``signoff sim signoff/nutgbandamp.toml pd --corner CORNER``, schematic
-blocks with the extracted ncore, revision 29db8c9, whose loops had a 0.15 pF
-Miller cap and started from the rail; the sign-off's row pd_current holds the
-present loops to the same limit), with EN1 to EN6 and DEN high and the 50 uA
-IREF sink applied. The sink's current still flows through the reference diode
-in power-down and is not counted in the figure. The macro draws 24.5 uA at tt,
-18.8 uA at slow_cold, 18.8 uA at slow_hot and 33.8 uA at fast_cold. After PD
-falls the bus driver restarts first, and each stage's bias loop then takes its
-stage back from the overshoot of the full branch current. Every stage is
-within 2 % of its final current within 1.5 us after PD falls: the sign-off's
-row pd_wake holds the present loops, whose Miller cap is about 0.3 pF, to that
-limit at every corner, with the same bench. A tester must therefore wait 1.5 us
-after PD falls before it measures gain or starts the self-test.
+self-test. The figures of power-down come from the power-down bench at each
+corner in the sign-off run of the .ci/run of revision 2e2725f in a fresh clone
+(``signoff run signoff/nutgbandamp.toml``, schematic blocks with the extracted
+ncore), with EN1 to EN6 and DEN high and the 50 uA IREF sink applied. The
+sink's current still flows through the reference diode in power-down and is
+not counted in the figure. The macro draws 24.5 uA at tt, 18.9 uA at
+slow_cold, 18.8 uA at slow_hot and 33.9 uA at fast_cold. After PD falls the
+bus driver restarts first, and each stage's bias loop then takes its stage
+back from the overshoot of the full branch current. The slowest stage, a gain
+stage at every corner, is within 2 % of its final current 745, 973, 933 and
+712 ns after PD falls. The sign-off's rows pd_current and pd_wake hold these
+figures to 50 uA and 1.5 us at every corner. A tester must therefore wait
+1.5 us after PD falls before it measures gain or starts the self-test.
 
 3.2 Self-test procedure
 -----------------------

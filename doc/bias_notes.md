@@ -282,14 +282,19 @@ The table lists the earlier runs at all four corners, made before steps 0, 8 and
 
 ## 9. Power-down
 
-With the bias loops each loop's sink is clamped off while its stage is off, PD included, and the loops' reference string and VBN diode turn off with PD. The table lists the power-down bench with the loops (`signoff sim signoff/nutgbandamp.toml pd --corner CORNER -j 3`, schematic blocks with the extracted ncore, revision 29db8c9, whose loops had a 0.15 pF Miller cap and started from the rail). The gain stages' supply feed-forward is gone, which takes about 6 uA out of the power-down current. The wake-up now includes each loop taking its stage back from the overshoot of its full branch current. The present loops, whose Miller cap is cap_cmim 14 um square (about 0.3 pF), settle later than those of revision 29db8c9, so that revision's wake-up times are not given: every stage is within 2 % of its current within 1.5 us after PD falls, the limit to which the row pd_wake holds the present loops at every corner. The remaining figures of this section were made before the loops.
+With the bias loops each loop's sink is clamped off while its stage is off, PD included, and the loops' reference string and VBN diode turn off with PD. The table lists the power-down bench with the loops, whose Miller cap is cap_cmim 14 um square (about 0.3 pF), from the sign-off run of the .ci/run of revision 2e2725f in a fresh clone (`signoff run signoff/nutgbandamp.toml`, read from each corner's post log; schematic blocks with the extracted ncore). One corner alone is `signoff sim signoff/nutgbandamp.toml pd --corner CORNER`. At slow_hot the operating point took ngspice's dynamic gmin stepping. The gain stages' supply feed-forward is gone, which takes about 6 uA out of the power-down current. The wake-up includes each loop taking its stage back from the overshoot of its full branch current, and the row pd_wake holds it to 1.5 us. The remaining figures of this section were made before the loops.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| pd_ua, VCC current less the IREF sink | 24.5 uA | 18.8 uA | 18.8 uA | 33.8 uA |
+| pd_ua, VCC current less the IREF sink | 24.5 uA | 18.9 uA | 18.8 uA | 33.9 uA |
 | least replica node voltage in power-down | 0.613 V | 0.684 V | 0.512 V | 0.691 V |
-| noise stage in power-down | 1.10 uA | 0.75 uA | 0.70 uA | 1.77 uA |
+| noise stage in power-down | 1.10 uA | 0.75 uA | 0.70 to 0.71 uA | 1.77 uA |
 | gain stage in power-down | 0.55 uA | 0.38 uA | 0.36 uA | 0.88 uA |
+| final current, noise stages | 4.11 mA | 3.88 mA | 3.98 mA | 4.21 mA |
+| final current, gain stages | 6.17 mA | 5.81 mA | 5.97 mA | 6.33 mA |
+| wake-up, noise stages | 671 to 713 ns | 780 to 819 ns | 913 to 921 ns | 703 to 709 ns |
+| wake-up, gain stages | 742 to 745 ns | 965 to 973 ns | 929 to 933 ns | 708 to 712 ns |
+| wake_ns, slowest stage | 745 ns | 973 ns | 933 ns | 712 ns |
 
 PD turns off every branch of irefdist and its bus driver. Each branch's on node (on1 to on6 and onD, high exactly while its enable is high and PD is low) is a port of irefdist (ON1 to ON6 and OND), and the top level drives the keep-alive PMOS of each stage and of the detector replica from it. A branch that is off, through its enable or through PD, therefore leaves about 0.5 uA in its replica, and no stage sits at zero current in power-down. OND also drives the detector's fold switch, so PD high holds the detector off with its replica alive. With PD low every on node follows its enable, and the self-test and normal mode are unchanged. After the change the bias bench at tt gives the figures of section 5 (window_margin_pct 33.21 %, ic_ratio 1.015 to 1.045) and the power bench 43.77 mW, the pdc of the datasheet's tables (`signoff sim signoff/nutgbandamp.toml BENCH --corner tt --samples 0`, schematic blocks with the extracted ncore). The self-test bench at tt passes all 7 flags with the decisions of section 8 (latest 57.2 ns, step 9 at 40.7 ns, least latch slack 262.3 ns). The model bench at tt, whose block decks take irefdist with the new ports, gives the model's S21 within 0.058 dB of the chain's 16.06 dB, as in the datasheet's tables.
 
